@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := posxtal_gain posxtal_rbias posxtal_reg posxtal_bank posxtal_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+BENCHES := zc regulation centre osc powerup loop supply_pull
 
 .PHONY: all netlist test typical clean
 
@@ -11,11 +12,23 @@ all: typical
 
 netlist: $(NETLISTS)
 
-# xschem needs a writable ~/.xschem, and runs that start together need the undo buffer in memory
+# xschem needs a writable ~/.xschem, and runs that start together need the undo buffer in memory.
+# Its top cell comes out with .subckt commented, so we restore it for decks run by hand.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
-	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.xschem $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.xschem > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# pytest, then the whole sign-off, then what stays open
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/posxtal.toml; status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the benches at the typical corner, and their figures as a table
+typical: netlist
+	@for bench in $(BENCHES); do signoff sim signoff/posxtal.toml $$bench --corner tt || exit 1; done
 
 clean:
 	rm -rf build

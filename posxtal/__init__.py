@@ -1,0 +1,1 @@
+"""posxtal design equations, measurements and command benches."""

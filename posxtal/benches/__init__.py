@@ -1,0 +1,1 @@
+"""Command benches, each run by signoff once for every corner and sample."""

@@ -1,0 +1,87 @@
+"""The bench's circuit around posxtal: supplies, pins, bias source, trim drivers and load."""
+
+from .. import pierce, spice
+
+CODES = range(32)
+CENTRE = 16
+
+
+def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad_farads=None):
+    """posxtal with its pads, a 1 uA bias source with 100 Mohm beside it, static trim and CLK's load.
+
+    The trim pins are driven through 1 kohm so that a code change has real edges. Long transients
+    pass pad_farads, the pad cell's capacitance measured at this corner, in place of the cells."""
+    bits = spice.code_bits(code)
+    lines = [
+        ".param vdd={:.4g} vddio={:.4g} ibias={:.6g}".format(corner.vdd, corner.vddio, ibias),
+        "xdut vdd vddb 0 ibias xi xo t4 t3 t2 t1 t0 clk posxtal",
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        "vddio vddio 0 {vddio}",
+        "ib 0 ibias dc {ibias}",
+        "rib ibias 0 100meg",
+        # The bank's open plates and the bias resistor's nodes carry femtoamps to picoamps, and
+        # gmin at its default of 1e-12 S doubles the operating point's time.
+        ".option gmin=1e-15",
+    ]
+    if pad_farads is None:
+        lines += ["xpinxi xi 0 vdd vddio pin", "xpinxo xo 0 vdd vddio pin"]
+    else:
+        lines += [f"cpadxi xi 0 {pad_farads:.4g}", f"cpadxo xo 0 {pad_farads:.4g}"]
+    for bit, value in zip((4, 3, 2, 1, 0), bits):
+        lines += [f"vt{bit} ts{bit} 0 dc {{{value}*vdd}}", f"rt{bit} ts{bit} t{bit} 1k"]
+    if crystal_cp:
+        lines.append(f"ccp xi xo {pierce.CP:g}")
+    if clock_load:
+        lines.append("cclk clk 0 100f")
+    return "\n".join(lines)
+
+
+def trim_alters(corner, code):
+    """Control lines that set the trim sources to a code."""
+    return [f"alter vt{bit} dc = {value * corner.vdd:.4g}" for bit, value in zip((4, 3, 2, 1, 0), spice.code_bits(code))]
+
+
+def rbias_probe():
+    """A second bias resistor with its own NB diode, held at two levels, for its small-signal value."""
+    return "\n".join([
+        "xrbias vdd 0 nbprobe xa xb posxtal_rbias",
+        "xnbprobe nbprobe nbprobe 0 0 sg13_lv_nmos w=4u l=2u ng=1",
+        "inbprobe vdd nbprobe 1u",
+        "vxa xa 0 dc 0.3 ac 1m",
+        "vxb xb 0 dc 0.3",
+    ])
+
+
+def pad_capacitance(corner):
+    """Capacitance of one crystal pin (pad cell and bond pad) at 10 MHz, biased at 0.4 V."""
+    body = "\n".join([
+        f".param vdd={corner.vdd:.4g} vddio={corner.vddio:.4g}",
+        "vdd vdd 0 {vdd}",
+        "vddio vddio 0 {vddio}",
+        "xpin pad 0 vdd vddio pin",
+        "vpad pad 0 dc 0.4 ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 10meg 10meg",
+        "let cpad = -imag(i(vpad)) / (2 * pi * 10meg)",
+        'echo "pad_farads = $&cpad"',
+        ".endc",
+    ])
+    farads = spice.one(spice.values(spice.run(corner, "pad", body)), "pad_farads")
+    if not 0.05e-12 < farads < 5e-12:
+        raise RuntimeError(f"pad capacitance {farads:.3g} F is not plausible")
+    return farads
+
+
+def crystal(kick_amperes, start="xi", end="xo"):
+    """The bench crystal, with its motional current built up over the first 2 us by a series
+    sine at fs. After the kick the source is 0 V, so the branch is the plain crystal."""
+    volts = 2 * pierce.LM * kick_amperes / 2e-6
+    return "\n".join([
+        f"lm {start} nxa {pierce.LM:g}",
+        f"cs nxa nxb {pierce.CS:g}",
+        f"rs nxb nxc {pierce.RS:g}",
+        f"bkick nxc {end} v={volts:.4g}*sin(2*pi*{pierce.FS:.7g}*time)*(time < 2u)",
+        f"ccp {start} {end} {pierce.CP:g}",
+    ])

@@ -1,0 +1,114 @@
+"""Forced-sine runs: a 10 MHz sine current in place of the crystal's motional branch, stepped
+through several amplitudes in one transient so that each level starts from the last one's state.
+
+At each level we take the fundamental of the pin voltages over the last microsecond, which gives
+the gate amplitude and the circuit's Zc at that amplitude with the regulator settled.
+
+The bias resistor needs milliseconds to move XI's DC level to the one that a new amplitude
+wants, so the bench presets it. Until shortly before each window a current into XI pulls it
+toward XS, the resistor's own equilibrium, through a 2 uS transconductance behind a 0.2 us low
+pass. It is exactly zero for the last 6 us of every level."""
+
+import dataclasses
+
+import numpy as np
+
+from .. import measure, pierce, spice
+from . import common
+
+FIRST_RAMP = 20e-6
+RAMP = 5e-6
+WINDOW = 1e-6
+RELEASE = 6e-6
+XS = "xdut.xcore.xrbias.xs"
+
+
+@dataclasses.dataclass
+class Level:
+    motional_amperes: float
+    gate_volts: float
+    zc: complex
+    core_amperes: float
+    supply_amperes: float
+    min_drain_volts: float
+    gate_dc_volts: float
+    drain_dc_volts: float
+
+
+def schedule(currents, first_hold, hold):
+    """PWL points of the motional current envelope and of the preset's gate, and each level's end."""
+    points, gate, ends, time = [(0.0, 0.0)], [(0.0, 1.0)], [], 0.0
+    for index, current in enumerate(currents):
+        time += FIRST_RAMP if index == 0 else RAMP
+        points.append((time, current))
+        if index:
+            gate += [(time - RAMP, 0.0), (time - RAMP + 1e-8, 1.0)]
+        time += first_hold if index == 0 else hold
+        points.append((time, current))
+        gate += [(time - RELEASE, 1.0), (time - RELEASE + 1e-8, 0.0)]
+        ends.append(time)
+    return points, gate, ends
+
+
+def preset():
+    """The DC preset's current into XI (see the module's note)."""
+    return "\n".join([
+        f"bpresetdiff presetdiff 0 v=v({XS})-v(xi)",
+        "rpreset presetdiff presetlow 1k",
+        "cpreset presetlow 0 200p",
+        "bpreset 0 xi i=v(presetgate)*2u*v(presetlow)",
+    ])
+
+
+def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, extra=""):
+    points, gate, ends = schedule(currents, first_hold, hold)
+    pwl = " ".join(f"{t:.6g} {i:.6g}" for t, i in points)
+    gate_pwl = " ".join(f"{t:.8g} {v:g}" for t, v in gate)
+    return "\n".join([
+        common.fixture(corner, code=code, pad_farads=pad_farads),
+        f"venvelope envelope 0 pwl({pwl})",
+        f"vpresetgate presetgate 0 pwl({gate_pwl})",
+        preset(),
+        f"bmotional xo xi i=v(envelope)*sin(2*pi*{pierce.FS:.7g}*time)",
+        extra,
+        ".option reltol=1e-4 method=trap",
+        ".control",
+        "set num_threads=1",
+        "save v(xi) v(xo) v(clk) i(vdd) i(vddb) v(envelope)",
+        f"tran 4n {ends[-1]:.6g} 0 4n",
+        "wrdata forced.txt v(xi) v(xo) i(vdd) i(vddb) v(envelope)",
+        ".endc",
+    ]), ends
+
+
+def levels(corner, path, currents, ends):
+    data = spice.table(path)
+    time, xi, xo, idd, iddb = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    found = []
+    for current, end in zip(currents, ends):
+        start = end - WINDOW
+        inside = (time >= start) & (time <= end)
+        gate = measure.fundamental(time, xi, pierce.FS, start, end)
+        difference = measure.fundamental(time, xi - xo, pierce.FS, start, end)
+        # the motional current is current * sin(w t), whose complex amplitude is -j current
+        zc = difference / (-1j * current)
+        found.append(Level(current, abs(gate), zc, -np.mean(idd[inside]), -np.mean(idd[inside] + iddb[inside]),
+                           float(np.min(xo[inside])), float(np.mean(xi[inside])), float(np.mean(xo[inside]))))
+    return found
+
+
+def crossing(found, rs=pierce.RS):
+    """Interpolated state where -Re(Zc) falls through rs as the amplitude grows."""
+    for low, high in zip(found, found[1:]):
+        a, b = -low.zc.real - rs, -high.zc.real - rs
+        if a >= 0 > b:
+            weight = a / (a - b)
+            return {field.name: getattr(low, field.name) + weight * (getattr(high, field.name) - getattr(low, field.name))
+                    for field in dataclasses.fields(Level)}
+    table = ", ".join(f"{lv.gate_volts * 1e3:.0f} mV: {-lv.zc.real:.0f} ohm" for lv in found)
+    raise RuntimeError(f"-Re(Zc) does not fall through {rs} ohm over the levels ({table})")
+
+
+def motional_for_gate(gate_volts, load_farads=14.5e-12):
+    """Motional current that gives about this gate amplitude, Im = w A (C + 2 C3)."""
+    return 2 * np.pi * pierce.FS * gate_volts * (load_farads + 2 * pierce.CP)

@@ -1,0 +1,50 @@
+"""Two-port parameters of the circuit at the crystal pins, per trim code, from .ac."""
+
+import numpy as np
+
+from .. import spice
+from . import common
+
+
+def deck(corner, codes, ibias, pad_farads=None):
+    control = ["set num_threads=1"]
+    for code in codes:
+        control += common.trim_alters(corner, code)
+        for source in ("inxi", "inxo"):
+            other = "inxo" if source == "inxi" else "inxi"
+            control += [
+                f"alter @i{source}[acmag] = 1",
+                f"alter @i{other}[acmag] = 0",
+                "ac lin 1 10meg 10meg",
+                "let zr1 = real(v(xi))",
+                "let zi1 = imag(v(xi))",
+                "let zr2 = real(v(xo))",
+                "let zi2 = imag(v(xo))",
+                'echo "z_re1 = $&zr1"', 'echo "z_im1 = $&zi1"', 'echo "z_re2 = $&zr2"', 'echo "z_im2 = $&zi2"',
+            ]
+    return "\n".join([common.fixture(corner, ibias=ibias, pad_farads=pad_farads),
+                      "iinxi 0 xi dc 0 ac 1", "iinxo 0 xo dc 0 ac 0",
+                      ".option reltol=1e-4", ".control", *control, ".endc"])
+
+
+def admittances(corner, codes, ibias, name="network", pad_farads=None):
+    """{code: (y11, y12, y21, y22)} at 10 MHz."""
+    found = spice.values(spice.run(corner, name, deck(corner, codes, ibias, pad_farads)))
+    z1 = np.array(found["z_re1"]) + 1j * np.array(found["z_im1"])
+    z2 = np.array(found["z_re2"]) + 1j * np.array(found["z_im2"])
+    if len(z1) != 2 * len(codes):
+        raise RuntimeError(f"expected {2 * len(codes)} .ac points, got {len(z1)}")
+    result = {}
+    for index, code in enumerate(codes):
+        # column k holds the pin voltages for a unit current into pin k
+        z = np.array([[z1[2 * index], z1[2 * index + 1]], [z2[2 * index], z2[2 * index + 1]]])
+        y = np.linalg.inv(z)
+        result[code] = (y[0, 0], y[0, 1], y[1, 0], y[1, 1])
+    return result
+
+
+def startup_current(corner):
+    """Core supply current at 1 uA of IBIAS with no swing."""
+    body = "\n".join([common.fixture(corner), ".control", "set num_threads=1", "op",
+                      "let idd = -i(vdd)", 'echo "startup_idd = $&idd"', ".endc"])
+    return spice.one(spice.values(spice.run(corner, "startup_op", body)), "startup_idd")

@@ -1,0 +1,71 @@
+"""Regulated amplitude and crystal drive for every trim code, by describing function.
+
+A forced-sine run at the centre code gives the regulated core's fundamental Gm against the gate
+amplitude, with the regulator settled at each level. Each code's two-port network at the
+regulated bias then gives the Gm that -Re(Zc) = Rs needs, and so the amplitude where they meet."""
+
+import sys
+
+import numpy as np
+from scipy import optimize
+
+from .. import describing, pierce, spice
+from . import common, forced, network
+
+GATE_LEVELS = (0.10, 0.13, 0.16, 0.18, 0.20, 0.23, 0.27, 0.32, 0.38)
+
+
+def effective_gm(y, zc):
+    """The Gm that makes the network's -Re(Zc) equal the measured one."""
+
+    def error(log_gm):
+        return pierce.zc_with_gm(*y, np.exp(log_gm)).real - zc.real
+
+    return float(np.exp(optimize.brentq(error, np.log(1e-7), np.log(5e-3))))
+
+
+def main():
+    corner = spice.Corner()
+    pad = common.pad_capacitance(corner)
+    currents = [forced.motional_for_gate(volts) for volts in GATE_LEVELS]
+    text, ends = forced.deck(corner, pad, currents, first_hold=120e-6, hold=30e-6)
+    spice.run(corner, "regulation_forced", text)
+    found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
+    centre = forced.crossing(found)
+
+    scale = centre["core_amperes"] / network.startup_current(corner)
+    networks = network.admittances(corner, list(common.CODES), 1e-6 * scale, pad_farads=pad)
+
+    amplitudes = np.array([level.gate_volts for level in found])
+    gm = np.array([effective_gm(networks[common.CENTRE], level.zc) for level in found])
+    if np.any(np.diff(gm) >= 0):
+        raise RuntimeError(f"the regulated Gm does not fall with amplitude: {gm}")
+
+    def gm_of_amplitude(volts):
+        return float(np.exp(np.interp(volts, amplitudes, np.log(gm))))
+
+    drains = np.array([level.min_drain_volts for level in found])
+    worst_drain = np.inf
+    for code in common.CODES:
+        y = networks[code]
+        needed = describing.needed_gm(y)
+        volts = describing.crossing(gm_of_amplitude, needed, amplitudes[0], amplitudes[-1])
+        y11, y12, _, y22 = y
+        z = np.linalg.inv(np.array([[y11, y12], [y12 + needed, y22]]))
+        motional = volts / abs(z[0, 0] - z[0, 1])
+        print(f"amplitude_mv = {volts * 1e3:.4g}")
+        print(f"drive_uw = {pierce.drive_power(motional) * 1e6:.4g}")
+        worst_drain = min(worst_drain, float(np.interp(volts, amplitudes, drains)))
+    print(f"min_vds_mv = {worst_drain * 1e3:.4g}")
+    print(f"centre_core_current_ua = {centre['core_amperes'] * 1e6:.4g}")
+
+    probe = spice.values(spice.run(corner, "rbias_regulated", "\n".join([
+        common.fixture(corner), common.rbias_probe(), ".control", "set num_threads=1",
+        f"alter vxa dc = {centre['gate_dc_volts']:.4g}", f"alter vxb dc = {centre['drain_dc_volts']:.4g}",
+        "ac lin 1 1 1", "let rb = 1m / abs(i(vxa)) / 1e6", 'echo "rbias_regulated_mohm = $&rb"', ".endc"])))
+    print(f"rbias_regulated_mohm = {spice.one(probe, 'rbias_regulated_mohm'):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+"""Measurements on simulated waveforms."""
+
+import numpy as np
+
+
+def _checked(time, value):
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
+        raise ValueError("a waveform needs matching time and value arrays of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform has missing values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    return time, value
+
+
+def fundamental(time, value, frequency, start, stop):
+    """Complex amplitude c of the component Re(c exp(j w t)), over whole periods from start to stop."""
+    time, value = _checked(time, value)
+    periods = np.floor((stop - start) * frequency + 1e-6)
+    if periods < 1 or start < time[0] or start + periods / frequency > time[-1] * (1 + 1e-9):
+        raise ValueError("the window holds no whole period inside the waveform")
+    stop = start + periods / frequency
+    grid = np.linspace(start, stop, int(periods * 200) + 1)
+    sampled = np.interp(grid, time, value)
+    phase = np.exp(-2j * np.pi * frequency * grid)
+    return 2 * np.trapezoid(sampled * phase, grid) / (stop - start)
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time, value = _checked(time, value)
+    above = value > level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def duty_cycle(time, value, level, start):
+    """Mean high time over the whole periods after start, in percent."""
+    rise = crossings(time, value, level, True)
+    fall = crossings(time, value, level, False)
+    rise = rise[rise >= start]
+    if len(rise) < 2:
+        raise ValueError("fewer than two rising edges after the start")
+    highs = []
+    for first, second in zip(rise, rise[1:]):
+        inside = fall[(fall > first) & (fall < second)]
+        if len(inside) != 1:
+            raise ValueError(f"period at {first:.4g} s has {len(inside)} falling edges")
+        highs.append((inside[0] - first) / (second - first))
+    return 100 * float(np.mean(highs))
+
+
+def clean_cycles(time, value, low_rail, high_rail, period, start, tolerance=0.1):
+    """Count of the periods after start whose swing reaches within tolerance of both rails
+    and whose length is within tolerance of period. Counting stops at the first bad cycle."""
+    swing = high_rail - low_rail
+    middle = low_rail + swing / 2
+    rise = crossings(time, value, middle, True)
+    rise = rise[rise >= start]
+    count = 0
+    time, value = _checked(time, value)
+    for first, second in zip(rise, rise[1:]):
+        inside = value[(time >= first) & (time <= second)]
+        good_length = abs((second - first) - period) <= tolerance * period
+        good_swing = inside.max() >= high_rail - tolerance * swing and inside.min() <= low_rail + tolerance * swing
+        if not (good_length and good_swing):
+            break
+        count += 1
+    return count
+
+
+def settle_time(time, value, final, fraction, start=0.0):
+    """Time after start from which value stays within fraction of final."""
+    time, value = _checked(time, value)
+    outside = np.flatnonzero((np.abs(value - final) > abs(final) * fraction) & (time >= start))
+    if len(outside) == 0:
+        return start
+    if outside[-1] == len(time) - 1:
+        raise ValueError("the waveform has not settled by its end")
+    return float(time[outside[-1] + 1]) - start
+
+
+def worst(values, largest=True):
+    """The worst of several figures: the largest or the smallest, never a missing one."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("worst-case pick over missing values")
+    return float(values.max() if largest else values.min())

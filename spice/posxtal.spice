@@ -1,0 +1,8 @@
+* posxtal top: the core and one trim bank on each crystal pin
+.include posxtal_core.spice
+
+.subckt posxtal VDD VDDB VSS IBIAS XI XO TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK
+xcore VDD VDDB VSS IBIAS XI XO CLK posxtal_core
+xbankxi VDD VSS XI TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 posxtal_bank
+xbankxo VDD VSS XO TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 posxtal_bank
+.ends posxtal

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from posxtal import measure
+
+F = 10e6
+
+
+def sine(amplitude, phase=0.0, offset=0.0, cycles=20, points=100):
+    time = np.linspace(0, cycles / F, cycles * points + 1)
+    return time, offset + amplitude * np.cos(2 * np.pi * F * time + phase)
+
+
+def square(duty, cycles=30, points=400, low=0.0, high=1.2):
+    time = np.linspace(0, cycles / F, cycles * points + 1)
+    phase = (time * F) % 1
+    return time, np.where(phase < duty / 100, high, low)
+
+
+def test_fundamental_amplitude_and_phase():
+    time, value = sine(0.18, phase=0.7, offset=0.4)
+    c = measure.fundamental(time, value, F, 5 / F, 15 / F)
+    assert abs(c) == pytest.approx(0.18, rel=1e-3)
+    assert np.angle(c) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_fundamental_of_sin_is_minus_j():
+    time = np.linspace(0, 10 / F, 2001)
+    c = measure.fundamental(time, np.sin(2 * np.pi * F * time), F, 0, 10 / F)
+    assert c == pytest.approx(-1j, abs=1e-3)
+
+
+def test_fundamental_needs_a_whole_period_inside():
+    time, value = sine(0.1)
+    with pytest.raises(ValueError):
+        measure.fundamental(time, value, F, 19.5 / F, 25 / F)
+
+
+@pytest.mark.parametrize("duty", [30.0, 50.0, 70.0])
+def test_duty_cycle_of_known_square(duty):
+    time, value = square(duty)
+    assert measure.duty_cycle(time, value, 0.6, 2 / F) == pytest.approx(duty, abs=0.5)
+
+
+def test_duty_cycle_is_not_its_complement():
+    time, value = square(30.0)
+    assert measure.duty_cycle(time, 1.2 - value, 0.6, 2 / F) == pytest.approx(70.0, abs=0.5)
+
+
+def test_clean_cycles_stop_at_a_short_swing():
+    time, value = square(50.0)
+    assert measure.clean_cycles(time, value, 0.0, 1.2, 1 / F, 0.5 / F) >= 28
+    bad = value.copy()
+    window = (time > 9.9 / F) & (time < 10.6 / F)
+    bad[window] = np.minimum(bad[window], 0.9)
+    assert measure.clean_cycles(time, bad, 0.0, 1.2, 1 / F, 0.5 / F) == 9
+
+
+def test_clean_cycles_refuse_a_wrong_period():
+    time, value = square(50.0)
+    assert measure.clean_cycles(time, value, 0.0, 1.2, 2 / F, 0.5 / F) == 0
+
+
+def test_settle_time():
+    time = np.linspace(0, 100e-6, 1001)
+    value = 1 - np.exp(-time / 10e-6)
+    assert measure.settle_time(time, value, 1.0, 0.1) == pytest.approx(10e-6 * np.log(10), rel=0.02)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, value, 2.0, 0.1)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([3.0, 7.0, 5.0]) == 7.0
+    assert measure.worst([5.0, 7.0, 3.0][::-1]) == 7.0
+    assert measure.worst([3.0, 7.0, 5.0], largest=False) == 3.0
+    assert measure.worst([5.0, 7.0, 3.0], largest=False) == 3.0
+
+
+@pytest.mark.parametrize("bad", [[], [1.0, float("nan")]])
+def test_worst_refuses_missing_values(bad):
+    with pytest.raises(ValueError):
+        measure.worst(bad)
+
+
+def test_garbled_waveforms_fail():
+    time, value = sine(0.1)
+    with pytest.raises(ValueError):
+        measure.fundamental(time, value[:-5], F, 0, 5 / F)
+    broken = value.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.duty_cycle(time, broken, 0.0, 0)
+    with pytest.raises(ValueError):
+        measure.fundamental(time[::-1], value, F, 0, 5 / F)

@@ -1,0 +1,111 @@
+"""Types out xschem/posxtal_rbias.sch from the device table below.
+
+Run from the project's root: python3 xschem/posxtal_rbias.py xschem/posxtal_rbias.sch
+"""
+import sys
+
+NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
+PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
+CPARA = "sg13g2_pr/cap_cpara.sym"
+
+# pin offsets from the symbol origin
+PINS = {
+    NMOS: {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    PMOS: {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
+    CPARA: {"p": (0, -30), "m": (0, 30)},
+}
+
+# name, symbol, w, l, m, pins, reason
+N1_W, N1_L = "0.5u", "10u"
+P0_M = 20
+PS_W, PS_L = "1u", "10u"
+R_W, R_L = "0.3u", "10u"
+MAIN_M = 1
+NR, NM = 4, 2
+REPLICA_REASON = "replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold"
+MAIN_REASON = "main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt"
+H_W, H_L = "0.3u", "4u"
+
+devices = [
+    ("MN1", NMOS, N1_W, N1_L, 1, dict(d="n1", g="NB", s="VSS", b="VSS"), "22 nA from NB, l 20 um tracks NB over corners"),
+    ("MN2", NMOS, N1_W, N1_L, 1, dict(d="PG", g="NB", s="n1", b="VSS"), "second half of the NB stack"),
+    ("MP0", PMOS, "1u", "2u", P0_M, dict(s="VDD", g="PG", d="PG", b="VDD"), "diode m=20, about 1/350 to each l 40 um source"),
+]
+for side, gate in (("A", "GA"), ("B", "GB")):
+    nodes = ["VDD", f"s{side.lower()}1", f"s{side.lower()}2", f"s{side.lower()}3", gate]
+    for k in range(4):
+        devices.append((f"MP{side}{k+1}", PMOS, PS_W, PS_L, 1,
+                        dict(s=nodes[k], g="PG", d=nodes[k + 1], b="VDD"),
+                        "62 pA replica current, l 40 um in four" if k == 0 else "source stack"))
+# XS carries XO's swing on a DC level one VGS below XO's, so the resistor holds XO that much
+# above XI. The follower sees only a low-passed XO: fed the swing, it would clip at the troughs.
+devices.append(("MF", NMOS, "0.3u", "10u", 1, dict(d="VDD", g="XOF", s="XF", b="VSS"),
+                "follower, VGS 0.3 V ff_hot to 0.45 V ss_cold keeps M1's VDS above 4 UT"))
+devices.append(("MFS", NMOS, "1u", "2u", 1, dict(d="XF", g="NB", s="VSS", b="VSS"),
+                "0.25 uA follower bias"))
+devices.append(("CLP", NMOS, "10u", "10u", 1, dict(d="VSS", g="XOF", s="VSS", b="VSS"),
+                "1 pF, 1 us with RLP: 3 mV of ripple on XOF"))
+# replicas: A has its source at XS, B at XI
+def stack(prefix, n, top, bottom, gate, m, first, rest):
+    nodes = [top] + [f"{prefix.lower()}{k}" for k in range(1, n)] + [bottom]
+    for k in range(n):
+        devices.append((f"{prefix}{k+1}", NMOS, R_W, R_L, m,
+                        dict(d=nodes[k], g=gate, s=nodes[k + 1], b="VSS"), first if k == 0 else rest))
+
+for side, gate, src, drn in (("A", "GA", "XS", "XI"), ("B", "GB", "XI", "XS")):
+    stack(f"MR{side}", NR, gate, src, gate, 1, REPLICA_REASON, "replica stack")
+    stack(f"MM{side}", NM, src, drn, gate, MAIN_M, MAIN_REASON, "main stack")
+devices.append(("MHA", PMOS, H_W, H_L, 1, dict(s="XS", g="GB", d="XI", b="VDD"),
+                "power-up short of XI to XS until GB charges, 17 us tt"))
+devices.append(("MHB", PMOS, H_W, H_L, 1, dict(s="XI", g="GA", d="XS", b="VDD"),
+                "twin of MHA, keeps the rectified currents balanced"))
+
+passives = [
+    ("RLP", "sg13g2_pr/rhigh.sym", "XO", "XOF", "w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1",
+     "1 Mohm low pass into the follower"),
+    ("RX", "sg13g2_pr/rhigh.sym", "XF", "XS", "w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1",
+     "1 Mohm, gives XS the follower's DC level"),
+    ("CX", "sg13g2_pr/cap_cmim.sym", "XO", "XS", "w=18e-6 l=18e-6 model=cap_cmim m=1",
+     "0.49 pF, passes 93% of XO's swing to XS above 320 kHz"),
+]
+
+loads = [("CGA", "GA", "3f"), ("CGB", "GB", "3f"), ("CPG", "PG", "3f"), ("CXI", "XI", "5f"), ("CXO", "XO", "5f"), ("CXS", "XS", "5f"), ("CXF", "XF", "3f"), ("CXOF", "XOF", "3f")]
+
+out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+       "T {posxtal bias resistor, typed out by xschem/posxtal_rbias.py} -400 -400 0 0 0.4 0.4 {}"]
+ports = [("iopin.sym", "VDD"), ("iopin.sym", "VSS"), ("ipin.sym", "NB"), ("iopin.sym", "XI"), ("iopin.sym", "XO")]
+for k, (sym, lab) in enumerate(ports):
+    out.append(f"C {{{sym}}} -400 {-300 + 30 * k} 0 0 {{name=p{k+1} lab={lab}}}")
+
+label = 0
+def pin_label(x, y, net, left):
+    global label
+    label += 1
+    flip = "0 0" if left else "0 1"
+    out.append(f"C {{lab_pin.sym}} {x} {y} {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
+
+for k, (name, sym, w, l, m, pins, reason) in enumerate(devices):
+    col, row = k % 6, k // 6
+    x, y = col * 400, row * 250
+    model = "sg13_lv_nmos" if sym == NMOS else "sg13_lv_pmos"
+    out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m={m} model={model} spiceprefix=X}}")
+    for pin, net in pins.items():
+        dx, dy = PINS[sym][pin]
+        pin_label(x + dx, y + dy, net, dx < 0)
+    out.append(f"T {{{reason}}} {x - 60} {y + 50} 0 0 0.2 0.2 {{}}")
+
+for k, (name, sym, top, bottom, attributes, reason) in enumerate(passives):
+    x, y = k * 400, 1700
+    out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} {attributes} spiceprefix=X}}")
+    pin_label(x, y - 30, top, False)
+    pin_label(x, y + 30, bottom, False)
+    out.append(f"T {{{reason}}} {x - 60} {y + 50} 0 0 0.2 0.2 {{}}")
+
+for k, (name, net, c) in enumerate(loads):
+    x, y = k * 150, 1300
+    out.append(f"C {{{CPARA}}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}")
+    pin_label(x, y - 30, net, False)
+    pin_label(x, y + 30, "VSS", False)
+out.append(f"T {{estimated wire loads}} -60 1350 0 0 0.2 0.2 {{}}")
+
+open(sys.argv[1], "w").write("\n".join(out) + "\n")
