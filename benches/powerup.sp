@@ -17,15 +17,14 @@ vt1 t1 0 0
 vt0 t0 0 0
 cclk clk 0 100f
 
-* crystal pins and the bench crystal at rest
+* crystal pins and the crystal's shunt capacitance
+* The motional branch is left out: it is open at DC, and the ramp would ring it up into a
+* 10 MHz transient that costs 20,000 cycles without moving the bias.
 xpinxi xi 0 vdd vddio pin
 xpinxo xo 0 vdd vddio pin
-lm xi nxa 126.7m
-cs nxa nxb 2f
-rs nxb xo 50
 ccp xi xo 2p
 
-.option reltol=1e-4 method=trap
+.option reltol=1e-4 method=trap gmin=1e-15
 .control
 set num_threads=1
 save i(vdd) v(xi) v(xo)

@@ -24,7 +24,6 @@ MAIN_M = 1
 NR, NM = 4, 2
 REPLICA_REASON = "replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold"
 MAIN_REASON = "main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt"
-H_W, H_L = "0.3u", "4u"
 
 devices = [
     ("MN1", NMOS, N1_W, N1_L, 1, dict(d="n1", g="NB", s="VSS", b="VSS"), "22 nA from NB, l 20 um tracks NB over corners"),
@@ -55,10 +54,17 @@ def stack(prefix, n, top, bottom, gate, m, first, rest):
 for side, gate, src, drn in (("A", "GA", "XS", "XI"), ("B", "GB", "XI", "XS")):
     stack(f"MR{side}", NR, gate, src, gate, 1, REPLICA_REASON, "replica stack")
     stack(f"MM{side}", NM, src, drn, gate, MAIN_M, MAIN_REASON, "main stack")
-devices.append(("MHA", PMOS, H_W, H_L, 1, dict(s="XS", g="GB", d="XI", b="VDD"),
-                "power-up short of XI to XS until GB charges, 17 us tt"))
-devices.append(("MHB", PMOS, H_W, H_L, 1, dict(s="XI", g="GA", d="XS", b="VDD"),
-                "twin of MHA, keeps the rectified currents balanced"))
+
+# power-up one-shot: a nA source from PG charges COS, and until it passes the inverter's
+# threshold the switch holds XI at XS, the resistor's own equilibrium
+devices.append(("MPOS", PMOS, "1u", "2u", 1, dict(s="VDD", g="PG", d="OS", b="VDD"),
+                "1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us"))
+devices.append(("MPI", PMOS, "0.3u", "0.5u", 1, dict(s="VDD", g="OS", d="SW", b="VDD"),
+                "one-shot inverter"))
+devices.append(("MNI", NMOS, "0.3u", "0.5u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
+                "one-shot inverter"))
+devices.append(("MSW", NMOS, "1u", "0.13u", 1, dict(d="XS", g="SW", s="XI", b="VSS"),
+                "power-up switch, a few kohm on 15 pF"))
 
 passives = [
     ("RLP", "sg13g2_pr/rhigh.sym", "XO", "XOF", "w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1",
@@ -67,6 +73,8 @@ passives = [
      "1 Mohm, gives XS the follower's DC level"),
     ("CX", "sg13g2_pr/cap_cmim.sym", "XO", "XS", "w=18e-6 l=18e-6 model=cap_cmim m=1",
      "0.49 pF, passes 93% of XO's swing to XS above 320 kHz"),
+    ("COS", "sg13g2_pr/cap_cmim.sym", "OS", "VSS", "w=6.3e-6 l=6.3e-6 model=cap_cmim m=1",
+     "60 fF one-shot timing"),
 ]
 
 loads = [("CGA", "GA", "3f"), ("CGB", "GB", "3f"), ("CPG", "PG", "3f"), ("CXI", "XI", "5f"), ("CXO", "XO", "5f"), ("CXS", "XS", "5f"), ("CXF", "XF", "3f"), ("CXOF", "XOF", "3f")]

@@ -166,52 +166,68 @@ C {lab_pin.sym} 380 1000 0 0 {name=l102 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {main stack} 340 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MHA l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l105 sig_type=std_logic lab=XS}
-C {lab_pin.sym} 780 1000 0 0 {name=l106 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 820 1030 0 1 {name=l107 sig_type=std_logic lab=XI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MPOS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 1000 0 0 {name=l106 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 1030 0 1 {name=l107 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 820 1000 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {power-up short of XI to XS until GB charges, 17 us tt} 740 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MHB l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l109 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 1180 1000 0 0 {name=l110 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1220 1030 0 1 {name=l111 sig_type=std_logic lab=XS}
+T {1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us} 740 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 1000 0 0 {name=l110 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1220 1030 0 1 {name=l111 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1220 1000 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {twin of MHA, keeps the rectified currents balanced} 1140 1050 0 0 0.2 0.2 {}
+T {one-shot inverter} 1140 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MNI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l113 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1580 1000 0 0 {name=l114 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1620 1030 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1000 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {one-shot inverter} 1540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l117 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 1980 1000 0 0 {name=l118 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 2020 1030 0 1 {name=l119 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 2020 1000 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {power-up switch, a few kohm on 15 pF} 1940 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1700 0 0 {name=RLP w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1670 0 1 {name=l113 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 0 1730 0 1 {name=l114 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 0 1670 0 1 {name=l121 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 0 1730 0 1 {name=l122 sig_type=std_logic lab=XOF}
 T {1 Mohm low pass into the follower} -60 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 1700 0 0 {name=RX w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1670 0 1 {name=l115 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 400 1730 0 1 {name=l116 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 400 1670 0 1 {name=l123 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 400 1730 0 1 {name=l124 sig_type=std_logic lab=XS}
 T {1 Mohm, gives XS the follower's DC level} 340 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CX w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 1 {name=l117 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 800 1730 0 1 {name=l118 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 800 1670 0 1 {name=l125 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 800 1730 0 1 {name=l126 sig_type=std_logic lab=XS}
 T {0.49 pF, passes 93% of XO's swing to XS above 320 kHz} 740 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=COS w=6.3e-6 l=6.3e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1670 0 1 {name=l127 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1200 1730 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {60 fF one-shot timing} 1140 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CGA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l119 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 0 1330 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 1270 0 1 {name=l129 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 0 1330 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 150 1300 0 0 {name=CGB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 150 1270 0 1 {name=l121 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 150 1330 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 150 1270 0 1 {name=l131 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 150 1330 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CPG model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 1 {name=l123 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 300 1330 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 1270 0 1 {name=l133 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 300 1330 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=CXI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 1270 0 1 {name=l125 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 450 1330 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 1270 0 1 {name=l135 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 450 1330 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=CXO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 1 {name=l127 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 600 1330 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1270 0 1 {name=l137 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 600 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 750 1300 0 0 {name=CXS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 750 1270 0 1 {name=l129 sig_type=std_logic lab=XS}
-C {lab_pin.sym} 750 1330 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 1270 0 1 {name=l139 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 750 1330 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=CXF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 1270 0 1 {name=l131 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 900 1330 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1270 0 1 {name=l141 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 900 1330 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1050 1300 0 0 {name=CXOF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1050 1270 0 1 {name=l133 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 1050 1330 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 1270 0 1 {name=l143 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 1050 1330 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {estimated wire loads} -60 1350 0 0 0.2 0.2 {}

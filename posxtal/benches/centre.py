@@ -6,14 +6,14 @@ import sys
 from .. import spice
 from . import common, forced
 
-GATE_LEVELS = (0.12, 0.15, 0.17, 0.19, 0.21, 0.24, 0.28, 0.33)
+GATE_LEVELS = (0.13, 0.16, 0.19, 0.22, 0.27)
 
 
 def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
     currents = [forced.motional_for_gate(volts) for volts in GATE_LEVELS]
-    text, ends = forced.deck(corner, pad, currents, first_hold=120e-6, hold=30e-6)
+    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=25e-6)
     spice.run(corner, "centre", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     for level in found:

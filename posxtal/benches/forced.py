@@ -75,7 +75,9 @@ def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, ext
         ".control",
         "set num_threads=1",
         "save v(xi) v(xo) v(clk) i(vdd) i(vddb) v(envelope)",
-        f"tran 4n {ends[-1]:.6g} 0 4n",
+        # 8 ns steps against 4 ns moved the centre crossing by 1% in amplitude and 3% in
+        # current, and take a third of the time
+        f"tran 8n {ends[-1]:.6g} 0 8n",
         "wrdata forced.txt v(xi) v(xo) i(vdd) i(vddb) v(envelope)",
         ".endc",
     ]), ends

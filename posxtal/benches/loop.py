@@ -37,7 +37,7 @@ def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
     currents = [forced.motional_for_gate(volts) for volts in regulation.GATE_LEVELS]
-    text, ends = forced.deck(corner, pad, currents, first_hold=120e-6, hold=HOLD)
+    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=HOLD)
     spice.run(corner, "loop_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)

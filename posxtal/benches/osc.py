@@ -12,9 +12,9 @@ from .. import measure, pierce, spice
 from . import common, forced
 
 PREDICTED_GATE_VOLTS = 0.18
-PRESET = 12e-6
-START = 15e-6
-STOP = 42e-6
+PRESET = 8e-6
+START = 10e-6
+STOP = 33e-6
 
 
 def deck(corner, pad_farads):
@@ -30,7 +30,7 @@ def deck(corner, pad_farads):
         "set num_threads=1",
         "save v(clk) v(xi) v(xo) v(xdut.xbankxi.b0) v(xdut.xbankxi.b1) v(xdut.xbankxi.b2) v(xdut.xbankxi.b3)"
         " v(xdut.xbankxo.b0) v(xdut.xbankxo.b1) v(xdut.xbankxo.b2) v(xdut.xbankxo.b3) i(vdd) i(vddb)",
-        f"tran 2n {STOP:g} 0 2n",
+        f"tran 4n {STOP:g} 0 4n",
         "wrdata osc.txt v(clk) v(xi) v(xo)",
         *[line for bank in ("xi", "xo") for plate in range(4) for line in (
             f"let low = vecmin(v(xdut.xbank{bank}.b{plate}))", 'echo "open_plate_min_v = $&low"')],

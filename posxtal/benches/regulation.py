@@ -12,7 +12,7 @@ from scipy import optimize
 from .. import describing, pierce, spice
 from . import common, forced, network
 
-GATE_LEVELS = (0.10, 0.13, 0.16, 0.18, 0.20, 0.23, 0.27, 0.32, 0.38)
+GATE_LEVELS = (0.10, 0.13, 0.16, 0.19, 0.22, 0.26, 0.31)
 
 
 def effective_gm(y, zc):
@@ -28,7 +28,7 @@ def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
     currents = [forced.motional_for_gate(volts) for volts in GATE_LEVELS]
-    text, ends = forced.deck(corner, pad, currents, first_hold=120e-6, hold=30e-6)
+    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=25e-6)
     spice.run(corner, "regulation_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)

@@ -14,7 +14,7 @@ from . import common
 
 FREQUENCY = 10e6
 GRID = (0.004, 0.012, 0.035, 0.1, 0.3)
-REFINE = 3
+REFINE = 5
 
 
 def ac_lines(tag):
@@ -62,7 +62,8 @@ def critical_search(corner, codes, name, pad_farads):
 
     -Re(Zc) rises with IBIAS, though not in proportion: at a small IBIAS the regulator's tail
     can no longer lift VCTL clear of its balance level. So we bracket the crossing on a coarse
-    grid and then close in by false position in log-log, keeping the bracket."""
+    grid and then close in by false position in log-log, keeping the bracket. Every second
+    step bisects instead, since false position alone can creep along one end."""
     runs = 0
 
     def measure(scales_by_code):
@@ -83,16 +84,17 @@ def critical_search(corner, codes, name, pad_farads):
         brackets[code] = [(GRID[i - 1], grid[code][i - 1]), (GRID[i], grid[code][i])]
 
     result = {}
-    for _ in range(REFINE):
+    for step in range(REFINE):
         guesses = {}
         for code, ((s0, z0), (s1, z1)) in brackets.items():
             r0, r1 = np.log(-z0.real), np.log(-z1.real)
-            weight = (np.log(pierce.RS) - r0) / (r1 - r0)
+            weight = 0.5 if step % 2 else (np.log(pierce.RS) - r0) / (r1 - r0)
             guesses[code] = [float(np.exp(np.log(s0) + weight * np.log(s1 / s0)))]
         found = measure(guesses)
         for code in codes:
             scale, zc = guesses[code][0], found[code][0]
-            result[code] = (scale, zc)
+            if code not in result or abs(-zc.real - pierce.RS) < abs(-result[code][1].real - pierce.RS):
+                result[code] = (scale, zc)
             low, high = brackets[code]
             brackets[code] = [(scale, zc), high] if -zc.real < pierce.RS else [low, (scale, zc)]
     for code, (scale, zc) in result.items():
