@@ -24,7 +24,8 @@ xpinxi xi 0 vdd vddio pin
 xpinxo xo 0 vdd vddio pin
 ccp xi xo 2p
 
-.option reltol=1e-4 method=trap gmin=1e-15
+* gear is safe here, since the motional branch is left out
+.option reltol=1e-4 method=gear gmin=1e-15
 .control
 set num_threads=1
 save i(vdd) v(xi) v(xo)

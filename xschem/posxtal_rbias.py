@@ -56,15 +56,15 @@ for side, gate, src, drn in (("A", "GA", "XS", "XI"), ("B", "GB", "XI", "XS")):
     stack(f"MM{side}", NM, src, drn, gate, MAIN_M, MAIN_REASON, "main stack")
 
 # power-up one-shot: a nA source from PG charges COS, and until it passes the inverter's
-# threshold the switch holds XI at XS, the resistor's own equilibrium
+# threshold the switch holds XI at XF, the DC level of XS and so the resistor's own equilibrium
 devices.append(("MPOS", PMOS, "1u", "2u", 1, dict(s="VDD", g="PG", d="OS", b="VDD"),
                 "1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us"))
 devices.append(("MPI", PMOS, "0.3u", "0.5u", 1, dict(s="VDD", g="OS", d="SW", b="VDD"),
                 "one-shot inverter"))
 devices.append(("MNI", NMOS, "0.3u", "0.5u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
                 "one-shot inverter"))
-devices.append(("MSW", NMOS, "1u", "0.13u", 1, dict(d="XS", g="SW", s="XI", b="VSS"),
-                "power-up switch, a few kohm on 15 pF"))
+devices.append(("MSW", NMOS, "1u", "0.13u", 1, dict(d="XF", g="SW", s="XI", b="VSS"),
+                "power-up switch to the follower, which charges XI far faster than RX"))
 
 passives = [
     ("RLP", "sg13g2_pr/rhigh.sym", "XO", "XOF", "w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1",

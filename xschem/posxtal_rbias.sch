@@ -185,11 +185,11 @@ C {lab_pin.sym} 1620 1030 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1000 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {one-shot inverter} 1540 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l117 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 2020 970 0 1 {name=l117 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 1980 1000 0 0 {name=l118 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 2020 1030 0 1 {name=l119 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 2020 1000 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {power-up switch, a few kohm on 15 pF} 1940 1050 0 0 0.2 0.2 {}
+T {power-up switch to the follower, which charges XI far faster than RX} 1940 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1700 0 0 {name=RLP w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 1 {name=l121 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 0 1730 0 1 {name=l122 sig_type=std_logic lab=XOF}

@@ -1,6 +1,8 @@
-"""Closed loop at the centre code: the motional current is stepped until the circuit's
-fundamental -Re(Zc) equals Rs, with the regulator settled and CLK loaded."""
+"""Closed loop at one trim code, the centre code unless one is given: the motional current is
+stepped until the circuit's fundamental -Re(Zc) equals Rs, with the regulator settled and CLK
+loaded."""
 
+import argparse
 import sys
 
 from .. import spice
@@ -10,10 +12,13 @@ GATE_LEVELS = (0.13, 0.16, 0.19, 0.22, 0.27)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, default=common.CENTRE)
+    code = parser.parse_args().code
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
     currents = [forced.motional_for_gate(volts) for volts in GATE_LEVELS]
-    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=25e-6)
+    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=25e-6, code=code)
     spice.run(corner, "centre", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     for level in found:

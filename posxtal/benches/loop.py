@@ -13,7 +13,7 @@ from .. import describing, pierce, spice
 from . import common, forced, network, regulation
 
 CODES = (0, 16, 31)
-HOLD = 40e-6
+HOLD = 30e-6
 
 
 def step_response(time, current, start, end):
