@@ -11,9 +11,31 @@ XO's trough below 0 V once the gate swing reached 200 mV, so M1 ran in triode at
 its fundamental Gm fell. The sg13_lv_nmos VGS at the regulated 7 uA is only 0.14 V at ff_hot
 (W = 20 um, L = 0.5 um), and the class-C shift takes another 110 mV off the gate's DC level.
 A longer M1 does not help in this kit, because its threshold barely rises with length.
-We moved XO above XI by one NMOS VGS. A follower inside posxtal_rbias makes XS one VGS below
-XO, and the two-way resistor holds XI at XS. The offset is 0.30 V at ff_hot and 0.45 V at
-ss_cold, which keeps M1's VDS above 4 UT and the PMOS load above 0.15 V of headroom.
+We moved XO above XI by one NMOS VGS. A follower inside posxtal_rbias makes XF one VGS below
+XO, and the two-way resistor holds XI at that level. The offset is about 0.3 V at ff_hot and
+0.45 V at ss_cold, which keeps M1's VDS above 4 UT and leaves the PMOS load 0.15 V of headroom.
+
+Follower clipping at XO's troughs
+---------------------------------
+
+The first follower took XO with its swing. XI's DC level sits below the swing's amplitude at
+most corners, so XO's troughs fell below one VGS, the follower cut off and XS rested near 0 V.
+The resistor then pulled XI down with a rectified error, and a forced-sine run drifted with XO
+near ground. A follower on a low-passed XO cannot clip, but an XS without swing breaks the
+balance of the resistor's rectified currents and puts XI about UT ln I0(A/UT), 130 mV, above
+it. The follower now sees XO through a 1 Mohm and 1 pF low pass, and XS takes XF's DC level
+through 1 Mohm and XO's swing through 0.49 pF, so both resistor terminals swing in antiphase
+again.
+
+Power-up with the follower
+--------------------------
+
+With XS one VGS below XO, the resistor's PMOS helpers across XI and XS saw only 0.45 V of VSG
+and XI reached its level after 170 us at tt and 395 us at ss_cold. A one-shot now closes a
+switch from XI to the follower's output for about 30 us after power-up. It is timed by 1.1 nA
+from the resistor's own PMOS mirror into 60 fF and an inverter. Switching to XS instead of XF
+was not enough at ss_cold, because 1 Mohm of RX then charges XI's 16 pF. The power-up now takes
+10 us at tt and 18 us at ss_cold.
 
 Trim bank holder on the open bottom plate
 -----------------------------------------
@@ -47,3 +69,29 @@ The resistor's gates charge at I0/C, about 2 mV/us, so power-up through the main
 took hundreds of microseconds. Two PMOS across the resistor, each gated by the opposite gate
 node, short XI to XS until the gates have charged. A MOS capacitor on the gate nodes was
 dropped, because at ff_hot it leaks 0.8 nA per square micron, more than the replica current.
+
+Clock buffer trip point
+-----------------------
+
+A self-biased inverter starved by PMOS and NMOS mirrors in series left a dead band of up to
+0.3 V, which a 100 to 150 mV input could not cross (28 to 38% duty at tt and ff_hot). With the
+signal running through the self-biased stage, its clipped output moved its own bias and the
+duty ranged from 44 to 56%. The input inverter now takes its trip point from a matched copy with
+input and output tied, which sees no signal, through a 2 Mohm rhigh. A MOS pseudo-resistor
+there passed only 1 fA at -40 C, so 0.2 pA of gate leakage moved the bias by up to 230 mV.
+
+Operating point time
+--------------------
+
+Each operating point of the whole circuit took about 1.2 s and needed gmin and source stepping,
+since the banks' open plates and the bias resistor's nodes carry femtoamps to picoamps. With
+gmin at 1e-15 S the same points take half the time and give the same voltages to 1e-6.
+
+DC preset in the forced-sine benches
+------------------------------------
+
+Applying a 10 MHz motional current at once drives M1's mean current up by the class-C factor,
+and XO collapsed to near ground while the 100 Mohm resistor moved XI over milliseconds. Even a
+100 us ramp of the current left XI 190 mV above XS. The benches now preset the DC level with a
+current into XI toward XS, through a 0.2 us low pass and 2 uS. The preset is released 6 us
+before each measurement window, and afterwards XO drifts by about 1 mV/us.

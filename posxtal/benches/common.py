@@ -20,14 +20,14 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
         "vddio vddio 0 {vddio}",
         "ib 0 ibias dc {ibias}",
         "rib ibias 0 100meg",
-        # The bank's open plates and the bias resistor's nodes carry femtoamps to picoamps, and
-        # gmin at its default of 1e-12 S doubles the operating point's time.
-        ".option gmin=1e-15",
     ]
     if pad_farads is None:
         lines += ["xpinxi xi 0 vdd vddio pin", "xpinxo xo 0 vdd vddio pin"]
     else:
-        lines += [f"cpadxi xi 0 {pad_farads:.4g}", f"cpadxo xo 0 {pad_farads:.4g}"]
+        # The bank's open plates and the bias resistor's nodes carry femtoamps to picoamps, and
+        # gmin at its default of 1e-12 S doubles the operating point's time. The pad cells'
+        # diodes need the default to converge, so only decks without them lower it.
+        lines += [f"cpadxi xi 0 {pad_farads:.4g}", f"cpadxo xo 0 {pad_farads:.4g}", ".option gmin=1e-15"]
     for bit, value in zip((4, 3, 2, 1, 0), bits):
         lines += [f"vt{bit} ts{bit} 0 dc {{{value}*vdd}}", f"rt{bit} ts{bit} t{bit} 1k"]
     if crystal_cp:
