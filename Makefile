@@ -26,9 +26,11 @@ test: netlist
 	signoff run signoff/posxtal.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# the benches at the typical corner, and their figures as a table
+# the benches at the typical corner without mismatch, and their figures as one table
 typical: netlist
-	@for bench in $(BENCHES); do signoff sim signoff/posxtal.toml $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do signoff sim signoff/posxtal.toml $$bench --corner tt --samples 0 || exit 1; done
+	@head -n 2 build/signoff/posxtal.sim.zc/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/posxtal.sim.$$bench/spec/table.md; done
 
 clean:
 	rm -rf build

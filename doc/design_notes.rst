@@ -95,3 +95,21 @@ and XO collapsed to near ground while the 100 Mohm resistor moved XI over millis
 100 us ramp of the current left XI 190 mV above XS. The benches now preset the DC level with a
 current into XI toward XS, through a 0.2 us low pass and 2 uS. The preset is released 6 us
 before each measurement window, and afterwards XO drifts by about 1 mV/us.
+
+Pad cells in the zc operating point
+-----------------------------------
+
+With both sg13g2_IOPadAnalog cells on the pins, the operating point at code 0 failed at ss_hot.
+Gmin stepping, source stepping and the transient fallback all stopped on a timestep too small,
+with or without nodesets and a lower gmin, and each failed point cost minutes. At code 16 the
+same circuit converges. The zc bench now takes each pad as its capacitance, measured by .ac of
+the pad cell at the same corner, for all 32 codes, and runs the pad cells themselves at the
+centre code. It prints -Re(Zc) there both ways so that the difference stays visible.
+
+Critical bias by scaling IBIAS
+------------------------------
+
+Scaling IBIAS down until -Re(Zc) fell to Rs did not work at ff_hot. Leakage keeps the core's
+current above the critical one at code 0, where -Re(Zc) stayed near 74 ohm even at 1 nA of
+IBIAS. The zc and supply_pull benches now take each code's two-port network at a bias near the
+regulated one and replace M1's small-signal gm by the Gm that gives -Re(Zc) = Rs.

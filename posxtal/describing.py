@@ -6,7 +6,7 @@ where the network's -Re(Zc), with Gm in place of the small-signal gm, equals Rs.
 """
 
 import numpy as np
-from scipy import interpolate, optimize, special
+from scipy import optimize, special
 
 from . import pierce
 
@@ -16,24 +16,6 @@ def weak_inversion_gm(amplitude, mean_current, slope_factor, thermal_voltage):
     x = np.asarray(amplitude, dtype=float) / (slope_factor * thermal_voltage)
     ratio = np.where(x > 1e-9, 2 * special.i1e(x) / np.where(x > 1e-9, x, 1) / special.i0e(x), 1.0)
     return mean_current / (slope_factor * thermal_voltage) * ratio
-
-
-class GmTable:
-    """Measured Gm over a grid of amplitudes and mean currents, interpolated in log current."""
-
-    def __init__(self, amplitudes, currents, gm):
-        amplitudes, currents, gm = (np.asarray(v, dtype=float) for v in (amplitudes, currents, gm))
-        if gm.shape != (len(amplitudes), len(currents)):
-            raise ValueError(f"Gm table is {gm.shape}, grid is {len(amplitudes)} x {len(currents)}")
-        if not np.all(np.isfinite(gm)) or np.any(gm <= 0):
-            raise ValueError("Gm table has missing or non-positive entries")
-        self.low, self.high = currents.min(), currents.max()
-        self.spline = interpolate.RectBivariateSpline(amplitudes, np.log(currents), np.log(gm), kx=1, ky=1)
-
-    def __call__(self, amplitude, current):
-        if not self.low <= current <= self.high:
-            raise ValueError(f"current {current:.3g} A lies outside the table's {self.low:.3g} to {self.high:.3g} A")
-        return float(np.exp(self.spline(amplitude, np.log(current))[0, 0]))
 
 
 def needed_gm(y, rs=pierce.RS, gm_high=20e-3):

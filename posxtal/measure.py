@@ -71,17 +71,6 @@ def clean_cycles(time, value, low_rail, high_rail, period, start, tolerance=0.1)
     return count
 
 
-def settle_time(time, value, final, fraction, start=0.0):
-    """Time after start from which value stays within fraction of final."""
-    time, value = _checked(time, value)
-    outside = np.flatnonzero((np.abs(value - final) > abs(final) * fraction) & (time >= start))
-    if len(outside) == 0:
-        return start
-    if outside[-1] == len(time) - 1:
-        raise ValueError("the waveform has not settled by its end")
-    return float(time[outside[-1] + 1]) - start
-
-
 def worst(values, largest=True):
     """The worst of several figures: the largest or the smallest, never a missing one."""
     values = np.asarray(values, dtype=float)

@@ -27,11 +27,6 @@ def zc_from_y(y11, y12, y21, y22):
     return (y11 + y22 + y12 + y21) / (y11 * y22 - y12 * y21)
 
 
-def zc_from_z(z11, z12, z21, z22):
-    """The same from the open-circuit parameters: V1 - V2 for a current into 1 and out of 2."""
-    return z11 - z12 - z21 + z22
-
-
 def zc_with_gm(y11, y12, y21, y22, gm_new):
     """Zc after the gain device's small-signal gm is replaced by gm_new.
 

@@ -36,16 +36,3 @@ def test_crossing_finds_the_falling_amplitude():
     assert describing.crossing(gm, 1e-3 * np.exp(-4), 0.05, 0.4) == pytest.approx(0.2, rel=1e-4)
     with pytest.raises(ValueError):
         describing.crossing(gm, 2e-3, 0.05, 0.4)
-
-
-def test_gm_table_interpolates_and_refuses_outside():
-    amplitudes = [0.1, 0.2, 0.3]
-    currents = [1e-6, 10e-6]
-    gm = [[describing.weak_inversion_gm(a, i, N, UT) for i in currents] for a in amplitudes]
-    table = describing.GmTable(amplitudes, currents, gm)
-    assert table(0.2, 10e-6) == pytest.approx(gm[1][1], rel=1e-6)
-    assert table(0.2, 3e-6) == pytest.approx(describing.weak_inversion_gm(0.2, 3e-6, N, UT), rel=0.02)
-    with pytest.raises(ValueError):
-        table(0.2, 20e-6)
-    with pytest.raises(ValueError):
-        describing.GmTable(amplitudes, currents, [[1.0, np.nan]] * 3)

@@ -61,14 +61,6 @@ def test_clean_cycles_refuse_a_wrong_period():
     assert measure.clean_cycles(time, value, 0.0, 1.2, 2 / F, 0.5 / F) == 0
 
 
-def test_settle_time():
-    time = np.linspace(0, 100e-6, 1001)
-    value = 1 - np.exp(-time / 10e-6)
-    assert measure.settle_time(time, value, 1.0, 0.1) == pytest.approx(10e-6 * np.log(10), rel=0.02)
-    with pytest.raises(ValueError):
-        measure.settle_time(time, value, 2.0, 0.1)
-
-
 def test_worst_in_both_orders():
     assert measure.worst([3.0, 7.0, 5.0]) == 7.0
     assert measure.worst([5.0, 7.0, 3.0][::-1]) == 7.0

@@ -41,12 +41,11 @@ def main():
     spice.run(corner, "loop_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)
-    scale = centre["core_amperes"] / network.startup_current(corner)
+    scale = centre["core_amperes"] / network.startup_current(corner, pad)
     networks = network.admittances(corner, list(CODES), 1e-6 * scale, pad_farads=pad)
 
-    amplitudes = np.array([level.gate_volts for level in found])
-    core = np.array([level.core_amperes for level in found])
-    gm = np.array([regulation.effective_gm(networks[common.CENTRE], level.zc) for level in found])
+    amplitudes, gm = regulation.regulated_gm(networks, found)
+    core = np.interp(amplitudes, [level.gate_volts for level in found], [level.core_amperes for level in found])
     data = spice.table(corner.folder / "forced.txt")
     time, idd = data[:, 0], -data[:, 5]
 
@@ -67,7 +66,7 @@ def main():
         sigma = -volts / (2 * pierce.LM) * resistance_slope * gm_per_amplitude
         gain = volts / (2 * pierce.LM) * resistance_slope * gm_per_current * slope_current
 
-        t, normalised = step_response(time, idd, ends[index - 1] + 0.0, ends[index])
+        t, normalised = step_response(time, idd, ends[index - 1], ends[index])
         omega = np.geomspace(1, 1e7, 400)
         loop = np.array([gain * response(t, normalised, w) / (1j * w + sigma) for w in omega])
         above = np.flatnonzero(np.abs(loop) >= 1)

@@ -43,8 +43,8 @@ def admittances(corner, codes, ibias, name="network", pad_farads=None):
     return result
 
 
-def startup_current(corner):
+def startup_current(corner, pad_farads):
     """Core supply current at 1 uA of IBIAS with no swing."""
-    body = "\n".join([common.fixture(corner), ".control", "set num_threads=1", "op",
+    body = "\n".join([common.fixture(corner, pad_farads=pad_farads), ".control", "set num_threads=1", "op",
                       "let idd = -i(vdd)", 'echo "startup_idd = $&idd"', ".endc"])
     return spice.one(spice.values(spice.run(corner, "startup_op", body)), "startup_idd")

@@ -16,12 +16,31 @@ GATE_LEVELS = (0.10, 0.13, 0.16, 0.19, 0.22, 0.26, 0.31)
 
 
 def effective_gm(y, zc):
-    """The Gm that makes the network's -Re(Zc) equal the measured one."""
+    """The Gm below the network's optimum that makes -Re(Zc) equal the measured one, or None
+    where the measured value lies below what the network gives with no Gm at all."""
 
-    def error(log_gm):
-        return pierce.zc_with_gm(*y, np.exp(log_gm)).real - zc.real
+    def neg_re(log_gm):
+        return -pierce.zc_with_gm(*y, np.exp(log_gm)).real
 
-    return float(np.exp(optimize.brentq(error, np.log(1e-7), np.log(5e-3))))
+    grid = np.linspace(np.log(1e-8), np.log(20e-3), 400)
+    values = np.array([neg_re(g) for g in grid])
+    peak = int(np.argmax(values))
+    target = -zc.real
+    if target <= values[0]:
+        return None
+    if target >= values[peak]:
+        raise RuntimeError(f"measured -Re(Zc) of {target:.1f} ohm exceeds the network's largest, {values[peak]:.1f} ohm")
+    return float(np.exp(optimize.brentq(lambda g: neg_re(g) - target, grid[0], grid[peak])))
+
+
+def regulated_gm(networks, found):
+    """Amplitudes and effective Gm of the levels that lie on the falling side of the crossing."""
+    pairs = [(level.gate_volts, effective_gm(networks[common.CENTRE], level.zc)) for level in found]
+    pairs = [(a, g) for a, g in pairs if g is not None]
+    amplitudes, gm = (np.array(v) for v in zip(*pairs))
+    if len(gm) < 2 or np.any(np.diff(gm) >= 0):
+        raise RuntimeError(f"the regulated Gm does not fall with amplitude: {gm}")
+    return amplitudes, gm
 
 
 def main():
@@ -33,18 +52,15 @@ def main():
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)
 
-    scale = centre["core_amperes"] / network.startup_current(corner)
+    scale = centre["core_amperes"] / network.startup_current(corner, pad)
     networks = network.admittances(corner, list(common.CODES), 1e-6 * scale, pad_farads=pad)
 
-    amplitudes = np.array([level.gate_volts for level in found])
-    gm = np.array([effective_gm(networks[common.CENTRE], level.zc) for level in found])
-    if np.any(np.diff(gm) >= 0):
-        raise RuntimeError(f"the regulated Gm does not fall with amplitude: {gm}")
+    amplitudes, gm = regulated_gm(networks, found)
 
     def gm_of_amplitude(volts):
         return float(np.exp(np.interp(volts, amplitudes, np.log(gm))))
 
-    drains = np.array([level.min_drain_volts for level in found])
+    drains = np.interp(amplitudes, [level.gate_volts for level in found], [level.min_drain_volts for level in found])
     worst_drain = np.inf
     for code in common.CODES:
         y = networks[code]

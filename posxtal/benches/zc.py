@@ -1,8 +1,9 @@
 """Circuit impedance Zc at 10 MHz for every trim code: -Re(Zc) at the start-up bias, and the
 pulling at the critical bias, where the gain device's Gm just gives -Re(Zc) = Rs.
 
-The start-up pass keeps the kit's pad cells. The critical-bias networks take each pad as its
-capacitance measured at this corner, which changes the pin load by well under 0.1%."""
+Both passes take each pad as its capacitance measured at this corner. With both pad cells in,
+the operating point at code 0 does not converge at ss_hot, so the cells themselves are in one
+run at the centre code, whose -Re(Zc) is printed beside the same figure from the capacitance."""
 
 import sys
 
@@ -25,13 +26,11 @@ def ac_lines(tag):
     ]
 
 
-def startup_deck(corner):
+def startup_deck(corner, pad_farads):
     control = ["set num_threads=1"]
     for code in common.CODES:
         control += common.trim_alters(corner, code) + ac_lines("startup")
-    control += [
-        "alter vt4 dc = 0", "alter vt3 dc = 0", "alter vt2 dc = 0", "alter vt1 dc = 0", "alter vt0 dc = 0",
-        "alter vt4 dc = {:.4g}".format(corner.vdd),
+    control += common.trim_alters(corner, common.CENTRE) + [
         "op",
         "let level_xi = v(xi)",
         "let level_xo = v(xo)",
@@ -41,8 +40,14 @@ def startup_deck(corner):
         "let rb = 1m / abs(i(vxa)) / 1e6",
         'echo "rbias_startup_mohm = $&rb"',
     ]
-    return "\n".join([common.fixture(corner), "iac xo xi dc 0 ac 1", common.rbias_probe(), ".option reltol=1e-4",
-                      ".control", *control, ".endc"])
+    return "\n".join([common.fixture(corner, pad_farads=pad_farads), "iac xo xi dc 0 ac 1", common.rbias_probe(),
+                      ".option reltol=1e-4", ".control", *control, ".endc"])
+
+
+def pad_cell_deck(corner):
+    """The centre code with the pad cells themselves."""
+    return "\n".join([common.fixture(corner), "iac xo xi dc 0 ac 1", ".option reltol=1e-4",
+                      ".control", "set num_threads=1", *ac_lines("pad_cells"), ".endc"])
 
 
 def critical(corner, codes, pad_farads, name="zc_network"):
@@ -61,8 +66,9 @@ def critical(corner, codes, pad_farads, name="zc_network"):
 
 def main():
     corner = spice.Corner()
-    found = spice.values(spice.run(corner, "zc_startup", startup_deck(corner)))
     pad = common.pad_capacitance(corner)
+    found = spice.values(spice.run(corner, "zc_startup", startup_deck(corner, pad)))
+    cells = spice.values(spice.run(corner, "zc_pad_cells", pad_cell_deck(corner)))
     startup = np.array(found["startup_re"]) + 1j * np.array(found["startup_im"])
     if len(startup) != 32:
         raise RuntimeError(f"expected 32 start-up points, got {len(startup)}")
@@ -83,6 +89,8 @@ def main():
     print(f"startup_trim_max_step_ppm = {startup_trim['max_step']:.4g}")
     print(f"critical_gm_us = {min(needed) * 1e6:.4g}")
     print(f"critical_gm_us = {max(needed) * 1e6:.4g}")
+    print(f"centre_neg_re_pad_cells_ohm = {-spice.one(cells, 'pad_cells_re'):.4g}")
+    print(f"centre_neg_re_pad_capacitance_ohm = {-startup[common.CENTRE].real:.4g}")
     print(f"rbias_startup_mohm = {spice.one(found, 'rbias_startup_mohm'):.4g}")
     return 0
 
