@@ -113,3 +113,20 @@ Scaling IBIAS down until -Re(Zc) fell to Rs did not work at ff_hot. Leakage keep
 current above the critical one at code 0, where -Re(Zc) stayed near 74 ohm even at 1 nA of
 IBIAS. The zc and supply_pull benches now take each code's two-port network at a bias near the
 regulated one and replace M1's small-signal gm by the Gm that gives -Re(Zc) = Rs.
+
+Open after the first cut
+------------------------
+
+These failures are known and listed in signoff/pending, with their best figures there.
+
+* The centre code regulates at 138 mV at the ss process (27 C, 1.2 V) against 184 mV at tt.
+  The regulator's gain G, the relative current change per relative amplitude change, came out
+  near 6 to 14 instead of the 30 that the budget asks for, so the amplitude follows the current
+  that each corner needs. The OTA needs more gain between the detector and VCTL.
+* The core draws 10.6 uA at the ff process (27 C, 1.2 V) for the same reason.
+* The duty cycle spreads to 3 sigma of about 70% at ss_cold. The mismatch samples count from
+  10 us, before the buffer's trip node has settled from the start of the run, and the
+  nominal runs give 48.0 to 52.8% over the corners.
+* The open bottom plates of the trim banks swing down to -0.34 V at ss_cold in the osc bench.
+  They are held only by leakage, so they keep the charge that the kick and the DC preset give
+  them, and the level that the leakage sets is reached only over seconds.

@@ -89,6 +89,11 @@ finding, what we changed, and the test or bench figure that covers it.
        leaves about 139 mV at code 31 when cold, and no row runs a cold part with low rppd
        and mismatch.
      - high
-     - The amplitude is centred near 178 mV at 27 C by the threshold resistor. A row for a
-       cold part with low rppd at code 31 with mismatch is not built yet.
-     - Listed in signoff/pending.
+     - The amplitude is centred near 184 mV at tt by the threshold resistor. The cold case was
+       run once outside CI at ff process, res bcs, -40 C, 1.32 V and code 31, and gave 215 mV
+       without mismatch, because the low regulator gain raises the amplitude with the current
+       that code 31 needs. The case does hold at the ss corners for another reason: the centre
+       code regulates at 138 mV at ss, 27 C, so the row regulated_amplitude stays open.
+     - The bench ``cold_amplitude`` (``signoff sim signoff/posxtal.toml cold_amplitude --corner
+       ff_hot --at temp=-40``), run without mismatch samples, and ``regulation.amplitude_mv``
+       at every corner.

@@ -34,12 +34,21 @@ def effective_gm(y, zc):
 
 
 def regulated_gm(networks, found):
-    """Amplitudes and effective Gm of the levels that lie on the falling side of the crossing."""
-    pairs = [(level.gate_volts, effective_gm(networks[common.CENTRE], level.zc)) for level in found]
-    pairs = [(a, g) for a, g in pairs if g is not None]
+    """Amplitudes and effective Gm of the levels up to the first one past the crossing.
+
+    Levels further out hold -Re(Zc) near the network's loss, where the Gm that matches it is
+    ill-defined, so they are left out."""
+    pairs = []
+    for level in found:
+        gm = effective_gm(networks[common.CENTRE], level.zc)
+        if gm is None or (pairs and gm >= pairs[-1][1]):
+            break
+        pairs.append((level.gate_volts, gm))
+        if -level.zc.real < pierce.RS:
+            break
+    if len(pairs) < 2:
+        raise RuntimeError(f"fewer than two levels give a falling regulated Gm: {pairs}")
     amplitudes, gm = (np.array(v) for v in zip(*pairs))
-    if len(gm) < 2 or np.any(np.diff(gm) >= 0):
-        raise RuntimeError(f"the regulated Gm does not fall with amplitude: {gm}")
     return amplitudes, gm
 
 

@@ -22,7 +22,33 @@ gives the clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic (xschem netlists with estimated wire loads), from
+`signoff sim signoff/posxtal.toml BENCH --corner CORNER` runs of the benches on this commit's
+circuit; the whole `signoff run` is the CI job's. Rows that are missed or not measured stay open
+in `signoff/pending`, with their reasons.
+
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| -Re(Zc) at start-up, worst code (at least 200 ohm) | 353.5 | 315.6 | 217.6 | 378.5 |
+| Trim range at critical Gm (at least 70 ppm) | 86.2 | 82.4 | 82.4 | 89.8 |
+| Largest trim step (at most 8 ppm) | 5.42 | 5.27 | 5.27 | 5.53 |
+| Trim monotonic (1) | 1 | 1 | 1 | 1 |
+| Bias ready after power-up (at most 100 us) | 9.9 | 18.2 | 17.8 | 29.0 |
+| Regulated gate amplitude over codes (150 to 350 mV) | 166 to 185 | 95 to 103, missed | not measured | 299 to 333 |
+| Crystal drive, worst code (at most 8 uW) | 1.54 | 0.59 | not measured | 4.21 |
+| Centre-code amplitude at 1.2 V, 27 C (mV) | 183.6 | 138.1 | 138.1 | 238.3 |
+| Core current at 1.2 V, 27 C (at most 10 uA) | 8.67 | 7.62 | 7.62 | 10.59, missed |
+| Supply current at 1.2 V, 27 C (at most 40 uA) | 27.3 | 24.1 | 24.1 | 34.2 |
+| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | 102.7 | not measured | not measured | |
+| Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
+| Duty cycle, nominal (45 to 55%) | 51.4 | 52.8 | 52.2 | 48.0 |
+| Supply pulling, stretch (at most 1 ppm) | 0.0001 | | | |
+
+The ss_cold and ss_hot columns of the 1.2 V, 27 C rows are the same circuit at the same
+conditions, since only temperature and supply tell those corners apart. The duty cycle with
+mismatch reaches 69.7% at 3 sigma at ss_cold, and the supply pulling holds the IBIAS scale
+of its network runs, so it leaves out the regulated point's own shift with the supply. The
+Verilog-A model, the start-up rows and the core layout are not built yet.
 
 ## Running it
 
