@@ -32,8 +32,8 @@ finding, what we changed, and the test or bench figure that covers it.
    * - 3
      - Power-up through a saturating resistor takes 0.6 to 1.5 ms against the 100 us row.
      - high
-     - A one-shot timed from IBIAS closes a switch between XI and the resistor's own
-       equilibrium node XS for about 30 us after power-up.
+     - A one-shot timed from IBIAS closes a switch between XI and the follower's output XF,
+       the DC level at which the resistor holds XI, for about 30 us after power-up.
      - ``powerup.bias_ready_us`` at every corner. The start-up on the model is not built yet
        and is listed in signoff/pending.
    * - 4
