@@ -34,15 +34,19 @@ in `signoff/pending`, with their reasons.
 | Largest trim step (at most 8 ppm) | 5.42 | 5.27 | 5.27 | 5.53 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
 | Bias ready after power-up (at most 100 us) | 9.9 | 18.2 | 17.8 | 29.0 |
-| Regulated gate amplitude over codes (150 to 350 mV) | 166 to 185 | 95 to 103, missed | not measured | 299 to 333 |
-| Crystal drive, worst code (at most 8 uW) | 1.54 | 0.59 | not measured | 4.21 |
+| Regulated gate amplitude over codes (150 to 350 mV) | not measured | 95 to 103, missed | not measured | 299 to 333 |
+| Crystal drive, worst code (at most 8 uW) | not measured | 0.59 | not measured | 4.21 |
 | Centre-code amplitude at 1.2 V, 27 C (mV) | 183.6 | 138.1 | 138.1 | 238.3 |
 | Core current at 1.2 V, 27 C (at most 10 uA) | 8.67 | 7.62 | 7.62 | 10.59, missed |
 | Supply current at 1.2 V, 27 C (at most 40 uA) | 27.3 | 24.1 | 24.1 | 34.2 |
-| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | 102.7 | not measured | not measured | |
+| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | see below | not measured | not measured | see below |
 | Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
 | Duty cycle, nominal (45 to 55%) | 51.4 | 52.8 | 52.2 | 48.0 |
 | Supply pulling, stretch (at most 1 ppm) | 0.0001 | | | |
+
+An earlier version of the regulation and loop benches, which kept every forced level, gave
+166 to 185 mV, 1.54 uW and 102.7 deg at tt. The present version drops levels whose regulated
+Gm does not fall, and at tt it keeps too few of them, so those figures are not measured there.
 
 The ss_cold and ss_hot columns of the 1.2 V, 27 C rows are the same circuit at the same
 conditions, since only temperature and supply tell those corners apart. The duty cycle with
