@@ -130,3 +130,6 @@ These failures are known and listed in signoff/pending, with their best figures 
 * The open bottom plates of the trim banks swing down to -0.34 V at ss_cold in the osc bench.
   They are held only by leakage, so they keep the charge that the kick and the DC preset give
   them, and the level that the leakage sets is reached only over seconds.
+* The centre amplitude spreads with mismatch to a sigma of about 15 mV over 12 samples at tt
+  (150 to 209 mV), so its 3 sigma low end is about 135 mV. The detector, its twin and the OTA
+  pair are small devices, and the low regulator gain passes their offsets on to the amplitude.

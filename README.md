@@ -37,6 +37,7 @@ in `signoff/pending`, with their reasons.
 | Regulated gate amplitude over codes (150 to 350 mV) | not measured | 95 to 103, missed | not measured | 299 to 333 |
 | Crystal drive, worst code (at most 8 uW) | not measured | 0.59 | not measured | 4.21 |
 | Centre-code amplitude at 1.2 V, 27 C (mV) | 183.6 | 138.1 | 138.1 | 238.3 |
+| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 135 to 227, missed | | | |
 | Core current at 1.2 V, 27 C (at most 10 uA) | 8.67 | 7.62 | 7.62 | 10.59, missed |
 | Supply current at 1.2 V, 27 C (at most 40 uA) | 27.3 | 24.1 | 24.1 | 34.2 |
 | Loop phase margin, codes 0, 16, 31 (at least 45 deg) | see below | not measured | not measured | see below |
