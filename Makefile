@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := posxtal_gain posxtal_rbias posxtal_reg posxtal_bank posxtal_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-BENCHES := zc regulation centre osc powerup loop supply_pull
+BENCHES := regulator zc regulation centre osc powerup loop supply_pull
 
-.PHONY: all netlist test typical clean
+.PHONY: all netlist test rules typical clean
 
 all: typical
 
@@ -20,14 +20,23 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.xschem > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
-# pytest, then the whole sign-off, then what stays open
-test: netlist
+include layout/layout.mk
+
+# the kit rules that we measure ourselves on the drawn core
+rules: build/layout/posxtal_core.gds
+	$(PYTHON) -m posxtal.rules $<
+
+# pytest and our rule script, then the whole sign-off of both configurations, then what stays open
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/posxtal.toml; status=$$?; \
+	$(MAKE) rules
+	status=0; \
+	signoff run signoff/posxtal_core.toml || status=1; \
+	signoff run signoff/posxtal.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the benches at the typical corner without mismatch, and their figures as one table
-typical: netlist
+typical: netlist layout
 	@for bench in $(BENCHES); do signoff sim signoff/posxtal.toml $$bench --corner tt --samples 0 || exit 1; done
 	@head -n 2 build/signoff/posxtal.sim.zc/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/posxtal.sim.$$bench/spec/table.md; done

@@ -1,48 +1,68 @@
 CPU cost of the benches
 =======================
 
-The figures below are seconds for one run of each bench, one ngspice thread each, read from the
-file times of the run folders of ``signoff sim`` runs with five to six runs sharing this
-machine's 8 cores. They are the cost per corner that the CI budget rests on.
+The figures below come from one ``signoff run signoff/posxtal.toml`` and one ``signoff run
+signoff/posxtal_core.toml`` in the working tree of this commit, on this machine's 8 cores, one
+ngspice thread a run. A run's seconds are read from the file times of its folder. The whole
+posxtal run took 40 minutes of wall time and 293 minutes of user time, and the core's run
+4.4 minutes and 5.2 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Method
-     - Figures
-     - Seconds per corner
-   * - zc
-     - Start-up .ac for 32 codes with the pads as capacitance, the pad cells at the centre code,
-       and each code's two-port network at a bias near the regulated one
-     - neg_re_ohm (32), trim_range_ppm, trim_max_step_ppm, trim_monotonic
-     - 66 to 145
-   * - regulation
-     - One forced-sine run of seven levels at the centre code, then each code's network
-     - amplitude_mv, drive_uw (32 each), min_vds_mv
-     - 950 to 1020
-   * - centre
-     - Forced-sine run of five levels at the centre code, at 1.2 V and 27 C
-     - amplitude_mv, core_current_ua, supply_current_ua, min_vds_mv
-     - 770 to 1230, and 12 mismatch samples at tt
+     - Runs
+     - Seconds per run
+     - CPU minutes
    * - osc
-     - Whole circuit with the bench crystal kicked to 180 mV, 33 us (15 us in mismatch samples)
-     - clean_cycles, duty_pct
-     - 190 to 210, and 150 for each of 20 mismatch samples
+     - Set-point run of the gain stage and regulator, the centre code's network, then the whole
+       circuit with the crystal kicked to the set point, 33 us (15 us and a coarser set point
+       in mismatch samples)
+     - 4 + 80 samples
+     - 87 on average
+     - 122
+   * - centre
+     - Set-point run, then five forced-sine levels around it at the centre code, 1.2 V and
+       27 C (three levels in mismatch samples)
+     - 4 + 12 samples
+     - 325 on average
+     - 87
+   * - loop
+     - Set-point run, five forced-sine levels, networks at codes 0, 16 and 31, and the core
+       current's step response
+     - 4
+     - 591
+     - 39
+   * - regulation
+     - Set-point run, five forced-sine levels, then each code's network
+     - 4
+     - 590
+     - 39
+   * - zc
+     - Start-up .ac for 32 codes with the pads as capacitance, and each code's two-port network
+       at a bias near the regulated one
+     - 4, and 4 more for the planted trim fault
+     - 50
+     - 7
    * - powerup
      - 10 us ramp of supplies, bias and trim, 2 ms, motional branch left out
-     - bias_ready_us
-     - 23
-   * - loop
-     - The forced-sine levels, networks at codes 0, 16 and 31, and the core current's step
-       response
-     - phase_margin_deg (3)
-     - about 1070
+     - 4
+     - 8
+     - 0.5
    * - supply_pull
      - Centre-code network at 1.08 and 1.32 V
-     - supply_pulling_ppm
-     - 13
+     - 4
+     - 7
+     - 0.5
+   * - core_zc (posxtal_core)
+     - Extracted core with the pad cells and two cap_cmim loads, one .ac each
+     - 4
+     - about 60
+     - 4
 
-The forced-sine benches dominate. A whole run holds 16 centre runs, 84 osc runs and 4 each of
-regulation and loop, about 570 CPU minutes at these figures, so it needs about 70 minutes on
-8 cores, more than the 30 minutes we aim at and inside CI's 120.
+The whole of ``.ci/run`` is therefore near 300 CPU minutes, twice the 150 that a two-core CI
+machine allows, and mismatch samples of osc and centre take 70% of it. With the extracted core
+in place of the schematic one, the forced-sine runs of centre had not finished after 10 minutes,
+twice their schematic time, when the run was stopped, which is why signoff/posxtal.toml still
+simulates the schematic core. Both stay open in signoff/pending.

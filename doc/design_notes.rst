@@ -114,22 +114,103 @@ current above the critical one at code 0, where -Re(Zc) stayed near 74 ohm even 
 IBIAS. The zc and supply_pull benches now take each code's two-port network at a bias near the
 regulated one and replace M1's small-signal gm by the Gm that gives -Re(Zc) = Rs.
 
-Open after the first cut
-------------------------
+Threshold mirror of unequal devices
+-----------------------------------
+
+The regulator's threshold current came from a 0.4/2 um NMOS beside the 4/2 um NB diode. A DC
+run of the two alone gave ratios of 0.059, 0.106 and 0.153 at ss_cold, tt and ff_hot, and the
+buffer's 16/2 um sink carried 9 to 11.5 times the diode's current instead of 4. sg13_lv devices
+of different width do not mirror by their width. Every mirror is now a count of identical units
+(NMOS 1u/20u, PMOS 2u/10u in the regulator), and the ratio holds within 0.105 to 0.113.
+
+Gate leakage of MOS capacitors
+------------------------------
+
+With the new mirrors the zero-swing threshold still read 7 mV high at ff_hot. The detector diode
+carried 20 nA more than its twin, which came through the gate oxide of the DETP filter, a
+10/10 um PMOS with 1.1 V across it. The filter is now a 0.5 pF MIM capacitor, and no MOS
+capacitor in the regulator has more than 0.5 V across its oxide.
+
+OTA output in triode at ff_hot
+------------------------------
+
+A VR diode of the old 4/2 um geometry sits at 70 mV at ff_hot, so VCTL, which balances near it,
+left the OTA's NMOS output device in triode and the OTA's gain fell to 10 to 16. The control
+device, its VR diode and the OTA's mirror load are now the long 1u/20u unit, which puts VR near
+0.16 V at ff_hot, and the load's diode is sized so that its drain sits near VR when VCTL does.
+At ff_hot and low current VCTL still falls to about 80 mV, which remains open.
+
+Power-up one-shot after the bias change
+---------------------------------------
+
+Moving the NB diode to long units raised NB by 45 mV, which doubled the current of the bias
+resistor's NB stack and shortened its one-shot. The preset switch then opened before XI reached
+the level that M1 needs, and at ss_cold the core reached its start-up current after 177 us.
+The stack is now four NB units in series, and power-up takes 20 us at ss_cold.
+
+Open bank plates below VSS
+--------------------------
+
+An open bottom plate held only by leakage keeps the charge that the kick and the DC preset give
+it, and osc saw -0.3 V at ss_cold, where the series NMOS conducts on the troughs. The pull-up
+from the switch's middle node is now a diode-connected NMOS, which sets the open plate near
+VDD - VT at the operating point and conducts only a little on the troughs. osc now sees the
+lowest open plate at 0.56 V at ss_cold.
+
+A dead core counted as clean
+----------------------------
+
+A crystal pre-charged to 180 mV rings for milliseconds with a dead core, and the buffer is
+AC-coupled, so osc counted about 230 clean cycles whatever M1 did. With the energy balance in
+the count, the first osc run at tt showed the core absorbing (-14 ohm) at the start of the count,
+because the regulator had wound VCTL up during the kick and then down again. The bench now
+starts the crystal at the set point with VCTL held there until the kick is done.
+
+Reference frequency of the forced sine
+--------------------------------------
+
+Re(Zc) from a forced-sine window is the small part of a mostly reactive impedance near
+1.8 kohm, so the reference phase must follow the source exactly. Taking the fundamental at
+9.998 MHz against a source at 9.998085 MHz rotates the phase by 0.05 rad at 90 us and moved
+-Re(Zc) from 97 to 11 ohm. The benches use pierce.FS for both.
+
+Forced-sine levels with a high regulator gain
+---------------------------------------------
+
+With G near 60, the regulated core current changes by a factor near e over 2% of amplitude, so
+between two forced levels 2% apart the core goes from near its start-up current to almost off,
+and -Re(Zc) from 97 to -3 ohm. The crossing's amplitude is still well defined, but the current
+there, interpolated in its logarithm, is not. The levels also settle slowly, because the
+regulator's time constant is 15 to 28 us.
+
+Extracted core and the operating point
+--------------------------------------
+
+On the extracted core each operating point took about 10 s, three quarters of it in plain
+Newton iterations from zero that never converge before gmin stepping takes over, and zc took
+13 minutes a corner. The fixture now sets noopiter, which starts with gmin stepping and gives
+the same voltages in 2.4 s. With the pad cells in, gmin and source stepping fail at ss_hot and
+the transient fallback stops with XO at the rail, which read -135 ohm in core_zc. A nodeset of
+XI and XO near their expected levels lets plain Newton converge there in one step.
+
+Planted faults that the checks cannot see
+-----------------------------------------
+
+Every transistor of the core is drawn in its own guard ring, so removing the ring of M1 leaves
+its N+ area 5.4 um from the nearest tie, and removing every ring in M1's row leaves 15.7 um. No
+single tie near M1 can break LU.b. The planted layout fault is instead every transistor drawn
+without its ring, which leaves N+ areas far beyond 20 um of a tie. Likewise, a 16-unit branch
+drawn with 15 units keeps the trim monotonic at every corner, because the open branches' plate
+and switch capacitance still makes code 16 the larger load. The planted circuit fault draws the
+branch with 14 units, which reverses the step from code 15 to 16 at tt and ss_hot.
+
+Open after the second cut
+-------------------------
 
 These failures are known and listed in signoff/pending, with their best figures there.
 
-* The centre code regulates at 138 mV at the ss process (27 C, 1.2 V) against 184 mV at tt.
-  The regulator's gain G, the relative current change per relative amplitude change, came out
-  near 6 to 14 instead of the 30 that the budget asks for, so the amplitude follows the current
-  that each corner needs. The OTA needs more gain between the detector and VCTL.
-* The core draws 10.6 uA at the ff process (27 C, 1.2 V) for the same reason.
-* The duty cycle spreads to 3 sigma of about 70% at ss_cold. The mismatch samples count from
-  10 us, before the buffer's trip node has settled from the start of the run, and the
-  nominal runs give 48.0 to 52.8% over the corners.
-* The open bottom plates of the trim banks swing down to -0.34 V at ss_cold in the osc bench.
-  They are held only by leakage, so they keep the charge that the kick and the DC preset give
-  them, and the level that the leakage sets is reached only over seconds.
-* The centre amplitude spreads with mismatch to a sigma of about 15 mV over 12 samples at tt
-  (150 to 209 mV), so its 3 sigma low end is about 135 mV. The detector, its twin and the OTA
-  pair are small devices, and the low regulator gain passes their offsets on to the amplitude.
+* G falls below 30 at ff_hot at low current (R2 of the design review).
+* At ss_cold the osc bench loses XO's DC level within 30 us of the preset: XO falls to 0.16 V
+  with XI near 0.19 V, M1 runs in triode at the troughs and the core absorbs energy. The DC
+  preset of XI is not a good stand-in for the bias resistor's millisecond settling there.
+* The operating point with both pad cells does not converge at ss_hot.

@@ -2,8 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working by hand
-arithmetic on concrete cases. A second review of the plan added one case. The table keeps each
-finding, what we changed, and the test or bench figure that covers it.
+arithmetic on concrete cases. A second review of the plan added one case (12). After the first
+cut, its benches and short probe decks found the cases 13 to 22. The regulator and bias were
+then redesigned, and one reviewer who had no part in the redesign ran it at the four corners with
+its own decks (settled static curves, small-signal runs, 16 mismatch samples at tt, power-up)
+before it was built into the benches. Its findings are R1 to R7. The table keeps each finding,
+what we changed, and the test or bench figure that covers it. Where a finding is still open,
+the row says so and signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +102,133 @@ finding, what we changed, and the test or bench figure that covers it.
      - The bench ``cold_amplitude`` (``signoff sim signoff/posxtal.toml cold_amplitude --corner
        ff_hot --at temp=-40``), run without mismatch samples, and ``regulation.amplitude_mv``
        at every corner.
+   * - 13
+     - The regulator's set point tracked the process. The threshold current came from a
+       0.4/2 um device mirrored off a 4/2 um diode, whose ratio was 0.059 at ss_cold, 0.106 at
+       tt and 0.153 at ff_hot, so DETP - TW at zero swing was 46, 85 and 131 mV.
+     - high
+     - Every mirror is built of unit devices with the ratio set by count: an NMOS unit of
+       1u/20u (NB diode 10 units, threshold 1, start-up limit 24, control device 16) and a
+       PMOS unit of 2u/10u in the regulator. The threshold current over IBIAS is now 0.105 to
+       0.113 over the corners.
+     - ``regulator.threshold_ratio`` at every corner.
+   * - 14
+     - The loop gain G was 13 at tt and 4.6 at ff_hot, with the OTA's output device in triode
+       at ff_hot, where VCTL sat far below VR.
+     - high
+     - A 0.4 uA tail, an 8/4 um PMOS pair in weak inversion, an 18 Mohm rhigh to VR, and a
+       mirror load and VR diode built of the control device's unit, so that VCTL balances near
+       VR. G is 58 at tt and 41 at ff_hot between the set-point levels around 8 uA. See R2 for
+       ff_hot at low current, which is still open.
+     - ``regulator.regulator_gain`` and ``loop.regulator_gain`` at every corner.
+   * - 15
+     - Pad leakage against the 100 Mohm resistor (+2.2 nA at ff_hot, -0.4 nA at ss_hot), and no
+       operating point with both pad cells at ss_hot.
+     - high
+     - Open. The DC benches still take each pad as its capacitance, and the operating point
+       with both cells still fails at ss_hot, now at code 16 as well.
+     - signoff/pending, row ``zc_pad_cells``.
+   * - 16
+     - The function rows could not fail. A crystal pre-charged to 180 mV rings for milliseconds
+       with a dead core, so osc counted about 230 clean cycles whatever M1 did.
+     - high
+     - A cycle counts only while the core sustains the crystal: the resistance that the core
+       presents to the motional branch over that cycle, from the energy balance, must lie
+       between Rs/4 and 4 Rs. A dead core gives a negative value. ``tests/test_measure.py``
+       checks the count on synthetic waveforms, where an absorbing core gives no clean cycle.
+     - ``osc.clean_cycles`` and ``osc.sustained_neg_re_ohm`` at every corner.
+   * - 17
+     - osc measured at the wrong state: every corner started at 180 mV, and the regulator was
+       still slewing in the mismatch samples' window.
+     - high
+     - osc runs the gain stage and regulator alone first to find this corner's set point and
+       VCTL there, kicks the crystal to that amplitude, and holds VCTL at that value while the
+       kick builds the swing. Mismatch samples use a coarser, shorter set-point run.
+     - ``osc.predicted_gate_mv``, ``osc.vctl_drift_mv`` and ``osc.trip_drift_mv`` at every
+       corner.
+   * - 18
+     - The buffer's current limits were inactive, both in triode.
+     - medium
+     - The input inverter and its replica are limited at the bottom by eight NB units each,
+       0.8 uA, saturated at every corner, and the top limit was removed.
+     - ``osc.duty_pct`` with mismatch at every corner.
+   * - 19
+     - regulation and loop inverted every level with one network, taken at the centre
+       crossing's current.
+     - medium
+     - Open. Each code's network is still taken at one bias near the regulated one.
+     - signoff/pending, row ``network_bias``.
+   * - 20
+     - Trap at 8 ns with linear interpolation read a capacitor's impedance 2.3% low, so
+       forced-sine -Re(Zc) read 3 to 5% low.
+     - medium
+     - The measuring windows are integrated at 2 ns, forced by a source whose PWL corners fall
+       every 2 ns inside them, and the fundamental is taken through a cubic spline of the
+       simulator's own points.
+     - ``tests/test_measure.py`` (ten points a period read within 0.1%).
+   * - 21
+     - An open bank plate kept its charge history and swung to about -0.93 of the pin's
+       amplitude, so the series NMOS conducted on the troughs (-0.34 V at ss_cold in osc).
+     - high
+     - The pull-up from the switch's middle node is now a diode-connected NMOS, so an open
+       plate rests near VDD - VT and its troughs stay above VSS. We kept the NMOS pair rather
+       than transmission gates, from the first review's case 8.
+     - ``osc.open_plate_min_mv`` at every corner.
+   * - 22
+     - Start-up -Re(Zc) was 217.6 ohm at ss_hot, 9% over the limit, before the drawn core adds
+       its capacitance.
+     - medium
+     - The start-up limit is 24 units, 2.4 uA, so the core starts at 50 to 55 uA.
+     - ``zc.neg_re_ohm`` at every corner (231 ohm at ss_hot).
+   * - 23
+     - Case 12 of the second review (-40 C, code 31, low rppd, with mismatch) ran outside CI.
+     - medium
+     - Open. The bench ``cold_amplitude`` exists in signoff/posxtal.toml but is not a row of
+       CI yet, because its mismatch samples would cost about 55 CPU minutes at today's centre
+       bench.
+     - signoff/pending, row ``cold_amplitude_row``.
+   * - R1
+     - The proposal's static curves were averaged at 36 to 40 us, while the regulator settles
+       with a time constant of 15 to 28 us. Settled, G at ff_hot is 10 to 35 and at ss_cold 86
+       to 224.
+     - medium
+     - Open in part. The set-point runs still settle each level for 36 us (26 us in the coarse
+       run), and G is printed from them.
+     - ``regulator.regulator_gain``, signoff/pending row ``regulator_gain``.
+   * - R2
+     - G below 30 at ff_hot at low current: 10 at code 0 (3.3 uA, 197.5 mV) and 19 to 23 at
+       8 uA, because VCTL sits at 79 mV, below VR, where the OTA's output device is in triode.
+       The amplitude over codes still stays at 183 to 198 mV.
+     - medium
+     - Open. VCTL's range must move up at ff_hot, for example by a level shift before the
+       control device, without losing start-up current at ss_hot.
+     - signoff/pending row ``regulator_gain``.
+   * - R3
+     - Power-up at ss_cold took 176 us with the proposal's bias resistor, because the preset
+       switch opened before XI reached the level that M1 needs.
+     - medium
+     - The resistor's NB stack is four units in series, which times the one-shot as before.
+     - ``powerup.bias_ready_us`` at every corner (20 us at ss_cold).
+   * - R4
+     - The regulator's time constant is 19 to 25 us at ss_cold, above the plan's 20 us, and
+       the PMOS capacitors CV and CDP sit in depletion (0.08 and 0.16 pF).
+     - low
+     - CDP is now a 0.5 pF MIM capacitor. CV is kept, and MC's 0.95 pF gate sets the pole.
+     - ``loop.phase_margin_deg`` at every corner.
+   * - R5
+     - The set amplitude rises with temperature, 0.22 mV/K at ss, and ss_cold code 31 with
+       3 sigma of mismatch leaves about 4 mV above 150 mV.
+     - low
+     - None yet. The row holds.
+     - ``regulation.amplitude_mv`` and ``centre.amplitude_mv`` with mismatch.
+   * - R6
+     - The regulator and bias take about 1.3 uA, against 0.6 uA in the budget.
+     - low
+     - The budget is updated. The core stays under 10 uA at the centre code.
+     - ``centre.core_current_ua`` at every process.
+   * - R7
+     - Start-up -Re(Zc) at ss_hot, code 31, cap wcs, is 232 ohm after switch loss, 1% over the
+       230 ohm target.
+     - low
+     - Any fix for R2 must keep 49 uA or more at ss_hot.
+     - ``zc.neg_re_ohm`` at every corner.

@@ -1,6 +1,7 @@
 """Measurements on simulated waveforms."""
 
 import numpy as np
+from scipy import interpolate
 
 
 def _checked(time, value):
@@ -22,7 +23,14 @@ def fundamental(time, value, frequency, start, stop):
         raise ValueError("the window holds no whole period inside the waveform")
     stop = start + periods / frequency
     grid = np.linspace(start, stop, int(periods * 200) + 1)
-    sampled = np.interp(grid, time, value)
+    # cubic through the simulator's own points, since a straight line between steps of a
+    # tenth of a period reads the amplitude about 1% low
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    near = slice(max(inside[0] - 2, 0), min(inside[-1] + 3, len(time))) if len(inside) else slice(0, len(time))
+    if len(time[near]) >= 4:
+        sampled = interpolate.CubicSpline(time[near], value[near])(grid)
+    else:
+        sampled = np.interp(grid, time, value)
     phase = np.exp(-2j * np.pi * frequency * grid)
     return 2 * np.trapezoid(sampled * phase, grid) / (stop - start)
 
@@ -52,9 +60,30 @@ def duty_cycle(time, value, level, start):
     return 100 * float(np.mean(highs))
 
 
-def clean_cycles(time, value, low_rail, high_rail, period, start, tolerance=0.1):
+def delivered_resistance(time, voltage, current, start, stop):
+    """Resistance that the circuit presents to a branch over one window, from the energy balance:
+    the mean of voltage times current over the mean of current squared. The current flows through
+    the branch from the voltage's positive node, so a circuit that feeds the branch gives a
+    positive value, one that takes energy from it a negative value."""
+    time, voltage = _checked(time, voltage)
+    _, current = _checked(time, current)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise ValueError("the window lies outside the waveform")
+    grid = np.linspace(start, stop, 401)
+    v, i = np.interp(grid, time, voltage), np.interp(grid, time, current)
+    power = np.trapezoid(v * i, grid)
+    square = np.trapezoid(i * i, grid)
+    if square <= 0:
+        raise ValueError("no current in the window")
+    return float(power / square)
+
+
+def clean_cycles(time, value, low_rail, high_rail, period, start, tolerance=0.1, sustained=None):
     """Count of the periods after start whose swing reaches within tolerance of both rails
-    and whose length is within tolerance of period. Counting stops at the first bad cycle."""
+    and whose length is within tolerance of period. Counting stops at the first bad cycle.
+
+    sustained, when given, is a function of a period's start and end that says whether the
+    core kept the crystal going over it; a period where it did not ends the count."""
     swing = high_rail - low_rail
     middle = low_rail + swing / 2
     rise = crossings(time, value, middle, True)
@@ -66,6 +95,8 @@ def clean_cycles(time, value, low_rail, high_rail, period, start, tolerance=0.1)
         good_length = abs((second - first) - period) <= tolerance * period
         good_swing = inside.max() >= high_rail - tolerance * swing and inside.min() <= low_rail + tolerance * swing
         if not (good_length and good_swing):
+            break
+        if sustained is not None and not sustained(first, second):
             break
         count += 1
     return count

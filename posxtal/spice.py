@@ -32,7 +32,7 @@ class Corner:
         self.vddio = float(environment.get("SIGNOFF_VDDIO", 3.3))
 
 
-def run(corner, name, body, title=None):
+def run(corner, name, body, title=None, includes=()):
     """Run one deck in the corner's folder. Returns the log's text; any ngspice error raises."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
@@ -40,6 +40,7 @@ def run(corner, name, body, title=None):
         title or f"posxtal {name}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
+        *[f'.include "{path}"' for path in includes],
         f'.include "{ROOT}/spice/posxtal.spice"',
         f'.include "{ROOT}/benches/pins.spice"',
         body,
@@ -71,11 +72,16 @@ def one(found, name):
 
 
 def table(path):
-    """Columns of a wrdata file as a 2-D array (time or frequency first)."""
+    """Columns of a wrdata file as a 2-D array (time or frequency first).
+
+    Steps forced by closely spaced breakpoints can print the same time twice at wrdata's
+    precision, so a row that repeats the previous time is dropped. Time that runs backwards
+    is left for the measurements to refuse."""
     data = np.loadtxt(path, ndmin=2)
     if data.size == 0:
         raise RuntimeError(f"{path} holds no data")
-    return data
+    keep = np.concatenate([[True], np.diff(data[:, 0]) != 0])
+    return data[keep]
 
 
 def code_bits(code):

@@ -84,3 +84,50 @@ def test_garbled_waveforms_fail():
         measure.duty_cycle(time, broken, 0.0, 0)
     with pytest.raises(ValueError):
         measure.fundamental(time[::-1], value, F, 0, 5 / F)
+
+
+def branch(resistance, reactance=800.0, cycles=40, points=200, amperes=20e-6):
+    """Voltage across a branch and its current, for a circuit that presents resistance to it."""
+    time = np.linspace(0, cycles / F, cycles * points + 1)
+    current = amperes * np.sin(2 * np.pi * F * time)
+    voltage = resistance * current + reactance * amperes * np.cos(2 * np.pi * F * time)
+    return time, voltage, current
+
+
+@pytest.mark.parametrize("resistance", [50.0, 120.0, -8.0])
+def test_delivered_resistance_of_known_branch(resistance):
+    time, voltage, current = branch(resistance)
+    assert measure.delivered_resistance(time, voltage, current, 10 / F, 11 / F) == pytest.approx(resistance, abs=0.5)
+
+
+def test_delivered_resistance_sign_follows_the_current():
+    time, voltage, current = branch(50.0)
+    assert measure.delivered_resistance(time, voltage, -current, 10 / F, 11 / F) == pytest.approx(-50.0, abs=0.5)
+
+
+def test_delivered_resistance_rejects_a_window_outside_or_no_current():
+    time, voltage, current = branch(50.0)
+    with pytest.raises(ValueError):
+        measure.delivered_resistance(time, voltage, current, 39.5 / F, 41 / F)
+    with pytest.raises(ValueError):
+        measure.delivered_resistance(time, voltage, 0 * current, 10 / F, 11 / F)
+
+
+def sustained_by(resistance, band=(25.0, 100.0)):
+    time, voltage, current = branch(resistance)
+    return lambda first, second: band[0] <= measure.delivered_resistance(time, voltage, current, first, second) <= band[1]
+
+
+def test_clean_cycles_count_only_while_the_core_sustains_the_crystal():
+    time, value = square(50.0, cycles=40)
+    assert measure.clean_cycles(time, value, 0.0, 1.2, 1 / F, 0.5 / F, sustained=sustained_by(52.0)) == 39
+    # an absorbing core and a core far above the crystal's loss give no clean cycle
+    assert measure.clean_cycles(time, value, 0.0, 1.2, 1 / F, 0.5 / F, sustained=sustained_by(-5.0)) == 0
+    assert measure.clean_cycles(time, value, 0.0, 1.2, 1 / F, 0.5 / F, sustained=sustained_by(400.0)) == 0
+
+
+def test_fundamental_from_coarse_steps_is_within_a_tenth_of_a_percent():
+    # ten points a period, as a transient at 10 ns steps writes them
+    time = np.linspace(0, 20 / F, 201)
+    c = measure.fundamental(time, 0.2 * np.sin(2 * np.pi * F * time), F, 5 / F, 15 / F)
+    assert abs(c) == pytest.approx(0.2, rel=1e-3)

@@ -32,3 +32,18 @@ def test_code_bits(code, bits):
 def test_code_out_of_range():
     with pytest.raises(ValueError):
         spice.code_bits(32)
+
+
+def test_table_drops_a_repeated_time_and_keeps_a_backward_one(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n1e-9 2\n1e-9 3\n2e-9 4\n1.5e-9 5\n")
+    data = spice.table(path)
+    assert list(data[:, 0]) == [0, 1e-9, 2e-9, 1.5e-9]
+    assert list(data[:, 1]) == [1, 2, 4, 5]
+
+
+def test_table_refuses_an_empty_file(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("")
+    with pytest.raises((RuntimeError, ValueError)):
+        spice.table(path)

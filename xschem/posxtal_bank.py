@@ -75,9 +75,9 @@ for bit in range(5):
         "inverter NMOS and lower switch half, as MS")
     mos("pmos", x0, 500, f"MIP{bit}", "l=0.13u w=1u ng=1 m=1", middle, trim, "VDD", "VDD",
         "inverter PMOS, holds M at VDD against MI leakage (0.4 uA at ff_hot)")
-    mos("nmos", x0 + 450, 100, f"MHU{bit}", f"l=0.13u w=1.25u ng=1 m={units}", middle, plate, plate, "VSS",
-        "open-plate pull-up, off NMOS 1.25u per unit, outleaks MS gate tunnelling so B sits near 0.41 V at ss_cold")
+    mos("nmos", x0 + 450, 100, f"MHU{bit}", "l=0.5u w=0.3u ng=1 m=1", middle, middle, plate, "VSS",
+        "open-plate pull-up, a diode from M at VDD, so an open plate rests near VDD - VT and its troughs stay above VSS")
     mos("nmos", x0 + 450, 300, f"MHD{bit}", "l=0.13u w=0.15u ng=1 m=1", plate, "VSS", "VSS", "VSS",
-        "open-plate pull-down, minimum off NMOS, keeps B at most 1.0 V at ff_hot")
+        "open-plate pull-down, minimum off NMOS, a leak that keeps the pull-up conducting")
 
 open(out, "w").write("\n".join(lines) + "\n")

@@ -47,18 +47,18 @@ C {lab_pin.sym} 220 530 0 1 {name=l18 lab=M0}
 C {lab_pin.sym} 180 500 0 0 {name=l19 lab=T0}
 C {lab_pin.sym} 220 500 0 1 {name=l20 lab=VDD}
 T {inverter PMOS, holds M at VDD against MI leakage (0.4 uA at ff_hot)} 260 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=MHU0 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=MHU0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 70 0 1 {name=l21 lab=M0}
 C {lab_pin.sym} 670 130 0 1 {name=l22 lab=B0}
-C {lab_pin.sym} 630 100 0 0 {name=l23 lab=B0}
+C {lab_pin.sym} 630 100 0 0 {name=l23 lab=M0}
 C {lab_pin.sym} 670 100 0 1 {name=l24 lab=VSS}
-T {open-plate pull-up, off NMOS 1.25u per unit, outleaks MS gate tunnelling so B sits near 0.41 V at ss_cold} 710 80 0 0 0.2 0.2 {}
+T {open-plate pull-up, a diode from M at VDD, so an open plate rests near VDD - VT and its troughs stay above VSS} 710 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 300 0 0 {name=MHD0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 270 0 1 {name=l25 lab=B0}
 C {lab_pin.sym} 670 330 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 630 300 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 670 300 0 1 {name=l28 lab=VSS}
-T {open-plate pull-down, minimum off NMOS, keeps B at most 1.0 V at ff_hot} 710 280 0 0 0.2 0.2 {}
+T {open-plate pull-down, minimum off NMOS, a leak that keeps the pull-up conducting} 710 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=C1 model=cap_cmim w=16.17u l=16.17u m=2 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=l29 lab=X}
 C {lab_pin.sym} 1100 -270 0 1 {name=l30 lab=B1}
@@ -85,18 +85,18 @@ C {lab_pin.sym} 1120 530 0 1 {name=l42 lab=M1}
 C {lab_pin.sym} 1080 500 0 0 {name=l43 lab=T1}
 C {lab_pin.sym} 1120 500 0 1 {name=l44 lab=VDD}
 T {inverter PMOS, holds M at VDD against MI leakage (0.4 uA at ff_hot)} 1160 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 100 0 0 {name=MHU1 l=0.13u w=1.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 100 0 0 {name=MHU1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 70 0 1 {name=l45 lab=M1}
 C {lab_pin.sym} 1570 130 0 1 {name=l46 lab=B1}
-C {lab_pin.sym} 1530 100 0 0 {name=l47 lab=B1}
+C {lab_pin.sym} 1530 100 0 0 {name=l47 lab=M1}
 C {lab_pin.sym} 1570 100 0 1 {name=l48 lab=VSS}
-T {open-plate pull-up, off NMOS 1.25u per unit, outleaks MS gate tunnelling so B sits near 0.41 V at ss_cold} 1610 80 0 0 0.2 0.2 {}
+T {open-plate pull-up, a diode from M at VDD, so an open plate rests near VDD - VT and its troughs stay above VSS} 1610 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 300 0 0 {name=MHD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 270 0 1 {name=l49 lab=B1}
 C {lab_pin.sym} 1570 330 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 1530 300 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1570 300 0 1 {name=l52 lab=VSS}
-T {open-plate pull-down, minimum off NMOS, keeps B at most 1.0 V at ff_hot} 1610 280 0 0 0.2 0.2 {}
+T {open-plate pull-down, minimum off NMOS, a leak that keeps the pull-up conducting} 1610 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -300 0 0 {name=C2 model=cap_cmim w=16.17u l=16.17u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 -330 0 1 {name=l53 lab=X}
 C {lab_pin.sym} 2000 -270 0 1 {name=l54 lab=B2}
@@ -123,18 +123,18 @@ C {lab_pin.sym} 2020 530 0 1 {name=l66 lab=M2}
 C {lab_pin.sym} 1980 500 0 0 {name=l67 lab=T2}
 C {lab_pin.sym} 2020 500 0 1 {name=l68 lab=VDD}
 T {inverter PMOS, holds M at VDD against MI leakage (0.4 uA at ff_hot)} 2060 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 100 0 0 {name=MHU2 l=0.13u w=1.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 100 0 0 {name=MHU2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 70 0 1 {name=l69 lab=M2}
 C {lab_pin.sym} 2470 130 0 1 {name=l70 lab=B2}
-C {lab_pin.sym} 2430 100 0 0 {name=l71 lab=B2}
+C {lab_pin.sym} 2430 100 0 0 {name=l71 lab=M2}
 C {lab_pin.sym} 2470 100 0 1 {name=l72 lab=VSS}
-T {open-plate pull-up, off NMOS 1.25u per unit, outleaks MS gate tunnelling so B sits near 0.41 V at ss_cold} 2510 80 0 0 0.2 0.2 {}
+T {open-plate pull-up, a diode from M at VDD, so an open plate rests near VDD - VT and its troughs stay above VSS} 2510 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 300 0 0 {name=MHD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 270 0 1 {name=l73 lab=B2}
 C {lab_pin.sym} 2470 330 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 2430 300 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 2470 300 0 1 {name=l76 lab=VSS}
-T {open-plate pull-down, minimum off NMOS, keeps B at most 1.0 V at ff_hot} 2510 280 0 0 0.2 0.2 {}
+T {open-plate pull-down, minimum off NMOS, a leak that keeps the pull-up conducting} 2510 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 -300 0 0 {name=C3 model=cap_cmim w=16.17u l=16.17u m=8 spiceprefix=X}
 C {lab_pin.sym} 2900 -330 0 1 {name=l77 lab=X}
 C {lab_pin.sym} 2900 -270 0 1 {name=l78 lab=B3}
@@ -161,18 +161,18 @@ C {lab_pin.sym} 2920 530 0 1 {name=l90 lab=M3}
 C {lab_pin.sym} 2880 500 0 0 {name=l91 lab=T3}
 C {lab_pin.sym} 2920 500 0 1 {name=l92 lab=VDD}
 T {inverter PMOS, holds M at VDD against MI leakage (0.4 uA at ff_hot)} 2960 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3350 100 0 0 {name=MHU3 l=0.13u w=1.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 100 0 0 {name=MHU3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3370 70 0 1 {name=l93 lab=M3}
 C {lab_pin.sym} 3370 130 0 1 {name=l94 lab=B3}
-C {lab_pin.sym} 3330 100 0 0 {name=l95 lab=B3}
+C {lab_pin.sym} 3330 100 0 0 {name=l95 lab=M3}
 C {lab_pin.sym} 3370 100 0 1 {name=l96 lab=VSS}
-T {open-plate pull-up, off NMOS 1.25u per unit, outleaks MS gate tunnelling so B sits near 0.41 V at ss_cold} 3410 80 0 0 0.2 0.2 {}
+T {open-plate pull-up, a diode from M at VDD, so an open plate rests near VDD - VT and its troughs stay above VSS} 3410 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3350 300 0 0 {name=MHD3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3370 270 0 1 {name=l97 lab=B3}
 C {lab_pin.sym} 3370 330 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 3330 300 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 3370 300 0 1 {name=l100 lab=VSS}
-T {open-plate pull-down, minimum off NMOS, keeps B at most 1.0 V at ff_hot} 3410 280 0 0 0.2 0.2 {}
+T {open-plate pull-down, minimum off NMOS, a leak that keeps the pull-up conducting} 3410 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3800 -300 0 0 {name=C4 model=cap_cmim w=16.17u l=16.17u m=16 spiceprefix=X}
 C {lab_pin.sym} 3800 -330 0 1 {name=l101 lab=X}
 C {lab_pin.sym} 3800 -270 0 1 {name=l102 lab=B4}
@@ -199,15 +199,15 @@ C {lab_pin.sym} 3820 530 0 1 {name=l114 lab=M4}
 C {lab_pin.sym} 3780 500 0 0 {name=l115 lab=T4}
 C {lab_pin.sym} 3820 500 0 1 {name=l116 lab=VDD}
 T {inverter PMOS, holds M at VDD against MI leakage (0.4 uA at ff_hot)} 3860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4250 100 0 0 {name=MHU4 l=0.13u w=1.25u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4250 100 0 0 {name=MHU4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4270 70 0 1 {name=l117 lab=M4}
 C {lab_pin.sym} 4270 130 0 1 {name=l118 lab=B4}
-C {lab_pin.sym} 4230 100 0 0 {name=l119 lab=B4}
+C {lab_pin.sym} 4230 100 0 0 {name=l119 lab=M4}
 C {lab_pin.sym} 4270 100 0 1 {name=l120 lab=VSS}
-T {open-plate pull-up, off NMOS 1.25u per unit, outleaks MS gate tunnelling so B sits near 0.41 V at ss_cold} 4310 80 0 0 0.2 0.2 {}
+T {open-plate pull-up, a diode from M at VDD, so an open plate rests near VDD - VT and its troughs stay above VSS} 4310 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4250 300 0 0 {name=MHD4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4270 270 0 1 {name=l121 lab=B4}
 C {lab_pin.sym} 4270 330 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 4230 300 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 4270 300 0 1 {name=l124 lab=VSS}
-T {open-plate pull-down, minimum off NMOS, keeps B at most 1.0 V at ff_hot} 4310 280 0 0 0.2 0.2 {}
+T {open-plate pull-down, minimum off NMOS, a leak that keeps the pull-up conducting} 4310 280 0 0 0.2 0.2 {}

@@ -11,39 +11,31 @@ TWO = {'P': (0, -30), 'M': (0, 30)}
 
 # name, symbol, x, y, attributes, pins, reason
 DEVICES = [
-    ('M1', 'nmos', 0, 0, 'w=1u l=2u', dict(D='limit', G='NB', S='VSS', B='VSS'),
-     'NB mirror, 0.25 uA into the PMOS diode'),
-    ('M2', 'pmos', 0, -200, 'w=1u l=2u', dict(S='VDDB', G='limit', D='limit', B='VDDB'),
-     'PMOS diode, gate of the limits M3 and M7'),
-    ('M3', 'pmos', 400, -200, 'w=16u l=2u', dict(S='VDDB', G='limit', D='replica_high', B='VDDB'),
-     '4 uA limit, open at every corner (replica 2.1 uA at ff_hot)'),
-    ('M4', 'pmos', 400, -40, 'w=0.75u l=4u', dict(S='replica_high', G='trip', D='trip', B='VDDB'),
-     'replica of M8, trip 0.45 V at tt'),
-    ('M5', 'nmos', 400, 120, 'w=0.6u l=4u', dict(D='trip', G='trip', S='replica_low', B='VSS'),
-     'replica of M9, 1.3 uA at tt, 2.4 um2 for matching'),
-    ('M6', 'nmos', 400, 280, 'w=16u l=2u', dict(D='replica_low', G='NB', S='VSS', B='VSS'),
-     '4 uA limit from NB, open at every corner'),
+    ('M1', 'pmos', 400, -40, 'w=4u l=1u', dict(S='VDDB', G='trip', D='trip', B='VDDB'),
+     'replica of M4, trip one VSG below VDDB'),
+    ('M2', 'nmos', 400, 120, 'w=2u l=1u', dict(D='trip', G='trip', S='replica_low', B='VSS'),
+     'replica of M5'),
+    ('M3', 'nmos', 400, 280, 'w=8u l=20u ng=8', dict(D='replica_low', G='NB', S='VSS', B='VSS'),
+     'eight NB units, 0.8 uA limit, saturated at every corner'),
     ('C1', 'cmim', 800, 120, 'w=10e-6 l=10e-6', dict(P='trip', M='VSS'),
      '150 fF holds the trip level against the 10 MHz current of R1'),
     ('R1', 'rhigh', 800, -200, 'w=0.5e-6 l=680e-6', dict(P='trip', M='sense'),
      '2 Mohm, high-pass corner near 0.3 MHz, linear so the sine keeps its mean'),
     ('C2', 'cmim', 1200, -200, 'w=10e-6 l=10e-6', dict(P='IN', M='sense'),
      '150 fF coupling, IN sees 60 fF'),
-    ('M7', 'pmos', 1600, -200, 'w=16u l=2u', dict(S='VDDB', G='limit', D='input_high', B='VDDB'),
+    ('M4', 'pmos', 1600, -40, 'w=4u l=1u', dict(S='VDDB', G='sense', D='first', B='VDDB'),
+     'same as M1, trip follows the replica'),
+    ('M5', 'nmos', 1600, 120, 'w=2u l=1u', dict(D='first', G='sense', S='input_low', B='VSS'),
+     'same as M2, trip follows the replica'),
+    ('M6', 'nmos', 1600, 280, 'w=8u l=20u ng=8', dict(D='input_low', G='NB', S='VSS', B='VSS'),
      'copy of M3'),
-    ('M8', 'pmos', 1600, -40, 'w=0.75u l=4u', dict(S='input_high', G='sense', D='first', B='VDDB'),
-     'same as M4, trip follows the replica'),
-    ('M9', 'nmos', 1600, 120, 'w=0.6u l=4u', dict(D='first', G='sense', S='input_low', B='VSS'),
-     'same as M5, trip follows the replica'),
-    ('M10', 'nmos', 1600, 280, 'w=16u l=2u', dict(D='input_low', G='NB', S='VSS', B='VSS'),
-     'copy of M6'),
-    ('M11', 'nmos', 2000, 120, 'w=0.3u l=0.13u', dict(D='second', G='first', S='VSS', B='VSS'),
+    ('M7', 'nmos', 2000, 120, 'w=0.3u l=0.13u', dict(D='second', G='first', S='VSS', B='VSS'),
      'trip near VDDB/2, centres the duty cycle'),
-    ('M12', 'pmos', 2000, -40, 'w=0.3u l=0.13u', dict(S='VDDB', G='first', D='second', B='VDDB'),
+    ('M8', 'pmos', 2000, -40, 'w=0.3u l=0.13u', dict(S='VDDB', G='first', D='second', B='VDDB'),
      'trip near VDDB/2, centres the duty cycle'),
-    ('M13', 'nmos', 2400, 120, 'w=1u l=0.13u', dict(D='OUT', G='second', S='VSS', B='VSS'),
+    ('M9', 'nmos', 2400, 120, 'w=1u l=0.13u', dict(D='OUT', G='second', S='VSS', B='VSS'),
      '0.6 ns fall into 100 fF'),
-    ('M14', 'pmos', 2400, -40, 'w=1.3u l=0.13u', dict(S='VDDB', G='second', D='OUT', B='VDDB'),
+    ('M10', 'pmos', 2400, -40, 'w=1.3u l=0.13u', dict(S='VDDB', G='second', D='OUT', B='VDDB'),
      '0.8 ns rise into 100 fF'),
 ]
 
@@ -63,7 +55,7 @@ def pin_label(x, y, net):
     out.append('C {lab_pin.sym} %d %d 0 %d {name=l%d sig_type=std_logic lab=%s}' % (x, y, flip, label[0], net))
 
 
-out.append('T {Input inverter M7-M10 biased at the trip point of its replica M3-M6 through R1,'
+out.append('T {Input inverter M4-M6 biased at the trip point of its replica M1-M3 through R1,'
            ' so that IN sets no DC level and the duty cycle stays near 50 %.} -400 -480 0 0 0.3 0.3 {}')
 for k, (kind, net) in enumerate(PINS):
     out.append('C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}' % (kind, -400 + 40 * k, k + 1, net))
@@ -71,8 +63,9 @@ for k, (kind, net) in enumerate(PINS):
 for name, sym, x, y, attrs, pins, reason in DEVICES:
     if sym in ('nmos', 'pmos'):
         model = 'sg13_lv_' + sym
-        out.append('C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s %s ng=1 m=1 model=%s spiceprefix=X}'
-                   % (model, x, y, name, attrs, model))
+        fingers = '' if 'ng=' in attrs else ' ng=1'
+        out.append('C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s %s%s m=1 model=%s spiceprefix=X}'
+                   % (model, x, y, name, attrs, fingers, model))
         geometry = NMOS if sym == 'nmos' else PMOS
     elif sym == 'cmim':
         out.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim %s m=1 spiceprefix=X}'

@@ -18,40 +18,33 @@ C {lab_pin.sym} -200 -230 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -200 -170 0 1 {name=l2 lab=NB}
 T {20 kohm, keeps the pin's capacitance and noise off NB} -260 -150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNB l=20u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=NB}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=NB}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l6 lab=VSS}
-T {1 uA diode, weak inversion, l=2u for every mirror} -60 40 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=CNB l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} -20 300 0 0 {name=l8 lab=NB}
-C {lab_pin.sym} 20 330 0 1 {name=l9 lab=VSS}
-C {lab_pin.sym} 20 300 0 1 {name=l10 lab=VSS}
-T {NB filter to VSS, about 0.5 pF in weak inversion} -60 340 0 0 0.2 0.2 {}
+T {1 uA diode of 10 NMOS units (1u/20u), every NB mirror counts these units} -60 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MPD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l12 lab=PB}
 C {lab_pin.sym} 320 -270 0 1 {name=l13 lab=PB}
 C {lab_pin.sym} 320 -300 0 1 {name=l14 lab=VDD}
-T {diode, 1:25 to MPL} 240 -260 0 0 0.2 0.2 {}
+T {diode of one 2u/1u finger, 1:25 to MPL by count} 240 -260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=ML l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=ML l=20u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l15 lab=PB}
 C {lab_pin.sym} 280 0 0 0 {name=l16 lab=NB}
 C {lab_pin.sym} 320 30 0 1 {name=l17 lab=NC}
 C {lab_pin.sym} 320 0 0 1 {name=l18 lab=VSS}
-T {2 uA limit, so 50 uA start-up in M1} 240 40 0 0 0.2 0.2 {}
+T {24 units, 2.4 uA limit, so 50 to 55 uA start-up in M1} 240 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MC l=2u w=5.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MC l=20u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l19 lab=NC}
 C {lab_pin.sym} 280 200 0 0 {name=l20 lab=VCTL}
 C {lab_pin.sym} 320 230 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l22 lab=VSS}
-T {1.4 times the regulator's VR diode, 0.28 uA at VCTL = VR} 240 240 0 0 0.2 0.2 {}
+T {16 units, 0.3 uA near VCTL = VR, strong enough that ML limits at start-up} 240 240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=CPB l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l23 lab=VDD}
@@ -60,12 +53,12 @@ C {lab_pin.sym} 320 430 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 320 400 0 1 {name=l26 lab=VDD}
 T {1 pF, holds PB against XO through Cgd of MPL} 240 440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPL l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPL l=1u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l28 lab=PB}
 C {lab_pin.sym} 620 -270 0 1 {name=l29 lab=XO}
 C {lab_pin.sym} 620 -300 0 1 {name=l30 lab=VDD}
-T {50 uA start-up, |VDS| above 0.2 V at ss -40 C} 540 -260 0 0 0.2 0.2 {}
+T {25 fingers of MPD, |VDS| above 0.2 V at ss -40 C} 540 -260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 lab=XO}

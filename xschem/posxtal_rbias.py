@@ -16,7 +16,7 @@ PINS = {
 }
 
 # name, symbol, w, l, m, pins, reason
-N1_W, N1_L = "0.5u", "10u"
+N1_W, N1_L = "1u", "20u"
 P0_M = 20
 PS_W, PS_L = "1u", "10u"
 R_W, R_L = "0.3u", "10u"
@@ -25,9 +25,13 @@ NR, NM = 4, 2
 REPLICA_REASON = "replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold"
 MAIN_REASON = "main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt"
 
+N1_STACK = 4
 devices = [
-    ("MN1", NMOS, N1_W, N1_L, 1, dict(d="n1", g="NB", s="VSS", b="VSS"), "22 nA from NB, l 20 um tracks NB over corners"),
-    ("MN2", NMOS, N1_W, N1_L, 1, dict(d="PG", g="NB", s="n1", b="VSS"), "second half of the NB stack"),
+    (f"MN{k + 1}", NMOS, N1_W, N1_L, 1,
+     dict(d="PG" if k == N1_STACK - 1 else f"n{k + 1}", g="NB", s=f"n{k}" if k else "VSS", b="VSS"),
+     "four NB units in series, a quarter unit's current" if k == 0 else "NB stack")
+    for k in range(N1_STACK)
+] + [
     ("MP0", PMOS, "1u", "2u", P0_M, dict(s="VDD", g="PG", d="PG", b="VDD"), "diode m=20, about 1/350 to each l 40 um source"),
 ]
 for side, gate in (("A", "GA"), ("B", "GB")):
@@ -40,8 +44,8 @@ for side, gate in (("A", "GA"), ("B", "GB")):
 # above XI. The follower sees only a low-passed XO: fed the swing, it would clip at the troughs.
 devices.append(("MF", NMOS, "0.3u", "10u", 1, dict(d="VDD", g="XOF", s="XF", b="VSS"),
                 "follower, VGS 0.3 V ff_hot to 0.45 V ss_cold keeps M1's VDS above 4 UT"))
-devices.append(("MFS", NMOS, "1u", "2u", 1, dict(d="XF", g="NB", s="VSS", b="VSS"),
-                "0.25 uA follower bias"))
+devices.append(("MFS", NMOS, "1u", "20u", 1, dict(d="XF", g="NB", s="VSS", b="VSS"),
+                "one NB unit, 0.1 uA follower bias"))
 devices.append(("CLP", NMOS, "10u", "10u", 1, dict(d="VSS", g="XOF", s="VSS", b="VSS"),
                 "1 pF, 1 us with RLP: 3 mV of ripple on XOF"))
 # replicas: A has its source at XS, B at XI

@@ -10,224 +10,236 @@ C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=NB}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=XI}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=XO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {22 nA from NB, l 20 um tracks NB over corners} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=PG}
+T {four NB units in series, a quarter unit's current} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {second half of the NB stack} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP0 l=2u w=1u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {diode m=20, about 1/350 to each l 40 um source} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=sa1}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {62 pA replica current, l 40 um in four} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPA2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=sa1}
+T {NB stack} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {NB stack} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {NB stack} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP0 l=2u w=1u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=sa2}
+C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {source stack} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPA3 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=sa2}
+T {diode m=20, about 1/350 to each l 40 um source} 1540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPA1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 2020 30 0 1 {name=l23 sig_type=std_logic lab=sa3}
+C {lab_pin.sym} 2020 30 0 1 {name=l23 sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {source stack} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPA4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l25 sig_type=std_logic lab=sa3}
+T {62 pA replica current, l 40 um in four} 1940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPA2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l25 sig_type=std_logic lab=sa1}
 C {lab_pin.sym} -20 250 0 0 {name=l26 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 20 280 0 1 {name=l27 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 20 280 0 1 {name=l27 sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 20 250 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {source stack} -60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MPB1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MPA3 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l29 sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 380 250 0 0 {name=l30 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 420 280 0 1 {name=l31 sig_type=std_logic lab=sb1}
+C {lab_pin.sym} 420 280 0 1 {name=l31 sig_type=std_logic lab=sa3}
 C {lab_pin.sym} 420 250 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {62 pA replica current, l 40 um in four} 340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MPB2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 220 0 1 {name=l33 sig_type=std_logic lab=sb1}
+T {source stack} 340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MPA4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l33 sig_type=std_logic lab=sa3}
 C {lab_pin.sym} 780 250 0 0 {name=l34 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 820 280 0 1 {name=l35 sig_type=std_logic lab=sb2}
+C {lab_pin.sym} 820 280 0 1 {name=l35 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 820 250 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {source stack} 740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MPB3 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l37 sig_type=std_logic lab=sb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MPB1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 250 0 0 {name=l38 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1220 280 0 1 {name=l39 sig_type=std_logic lab=sb3}
+C {lab_pin.sym} 1220 280 0 1 {name=l39 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 1220 250 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {source stack} 1140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MPB4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 220 0 1 {name=l41 sig_type=std_logic lab=sb3}
+T {62 pA replica current, l 40 um in four} 1140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MPB2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 220 0 1 {name=l41 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 1580 250 0 0 {name=l42 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1620 280 0 1 {name=l43 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1620 280 0 1 {name=l43 sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 1620 250 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {source stack} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 250 0 0 {name=MF l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 220 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1980 250 0 0 {name=l46 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 2020 280 0 1 {name=l47 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 2020 250 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {follower, VGS 0.3 V ff_hot to 0.45 V ss_cold keeps M1's VDS above 4 UT} 1940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MFS l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l49 sig_type=std_logic lab=XF}
-C {lab_pin.sym} -20 500 0 0 {name=l50 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 530 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 500 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {0.25 uA follower bias} -60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=CLP l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 250 0 0 {name=MPB3 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 220 0 1 {name=l45 sig_type=std_logic lab=sb2}
+C {lab_pin.sym} 1980 250 0 0 {name=l46 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2020 280 0 1 {name=l47 sig_type=std_logic lab=sb3}
+C {lab_pin.sym} 2020 250 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {source stack} 1940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPB4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l49 sig_type=std_logic lab=sb3}
+C {lab_pin.sym} -20 500 0 0 {name=l50 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 20 530 0 1 {name=l51 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 20 500 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {source stack} -60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MF l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 500 0 0 {name=l54 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 420 530 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 530 0 1 {name=l55 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 420 500 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {1 pF, 1 us with RLP: 3 mV of ripple on XOF} 340 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MRA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 470 0 1 {name=l57 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 780 500 0 0 {name=l58 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 820 530 0 1 {name=l59 sig_type=std_logic lab=mra1}
+T {follower, VGS 0.3 V ff_hot to 0.45 V ss_cold keeps M1's VDS above 4 UT} 340 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MFS l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l57 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 780 500 0 0 {name=l58 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 820 530 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 500 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 740 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MRA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=mra1}
-C {lab_pin.sym} 1180 500 0 0 {name=l62 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1220 530 0 1 {name=l63 sig_type=std_logic lab=mra2}
+T {one NB unit, 0.1 uA follower bias} 740 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=CLP l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 500 0 0 {name=l62 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 1220 530 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {replica stack} 1140 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MRA3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 470 0 1 {name=l65 sig_type=std_logic lab=mra2}
+T {1 pF, 1 us with RLP: 3 mV of ripple on XOF} 1140 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MRA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 1 {name=l65 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1580 500 0 0 {name=l66 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1620 530 0 1 {name=l67 sig_type=std_logic lab=mra3}
+C {lab_pin.sym} 1620 530 0 1 {name=l67 sig_type=std_logic lab=mra1}
 C {lab_pin.sym} 1620 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {replica stack} 1540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MRA4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 470 0 1 {name=l69 sig_type=std_logic lab=mra3}
+T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 1540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MRA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 1 {name=l69 sig_type=std_logic lab=mra1}
 C {lab_pin.sym} 1980 500 0 0 {name=l70 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 2020 530 0 1 {name=l71 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 2020 530 0 1 {name=l71 sig_type=std_logic lab=mra2}
 C {lab_pin.sym} 2020 500 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {replica stack} 1940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MMA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l73 sig_type=std_logic lab=XS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MRA3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l73 sig_type=std_logic lab=mra2}
 C {lab_pin.sym} -20 750 0 0 {name=l74 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 20 780 0 1 {name=l75 sig_type=std_logic lab=mma1}
+C {lab_pin.sym} 20 780 0 1 {name=l75 sig_type=std_logic lab=mra3}
 C {lab_pin.sym} 20 750 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} -60 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MMA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 720 0 1 {name=l77 sig_type=std_logic lab=mma1}
+T {replica stack} -60 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MRA4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l77 sig_type=std_logic lab=mra3}
 C {lab_pin.sym} 380 750 0 0 {name=l78 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 420 780 0 1 {name=l79 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 420 780 0 1 {name=l79 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 420 750 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {main stack} 340 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MRB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 720 0 1 {name=l81 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 780 750 0 0 {name=l82 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 820 780 0 1 {name=l83 sig_type=std_logic lab=mrb1}
+T {replica stack} 340 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MMA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 720 0 1 {name=l81 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 780 750 0 0 {name=l82 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 820 780 0 1 {name=l83 sig_type=std_logic lab=mma1}
 C {lab_pin.sym} 820 750 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MRB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 1 {name=l85 sig_type=std_logic lab=mrb1}
-C {lab_pin.sym} 1180 750 0 0 {name=l86 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1220 780 0 1 {name=l87 sig_type=std_logic lab=mrb2}
+T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} 740 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MMA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=l85 sig_type=std_logic lab=mma1}
+C {lab_pin.sym} 1180 750 0 0 {name=l86 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1220 780 0 1 {name=l87 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 1220 750 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {replica stack} 1140 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MRB3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 720 0 1 {name=l89 sig_type=std_logic lab=mrb2}
+T {main stack} 1140 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MRB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 720 0 1 {name=l89 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1580 750 0 0 {name=l90 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1620 780 0 1 {name=l91 sig_type=std_logic lab=mrb3}
+C {lab_pin.sym} 1620 780 0 1 {name=l91 sig_type=std_logic lab=mrb1}
 C {lab_pin.sym} 1620 750 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {replica stack} 1540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MRB4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 720 0 1 {name=l93 sig_type=std_logic lab=mrb3}
+T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 1540 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MRB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 720 0 1 {name=l93 sig_type=std_logic lab=mrb1}
 C {lab_pin.sym} 1980 750 0 0 {name=l94 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 2020 780 0 1 {name=l95 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 2020 780 0 1 {name=l95 sig_type=std_logic lab=mrb2}
 C {lab_pin.sym} 2020 750 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {replica stack} 1940 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MMB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l97 sig_type=std_logic lab=XI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRB3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l97 sig_type=std_logic lab=mrb2}
 C {lab_pin.sym} -20 1000 0 0 {name=l98 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 20 1030 0 1 {name=l99 sig_type=std_logic lab=mmb1}
+C {lab_pin.sym} 20 1030 0 1 {name=l99 sig_type=std_logic lab=mrb3}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MMB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l101 sig_type=std_logic lab=mmb1}
+T {replica stack} -60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MRB4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l101 sig_type=std_logic lab=mrb3}
 C {lab_pin.sym} 380 1000 0 0 {name=l102 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 420 1030 0 1 {name=l103 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 420 1030 0 1 {name=l103 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {main stack} 340 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MPOS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 1000 0 0 {name=l106 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 820 1030 0 1 {name=l107 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 820 1000 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us} 740 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 1000 0 0 {name=l110 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 1220 1030 0 1 {name=l111 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 1220 1000 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {one-shot inverter} 1140 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MNI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 1 {name=l113 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 1580 1000 0 0 {name=l114 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 1620 1030 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1000 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {one-shot inverter} 1540 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l117 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 1980 1000 0 0 {name=l118 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 2020 1030 0 1 {name=l119 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 2020 1000 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {power-up switch to the follower, which charges XI far faster than RX} 1940 1050 0 0 0.2 0.2 {}
+T {replica stack} 340 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MMB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l105 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 780 1000 0 0 {name=l106 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 820 1030 0 1 {name=l107 sig_type=std_logic lab=mmb1}
+C {lab_pin.sym} 820 1000 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} 740 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MMB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l109 sig_type=std_logic lab=mmb1}
+C {lab_pin.sym} 1180 1000 0 0 {name=l110 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1220 1030 0 1 {name=l111 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {main stack} 1140 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MPOS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 1000 0 0 {name=l114 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1620 1030 0 1 {name=l115 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1620 1000 0 1 {name=l116 sig_type=std_logic lab=VDD}
+T {1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us} 1540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 1000 0 0 {name=l118 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 2020 1030 0 1 {name=l119 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 2020 1000 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {one-shot inverter} 1940 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MNI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 1 {name=l121 sig_type=std_logic lab=SW}
+C {lab_pin.sym} -20 1250 0 0 {name=l122 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 20 1280 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1250 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {one-shot inverter} -60 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 1 {name=l125 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 380 1250 0 0 {name=l126 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 420 1280 0 1 {name=l127 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 420 1250 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {power-up switch to the follower, which charges XI far faster than RX} 340 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1700 0 0 {name=RLP w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1670 0 1 {name=l121 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 0 1730 0 1 {name=l122 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 0 1670 0 1 {name=l129 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 0 1730 0 1 {name=l130 sig_type=std_logic lab=XOF}
 T {1 Mohm low pass into the follower} -60 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 1700 0 0 {name=RX w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1670 0 1 {name=l123 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 400 1730 0 1 {name=l124 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 400 1670 0 1 {name=l131 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 400 1730 0 1 {name=l132 sig_type=std_logic lab=XS}
 T {1 Mohm, gives XS the follower's DC level} 340 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CX w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 1 {name=l125 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 800 1730 0 1 {name=l126 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 800 1670 0 1 {name=l133 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 800 1730 0 1 {name=l134 sig_type=std_logic lab=XS}
 T {0.49 pF, passes 93% of XO's swing to XS above 320 kHz} 740 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=COS w=6.3e-6 l=6.3e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1670 0 1 {name=l127 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 1200 1730 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 1670 0 1 {name=l135 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1200 1730 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {60 fF one-shot timing} 1140 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CGA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l129 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 0 1330 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 1270 0 1 {name=l137 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 0 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 150 1300 0 0 {name=CGB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 150 1270 0 1 {name=l131 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 150 1330 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 150 1270 0 1 {name=l139 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 150 1330 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CPG model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 1 {name=l133 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 300 1330 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 1270 0 1 {name=l141 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 300 1330 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=CXI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 1270 0 1 {name=l135 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 450 1330 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 1270 0 1 {name=l143 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 450 1330 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=CXO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 1 {name=l137 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 600 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1270 0 1 {name=l145 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 600 1330 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 750 1300 0 0 {name=CXS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 750 1270 0 1 {name=l139 sig_type=std_logic lab=XS}
-C {lab_pin.sym} 750 1330 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 1270 0 1 {name=l147 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 750 1330 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=CXF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 1270 0 1 {name=l141 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 900 1330 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1270 0 1 {name=l149 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 900 1330 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1050 1300 0 0 {name=CXOF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1050 1270 0 1 {name=l143 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 1050 1330 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 1270 0 1 {name=l151 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 1050 1330 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {estimated wire loads} -60 1350 0 0 0.2 0.2 {}

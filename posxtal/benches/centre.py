@@ -3,12 +3,18 @@ stepped until the circuit's fundamental -Re(Zc) equals Rs, with the regulator se
 loaded."""
 
 import argparse
+import os
 import sys
 
 from .. import spice
 from . import common, forced
 
-GATE_LEVELS = (0.13, 0.16, 0.19, 0.22, 0.27)
+# levels relative to the set point; the regulator's gain of 30 or more moves the core current by
+# a factor near e over 3% of amplitude, so the crossing lies well inside them
+LEVEL_FACTORS = (0.96, 0.98, 1.0, 1.02, 1.04)
+# Mismatch samples start from the coarse set point, which reads about 3% high because its
+# levels settle for only 26 us, and take three wider levels below it.
+SAMPLE_FACTORS = (0.92, 0.96, 1.0)
 
 
 def main():
@@ -17,8 +23,10 @@ def main():
     code = parser.parse_args().code
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
-    currents = [forced.motional_for_gate(volts) for volts in GATE_LEVELS]
-    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=25e-6, code=code)
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    factors = SAMPLE_FACTORS if sample else LEVEL_FACTORS
+    _, currents, controls = forced.levels_around(corner, pad, factors, code=code, fine=not sample)
+    text, ends = forced.deck(corner, pad, currents, first_hold=30e-6, hold=20e-6, code=code, controls=controls)
     spice.run(corner, "centre", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     for level in found:

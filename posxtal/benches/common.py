@@ -20,6 +20,9 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
         "vddio vddio 0 {vddio}",
         "ib 0 ibias dc {ibias}",
         "rib ibias 0 100meg",
+        # Plain Newton from zero never converges on the extracted core and costs three
+        # quarters of each operating point's time before gmin stepping takes over.
+        ".option noopiter",
     ]
     if pad_farads is None:
         lines += ["xpinxi xi 0 vdd vddio pin", "xpinxo xo 0 vdd vddio pin"]
@@ -46,7 +49,7 @@ def rbias_probe():
     """A second bias resistor with its own NB diode, held at two levels, for its small-signal value."""
     return "\n".join([
         "xrbias vdd 0 nbprobe xa xb posxtal_rbias",
-        "xnbprobe nbprobe nbprobe 0 0 sg13_lv_nmos w=4u l=2u ng=1",
+        "xnbprobe nbprobe nbprobe 0 0 sg13_lv_nmos w=10u l=20u ng=10",
         "inbprobe vdd nbprobe 1u",
         "vxa xa 0 dc 0.3 ac 1m",
         "vxb xb 0 dc 0.3",
@@ -76,12 +79,14 @@ def pad_capacitance(corner):
 
 def crystal(kick_amperes, start="xi", end="xo"):
     """The bench crystal, with its motional current built up over the first 2 us by a series
-    sine at fs. After the kick the source is 0 V, so the branch is the plain crystal."""
+    sine at fs. After the kick the source is 0 V, so the branch is the plain crystal. The
+    motional current, from start through the branch to end, is i(vmotional)."""
     volts = 2 * pierce.LM * kick_amperes / 2e-6
     return "\n".join([
         f"lm {start} nxa {pierce.LM:g}",
         f"cs nxa nxb {pierce.CS:g}",
         f"rs nxb nxc {pierce.RS:g}",
-        f"bkick nxc {end} v={volts:.4g}*sin(2*pi*{pierce.FS:.7g}*time)*(time < 2u)",
+        f"bkick nxc nxd v={volts:.4g}*sin(2*pi*{pierce.FS:.7g}*time)*(time < 2u)",
+        f"vmotional nxd {end} 0",
         f"ccp {start} {end} {pierce.CP:g}",
     ])

@@ -14,13 +14,16 @@ import dataclasses
 import numpy as np
 
 from .. import measure, pierce, spice
-from . import common
+from . import common, network, setpoint
 
 FIRST_RAMP = 20e-6
 RAMP = 5e-6
-WINDOW = 1e-6
+WINDOW = 0.5e-6
+WINDOW_STEP = 2e-9
 RELEASE = 6e-6
 XS = "xdut.xcore.xrbias.xs"
+VCTL = "xdut.xcore.vctl"
+CONTROL_HOLD = 3e-6
 
 
 @dataclasses.dataclass
@@ -60,7 +63,37 @@ def preset():
     ])
 
 
-def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, extra=""):
+def window_steps(ends, step=WINDOW_STEP):
+    """A source whose PWL corners fall every step inside each measuring window. ngspice stops at
+    each corner, so the windows are integrated at that step while the rest runs at 8 ns."""
+    times = [0.0]
+    for end in ends:
+        times += list(np.arange(end - WINDOW - 4 * step, end + step / 2, step))
+    values = " ".join(f"{t:.10g} {1e-3 * (k % 2):g}" for k, t in enumerate(times))
+    return f"vsteps steps 0 pwl({values})\nrsteps steps 0 1meg"
+
+
+def control_preset(ends, controls, first_hold, hold):
+    """Holds VCTL at each level's expected value through the ramp into the level and CONTROL_HOLD
+    after it, so the regulator settles from near its final state instead of slewing."""
+    target, gate = [], [(0.0, 1.0)]
+    for index, (end, control) in enumerate(zip(ends, controls)):
+        start = end - (first_hold + FIRST_RAMP if index == 0 else hold + RAMP)
+        release = start + (FIRST_RAMP if index == 0 else RAMP) + CONTROL_HOLD
+        target += [(start + 1e-8, control), (end, control)]
+        if index:
+            gate += [(start, 0.0), (start + 1e-8, 1.0)]
+        gate += [(release, 1.0), (release + 1e-8, 0.0)]
+    target_pwl = " ".join(f"{t:.8g} {v:.5g}" for t, v in target)
+    gate_pwl = " ".join(f"{t:.8g} {v:g}" for t, v in gate)
+    return "\n".join([
+        f"vcontroltarget controltarget 0 pwl(0 {controls[0]:.5g} {target_pwl})",
+        f"vcontrolgate controlgate 0 pwl({gate_pwl})",
+        f"bcontrol 0 {VCTL} i=v(controlgate)*20u*(v(controltarget)-v({VCTL}))",
+    ])
+
+
+def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, extra="", controls=None):
     points, gate, ends = schedule(currents, first_hold, hold)
     pwl = " ".join(f"{t:.6g} {i:.6g}" for t, i in points)
     gate_pwl = " ".join(f"{t:.8g} {v:g}" for t, v in gate)
@@ -70,13 +103,13 @@ def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, ext
         f"vpresetgate presetgate 0 pwl({gate_pwl})",
         preset(),
         f"bmotional xo xi i=v(envelope)*sin(2*pi*{pierce.FS:.7g}*time)",
+        window_steps(ends),
+        control_preset(ends, controls, first_hold, hold) if controls else "",
         extra,
         ".option reltol=1e-4 method=trap",
         ".control",
         "set num_threads=1",
         "save v(xi) v(xo) v(clk) i(vdd) i(vddb) v(envelope)",
-        # 8 ns steps against 4 ns moved the centre crossing by 1% in amplitude and 3% in
-        # current, and take a third of the time
         f"tran 8n {ends[-1]:.6g} 0 8n",
         "wrdata forced.txt v(xi) v(xo) i(vdd) i(vddb) v(envelope)",
         ".endc",
@@ -105,12 +138,22 @@ def crossing(found, rs=pierce.RS):
         a, b = -low.zc.real - rs, -high.zc.real - rs
         if a >= 0 > b:
             weight = a / (a - b)
-            return {field.name: getattr(low, field.name) + weight * (getattr(high, field.name) - getattr(low, field.name))
-                    for field in dataclasses.fields(Level)}
+            point = {field.name: getattr(low, field.name) + weight * (getattr(high, field.name) - getattr(low, field.name))
+                     for field in dataclasses.fields(Level)}
+            # the regulated current moves by tens of percent between levels, so it is
+            # interpolated in its logarithm, and the buffer's share apart from it
+            core = np.exp(np.log(low.core_amperes) + weight * (np.log(high.core_amperes) - np.log(low.core_amperes)))
+            point["supply_amperes"] = core + point["supply_amperes"] - point["core_amperes"]
+            point["core_amperes"] = float(core)
+            return point
     table = ", ".join(f"{lv.gate_volts * 1e3:.0f} mV: {-lv.zc.real:.0f} ohm" for lv in found)
     raise RuntimeError(f"-Re(Zc) does not fall through {rs} ohm over the levels ({table})")
 
 
-def motional_for_gate(gate_volts, load_farads=14.5e-12):
-    """Motional current that gives about this gate amplitude, Im = w A (C + 2 C3)."""
-    return 2 * np.pi * pierce.FS * gate_volts * (load_farads + 2 * pierce.CP)
+def levels_around(corner, pad_farads, factors, code=common.CENTRE, fine=True):
+    """Levels placed around this corner's set point: their gate amplitudes, the motional
+    currents that give them, and VCTL at each from the set-point run."""
+    centre, _, control_at = setpoint.predict(corner, fine)
+    gates = [centre * factor for factor in factors]
+    currents = network.motional_for_gate(corner, pad_farads, gates, code=code)
+    return gates, currents, [control_at(volts) for volts in gates]

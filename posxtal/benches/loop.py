@@ -36,8 +36,8 @@ def response(t, y, omega):
 def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
-    currents = [forced.motional_for_gate(volts) for volts in regulation.GATE_LEVELS]
-    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=HOLD)
+    _, currents, controls = forced.levels_around(corner, pad, regulation.LEVEL_FACTORS)
+    text, ends = forced.deck(corner, pad, currents, first_hold=40e-6, hold=HOLD, controls=controls)
     spice.run(corner, "loop_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)
@@ -45,6 +45,7 @@ def main():
     networks = network.admittances(corner, list(CODES), 1e-6 * scale, pad_farads=pad)
 
     amplitudes, gm = regulation.regulated_gm(networks, found)
+    gm_of_amplitude, low, high = regulation.gm_curve(amplitudes, gm)
     core = np.interp(amplitudes, [level.gate_volts for level in found], [level.core_amperes for level in found])
     data = spice.table(corner.folder / "forced.txt")
     time, idd = data[:, 0], -data[:, 5]
@@ -52,8 +53,7 @@ def main():
     for code in CODES:
         y = networks[code]
         needed = describing.needed_gm(y)
-        volts = describing.crossing(lambda a: float(np.exp(np.interp(a, amplitudes, np.log(gm)))), needed,
-                                    amplitudes[0], amplitudes[-1])
+        volts = describing.crossing(gm_of_amplitude, needed, low, high)
         index = int(np.clip(np.searchsorted(amplitudes, volts), 1, len(amplitudes) - 1))
         current = float(np.interp(volts, amplitudes, core))
         slope_current = -(core[index] - core[index - 1]) / (amplitudes[index] - amplitudes[index - 1])

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .. import spice
+from .. import describing, spice
 from . import common
 
 
@@ -48,3 +48,12 @@ def startup_current(corner, pad_farads):
     body = "\n".join([common.fixture(corner, pad_farads=pad_farads), ".control", "set num_threads=1", "op",
                       "let idd = -i(vdd)", 'echo "startup_idd = $&idd"', ".endc"])
     return spice.one(spice.values(spice.run(corner, "startup_op", body)), "startup_idd")
+
+
+def motional_for_gate(corner, pad_farads, gate_volts, code=common.CENTRE, name="motional_network"):
+    """Motional current amplitudes that give these gate amplitudes at a code, from the network at
+    about the regulated bias with the gain device's Gm at the crossing."""
+    y = admittances(corner, [code], 0.15e-6, name=name, pad_farads=pad_farads)[code]
+    needed = describing.needed_gm(y)
+    z = np.linalg.inv(np.array([[y[0], y[1]], [y[1] + needed, y[3]]]))
+    return [volts / abs(z[0, 0] - z[0, 1]) for volts in gate_volts]

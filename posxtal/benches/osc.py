@@ -1,8 +1,13 @@
-"""The whole oscillator with the bench crystal, its motional current built up near the predicted
-amplitude, then a few hundred cycles of CLK checked for clean rail-to-rail edges and duty cycle.
+"""The whole oscillator with the bench crystal, its motional current built up to the regulator's
+set point at this corner with VCTL preset there, then a few hundred cycles of CLK checked for
+clean rail-to-rail edges and duty cycle.
 
 The DC levels are preset as in the forced-sine benches, by a current into XI toward XS that
-stops 3 us before the first counted cycle."""
+stops 3 us before the first counted cycle. A pre-charged crystal rings for milliseconds with a
+dead core, so a cycle counts as clean only while the core also sustains the crystal: the
+resistance that the core presents to the motional branch over that cycle, from the energy
+balance, must lie between a quarter of Rs and four times Rs. A dead core absorbs energy (a
+negative value), and a core left at its start-up current gives 230 ohm or more."""
 
 import os
 import sys
@@ -10,34 +15,44 @@ import sys
 import numpy as np
 
 from .. import measure, pierce, spice
-from . import common, forced
+from . import common, forced, network, setpoint
 
-PREDICTED_GATE_VOLTS = 0.18
+SUSTAINED_BAND = (0.25 * pierce.RS, 4.0 * pierce.RS)
 PRESET = 8e-6
+HOLD = 2.5e-6
 START = 10e-6
 # Mismatch samples judge only the duty cycle, which 50 cycles give as well as 230.
 STOP = 15e-6 if os.environ.get("SIGNOFF_SEED") else 33e-6
 
 
-def deck(corner, pad_farads):
-    load = 2 * (14.2e-12 + 0.3e-12) / 2 + 2 * pierce.CP
-    kick = 2 * np.pi * pierce.FS * PREDICTED_GATE_VOLTS * load
+def deck(corner, pad_farads, kick, control_volts):
     return "\n".join([
         common.fixture(corner, crystal_cp=False, pad_farads=pad_farads),
         common.crystal(kick),
+        # VCTL is held at the set point's value while the kick builds the swing, since the
+        # regulator would otherwise see no swing and wind the core up to its start-up current
+        f".ic v(xdut.xcore.vctl)={control_volts:.4g}",
+        f"vholdgate holdgate 0 pwl(0 1 {HOLD:g} 1 {HOLD + 1e-7:.8g} 0)",
+        f"bhold 0 xdut.xcore.vctl i=v(holdgate)*20u*({control_volts:.4g}-v(xdut.xcore.vctl))",
         f"vpresetgate presetgate 0 pwl(0 1 {PRESET:g} 1 {PRESET + 1e-8:.8g} 0)",
         forced.preset(),
         ".option reltol=1e-4 method=trap",
         ".control",
         "set num_threads=1",
         "save v(clk) v(xi) v(xo) v(xdut.xbankxi.b0) v(xdut.xbankxi.b1) v(xdut.xbankxi.b2) v(xdut.xbankxi.b3)"
-        " v(xdut.xbankxo.b0) v(xdut.xbankxo.b1) v(xdut.xbankxo.b2) v(xdut.xbankxo.b3) i(vdd) i(vddb)",
+        " v(xdut.xbankxo.b0) v(xdut.xbankxo.b1) v(xdut.xbankxo.b2) v(xdut.xbankxo.b3) i(vdd) i(vddb) i(vmotional)"
+        " v(xdut.xcore.vctl) v(xdut.xcore.xbuf.trip)",
         f"tran 4n {STOP:g} 0 4n",
-        "wrdata osc.txt v(clk) v(xi) v(xo)",
+        "wrdata osc.txt v(clk) v(xi) v(xo) i(vmotional)",
         *[line for bank in ("xi", "xo") for plate in range(4) for line in (
             f"meas tran low min v(xdut.xbank{bank}.b{plate}) from={START:g} to={STOP:g}",
             'echo "open_plate_min_v = $&low"')],
         f"meas tran core_current avg i(vdd) from={STOP - 2e-6:g} to={STOP:g}",
+        *[line for node, name in (("xdut.xcore.vctl", "vctl"), ("xdut.xcore.xbuf.trip", "trip")) for line in (
+            f"meas tran {name}_first avg v({node}) from={START:g} to={START + 1e-6:g}",
+            f"meas tran {name}_last avg v({node}) from={STOP - 1e-6:g} to={STOP:g}",
+            f"let {name}_drift = 1e3 * ({name}_last - {name}_first)",
+            f'echo "{name}_drift_mv = $&{name}_drift"')],
         ".endc",
     ])
 
@@ -45,17 +60,31 @@ def deck(corner, pad_farads):
 def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
-    found = spice.values(spice.run(corner, "osc", deck(corner, pad)))
+    gate_volts, control_volts, _ = setpoint.predict(corner, fine=not os.environ.get("SIGNOFF_SEED"))
+    kick = network.motional_for_gate(corner, pad, [gate_volts])[0]
+    found = spice.values(spice.run(corner, "osc", deck(corner, pad, kick, control_volts)))
     data = spice.table(corner.folder / "osc.txt")
-    time, clock, gate = data[:, 0], data[:, 1], data[:, 3]
+    time, clock, gate, drain, motional = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
-    cycles = measure.clean_cycles(time, clock, 0.0, corner.vdd, 1 / pierce.FS, START, tolerance=0.1)
+    def resistance(first, second):
+        return measure.delivered_resistance(time, gate - drain, motional, first, second)
+
+    def sustained(first, second):
+        return SUSTAINED_BAND[0] <= resistance(first, second) <= SUSTAINED_BAND[1]
+
+    cycles = measure.clean_cycles(time, clock, 0.0, corner.vdd, 1 / pierce.FS, START, tolerance=0.1,
+                                  sustained=sustained)
     print(f"clean_cycles = {cycles}")
+    print(f"sustained_neg_re_ohm = {resistance(START, START + 1e-6):.4g}")
+    print(f"sustained_neg_re_ohm = {resistance(STOP - 1e-6, STOP):.4g}")
     print(f"duty_pct = {measure.duty_cycle(time, clock, corner.vdd / 2, START):.4g}")
     amplitude = abs(measure.fundamental(time, gate, pierce.FS, STOP - 1e-6, STOP))
     print(f"gate_amplitude_mv = {amplitude * 1e3:.4g}")
     print(f"open_plate_min_mv = {measure.worst(found['open_plate_min_v'], largest=False) * 1e3:.4g}")
     print(f"pad_pf = {pad * 1e12:.4g}")
+    print(f"predicted_gate_mv = {gate_volts * 1e3:.4g}")
+    print(f"vctl_drift_mv = {spice.one(found, 'vctl_drift_mv'):.4g}")
+    print(f"trip_drift_mv = {spice.one(found, 'trip_drift_mv'):.4g}")
     return 0
 
 

@@ -12,7 +12,8 @@ from scipy import optimize
 from .. import describing, pierce, spice
 from . import common, forced, network
 
-GATE_LEVELS = (0.10, 0.13, 0.16, 0.19, 0.22, 0.26, 0.31)
+# levels relative to the set point, as in the centre bench
+LEVEL_FACTORS = (0.96, 0.98, 1.0, 1.02, 1.04)
 
 
 def effective_gm(y, zc):
@@ -52,11 +53,31 @@ def regulated_gm(networks, found):
     return amplitudes, gm
 
 
+def gm_curve(amplitudes, gm):
+    """The regulated Gm as a function of amplitude, and the range to search it over.
+
+    With a regulator gain near 50 the codes' crossings spread over about 2% of amplitude, more
+    than the two or three levels whose Gm falls, so the log of Gm is carried on in a straight
+    line for one level spacing beyond them."""
+    spacing = float(np.max(np.diff(amplitudes)))
+
+    def gm_of_amplitude(volts):
+        if volts < amplitudes[0]:
+            slope = np.log(gm[1] / gm[0]) / (amplitudes[1] - amplitudes[0])
+            return float(gm[0] * np.exp(slope * (volts - amplitudes[0])))
+        if volts > amplitudes[-1]:
+            slope = np.log(gm[-1] / gm[-2]) / (amplitudes[-1] - amplitudes[-2])
+            return float(gm[-1] * np.exp(slope * (volts - amplitudes[-1])))
+        return float(np.exp(np.interp(volts, amplitudes, np.log(gm))))
+
+    return gm_of_amplitude, amplitudes[0] - spacing, amplitudes[-1] + spacing
+
+
 def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
-    currents = [forced.motional_for_gate(volts) for volts in GATE_LEVELS]
-    text, ends = forced.deck(corner, pad, currents, first_hold=50e-6, hold=25e-6)
+    _, currents, controls = forced.levels_around(corner, pad, LEVEL_FACTORS)
+    text, ends = forced.deck(corner, pad, currents, first_hold=40e-6, hold=25e-6, controls=controls)
     spice.run(corner, "regulation_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)
@@ -66,15 +87,14 @@ def main():
 
     amplitudes, gm = regulated_gm(networks, found)
 
-    def gm_of_amplitude(volts):
-        return float(np.exp(np.interp(volts, amplitudes, np.log(gm))))
+    gm_of_amplitude, low, high = gm_curve(amplitudes, gm)
 
     drains = np.interp(amplitudes, [level.gate_volts for level in found], [level.min_drain_volts for level in found])
     worst_drain = np.inf
     for code in common.CODES:
         y = networks[code]
         needed = describing.needed_gm(y)
-        volts = describing.crossing(gm_of_amplitude, needed, amplitudes[0], amplitudes[-1])
+        volts = describing.crossing(gm_of_amplitude, needed, low, high)
         y11, y12, _, y22 = y
         z = np.linalg.inv(np.array([[y11, y12], [y12 + needed, y22]]))
         motional = volts / abs(z[0, 0] - z[0, 1])
@@ -85,7 +105,7 @@ def main():
     print(f"centre_core_current_ua = {centre['core_amperes'] * 1e6:.4g}")
 
     probe = spice.values(spice.run(corner, "rbias_regulated", "\n".join([
-        common.fixture(corner), common.rbias_probe(), ".control", "set num_threads=1",
+        common.fixture(corner, pad_farads=pad), common.rbias_probe(), ".control", "set num_threads=1",
         f"alter vxa dc = {centre['gate_dc_volts']:.4g}", f"alter vxb dc = {centre['drain_dc_volts']:.4g}",
         "ac lin 1 1 1", "let rb = 1m / abs(i(vxa)) / 1e6", 'echo "rbias_regulated_mohm = $&rb"', ".endc"])))
     print(f"rbias_regulated_mohm = {spice.one(probe, 'rbias_regulated_mohm'):.4g}")

@@ -1,9 +1,8 @@
 """Circuit impedance Zc at 10 MHz for every trim code: -Re(Zc) at the start-up bias, and the
 pulling at the critical bias, where the gain device's Gm just gives -Re(Zc) = Rs.
 
-Both passes take each pad as its capacitance measured at this corner. With both pad cells in,
-the operating point at code 0 does not converge at ss_hot, so the cells themselves are in one
-run at the centre code, whose -Re(Zc) is printed beside the same figure from the capacitance."""
+Both passes take each pad as its capacitance measured at this corner, because the operating point
+with both pad cells in does not converge at ss_hot."""
 
 import sys
 
@@ -44,12 +43,6 @@ def startup_deck(corner, pad_farads):
                       ".option reltol=1e-4", ".control", *control, ".endc"])
 
 
-def pad_cell_deck(corner):
-    """The centre code with the pad cells themselves."""
-    return "\n".join([common.fixture(corner), "iac xo xi dc 0 ac 1", ".option reltol=1e-4",
-                      ".control", "set num_threads=1", *ac_lines("pad_cells"), ".endc"])
-
-
 def critical(corner, codes, pad_farads, name="zc_network"):
     """Per code, the transconductance that makes -Re(Zc) equal Rs and Zc there.
 
@@ -68,7 +61,6 @@ def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
     found = spice.values(spice.run(corner, "zc_startup", startup_deck(corner, pad)))
-    cells = spice.values(spice.run(corner, "zc_pad_cells", pad_cell_deck(corner)))
     startup = np.array(found["startup_re"]) + 1j * np.array(found["startup_im"])
     if len(startup) != 32:
         raise RuntimeError(f"expected 32 start-up points, got {len(startup)}")
@@ -89,8 +81,6 @@ def main():
     print(f"startup_trim_max_step_ppm = {startup_trim['max_step']:.4g}")
     print(f"critical_gm_us = {min(needed) * 1e6:.4g}")
     print(f"critical_gm_us = {max(needed) * 1e6:.4g}")
-    print(f"centre_neg_re_pad_cells_ohm = {-spice.one(cells, 'pad_cells_re'):.4g}")
-    print(f"centre_neg_re_pad_capacitance_ohm = {-startup[common.CENTRE].real:.4g}")
     print(f"rbias_startup_mohm = {spice.one(found, 'rbias_startup_mohm'):.4g}")
     return 0
 

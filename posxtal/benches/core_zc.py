@@ -1,0 +1,57 @@
+"""-Re(Zc) at 10 MHz of the drawn core alone at its start-up bias, its pins loaded by the pad
+cells and by cap_cmim capacitors equal to a bank at codes 0 and 31, one figure for each load."""
+
+import os
+import sys
+from pathlib import Path
+
+from .. import pierce, spice
+
+# cap_cmim squares that match one bank's capacitance at 10 MHz at tt (7.09 pF at code 0 and
+# 19.14 pF at code 31, from an .ac of posxtal_bank biased at 0.4 V)
+BANK_SQUARES = {0: 68.7e-6, 31: 112.9e-6}
+
+
+def deck(corner, side):
+    return "\n".join([
+        f".param vdd={corner.vdd:.4g} vddio={corner.vddio:.4g}",
+        "xcore vdd vddb 0 ibias xi xo clk posxtal_core",
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        "vddio vddio 0 {vddio}",
+        "ib 0 ibias dc 1u",
+        "rib ibias 0 100meg",
+        "xpinxi xi 0 vdd vddio pin",
+        "xpinxo xo 0 vdd vddio pin",
+        f"xbankxi xi 0 cap_cmim w={side:.4g} l={side:.4g} m=1",
+        f"xbankxo xo 0 cap_cmim w={side:.4g} l={side:.4g} m=1",
+        f"ccp xi xo {pierce.CP:g}",
+        "cclk clk 0 100f",
+        "iac xo xi dc 0 ac 1",
+        # Without a start near the expected levels, gmin and source stepping fail at ss_hot
+        # and the transient fallback stops with XO at the rail.
+        ".nodeset v(xi)=0.4 v(xo)=0.5",
+        ".option reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 10meg 10meg",
+        "let zr = real(v(xi) - v(xo))",
+        'echo "core_zc_re = $&zr"',
+        ".endc",
+    ])
+
+
+def main():
+    corner = spice.Corner()
+    # the pad cells load the pins as a bench part, so their netlist comes from the kit directly
+    pads = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
+    if not pads.is_file():
+        raise RuntimeError(f"no pad cell netlist at {pads}")
+    for code, side in BANK_SQUARES.items():
+        found = spice.values(spice.run(corner, f"core_zc_{code}", deck(corner, side), includes=[pads]))
+        print(f"neg_re_ohm = {-spice.one(found, 'core_zc_re'):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

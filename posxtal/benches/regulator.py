@@ -1,0 +1,28 @@
+"""The regulator's own figures at one corner: the threshold current over IBIAS, the core's
+start-up current, the set-point amplitude and the DC loop gain G there, from the set-point run."""
+
+import sys
+
+from .. import spice
+from . import setpoint
+
+
+def main():
+    corner = spice.Corner()
+    found = spice.values(spice.run(corner, "setpoint", setpoint.deck(corner)))
+    levels = found.get("setpoint_level", [])
+    currents = [-value for value in found.get("setpoint_core", [])]
+    controls = found.get("setpoint_vctl", [])
+    if len(levels) != len(setpoint.LEVELS) or len(currents) != len(levels) or len(controls) != len(levels):
+        raise RuntimeError(f"set point: expected {len(setpoint.LEVELS)} levels, got {len(currents)}")
+    amplitude, control = setpoint.crossing(levels, currents, controls)
+    print(f"threshold_ratio = {spice.one(found, 'setpoint_threshold_ratio'):.4g}")
+    print(f"startup_current_ua = {spice.one(found, 'setpoint_startup_ua'):.4g}")
+    print(f"setpoint_mv = {amplitude * 1e3:.4g}")
+    print(f"setpoint_vctl_mv = {control * 1e3:.4g}")
+    print(f"regulator_gain = {setpoint.gain(levels, currents):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,40 +20,68 @@ gives the clock.
   pad + crystal                                      pad + crystal
 ```
 
+## The regulator
+
+The regulator compares the detector's rectified shift with a threshold of 85 mV made by a tenth
+of IBIAS through a 0.78 Mohm rppd. Every mirror is a count of identical unit devices (an NMOS
+unit of 1/20 um, a PMOS unit of 2/10 um), so the threshold current is 0.105 to 0.113 of IBIAS
+at every corner. A PMOS pair in weak inversion drives an 18 Mohm rhigh to VR, a diode of the
+control device's own unit, and the control device (16 units) sets the core current through a
+1:25 PMOS mirror. The DC loop gain G, the relative change of core current per relative change of
+amplitude, is 58 at tt and 41 at ff_hot between the set-point levels around 8 uA
+(`signoff sim signoff/posxtal.toml regulator`, schematic). At start-up the core draws 50 to
+55 uA, limited by 24 NB units.
+
 ## Results
 
-Every figure below is on the schematic (xschem netlists with estimated wire loads), from
-`signoff sim signoff/posxtal.toml BENCH --corner CORNER` runs of the benches on this commit's
-circuit; the whole `signoff run` is the CI job's. Rows that are missed or not measured stay open
-in `signoff/pending`, with their reasons.
+The figures below are on the schematic (xschem netlists with estimated wire loads) from one
+`signoff run signoff/posxtal.toml` of this commit's circuit in the working tree, except the
+regulation and loop rows, which come from `signoff sim signoff/posxtal.toml BENCH --corner
+CORNER` runs of the same circuit after a fix to those two benches, and the last row, which is
+the extracted core from `signoff run signoff/posxtal_core.toml`. Rows that are missed stay open
+in `signoff/pending`, with their reasons. The centre-code rows run at 1.2 V and 27 C at each
+corner's process, so the ss_cold and ss_hot columns are the same case there.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -Re(Zc) at start-up, worst code (at least 200 ohm) | 353.5 | 315.6 | 217.6 | 378.5 |
-| Trim range at critical Gm (at least 70 ppm) | 86.2 | 82.4 | 82.4 | 89.8 |
-| Largest trim step (at most 8 ppm) | 5.42 | 5.27 | 5.27 | 5.53 |
+| -Re(Zc) at start-up, worst code (at least 200 ohm) | 345.3 | 350.8 | 231.0 | 343.5 |
+| Trim range at critical Gm (at least 70 ppm) | 86.4 | 82.8 | 82.7 | 90.1 |
+| Largest trim step (at most 8 ppm) | 5.44 | 5.30 | 5.30 | 5.57 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
-| Bias ready after power-up (at most 100 us) | 9.9 | 18.2 | 17.8 | 29.0 |
-| Regulated gate amplitude over codes (150 to 350 mV) | not measured | 95 to 103, missed | not measured | 299 to 333 |
-| Crystal drive, worst code (at most 8 uW) | not measured | 0.59 | not measured | 4.21 |
-| Centre-code amplitude at 1.2 V, 27 C (mV) | 183.6 | 138.1 | 138.1 | 238.3 |
-| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 135 to 227, missed | | | |
-| Core current at 1.2 V, 27 C (at most 10 uA) | 8.67 | 7.62 | 7.62 | 10.59, missed |
-| Supply current at 1.2 V, 27 C (at most 40 uA) | 27.3 | 24.1 | 24.1 | 34.2 |
-| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | see below | not measured | not measured | see below |
-| Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
-| Duty cycle, nominal (45 to 55%) | 51.4 | 52.8 | 52.2 | 48.0 |
-| Supply pulling, stretch (at most 1 ppm) | 0.0001 | | | |
+| Bias ready after power-up (at most 100 us) | 13.7 | 18.5 | 14.7 | 30.7 |
+| Regulated gate amplitude over codes (150 to 350 mV) | 173.2 to 176.0 | 162.7 to 166.3 | 190.7 to 193.8 | 183.8 to 192.3 |
+| Crystal drive, worst code (at most 8 uW) | 1.68 | 1.77 | 2.38 | 1.60 |
+| Centre-code amplitude at 1.2 V, 27 C (mV) | 176.3 | 184.3 | 184.3 | 168.6 |
+| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 167.4 to 189.3 over 11 samples (sigma 3.6 mV); the 12th fails in the bench | | | |
+| Core current at 1.2 V, 27 C (at most 10 uA) | 6.58 | 6.37 | 6.37 | 6.48 |
+| Supply current at 1.2 V, 27 C (at most 40 uA) | 14.2 | 13.1 | 13.1 | 15.3 |
+| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | 42.0, missed | 6.5, missed | not measured | 67.7 |
+| Clean CLK cycles (at least 200) | 220 | 75, missed | 224 | 228 |
+| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 45.2 to 54.7 | 37.0 to 74.1, missed | 45.8 to 56.4, missed | 53.6 to 58.7, missed |
+| Supply pulling, stretch (at most 1 ppm) | 0.0034 to 0.0144 over the corners | | | |
+| Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 348.4 | 354.8 | 234.7 | 345.6 |
 
-An earlier version of the regulation and loop benches, which kept every forced level, gave
-166 to 185 mV, 1.54 uW and 102.7 deg at tt. The present version drops levels whose regulated
-Gm does not fall, and at tt it keeps too few of them, so those figures are not measured there.
+The regulator's own figures come from `signoff sim signoff/posxtal.toml regulator` (schematic):
+the threshold current is 0.109 of IBIAS at tt and 0.113 at ff_hot, the set point 179 and
+189 mV, and G 58 and 41. The loop bench's figures at ss_cold and ss_hot rest on a
+linearisation between forced levels 2% apart, across which the regulated current changes by a
+factor near e, so they are not trusted yet. A closed-loop osc run at ss_cold loses XO's DC level
+within 30 us of the bench's DC preset, which is why it counts only 75 cycles. The Verilog-A
+model and the start-up rows are not built yet.
 
-The ss_cold and ss_hot columns of the 1.2 V, 27 C rows are the same circuit at the same
-conditions, since only temperature and supply tell those corners apart. The duty cycle with
-mismatch reaches 69.7% at 3 sigma at ss_cold, and the supply pulling holds the IBIAS scale
-of its network runs, so it leaves out the regulated point's own shift with the supply. The
-Verilog-A model, the start-up rows and the core layout are not built yet.
+## Layout
+
+![posxtal_core layout](doc/posxtal_core_layout.png)
+
+`make layout` runs layout/posxtal_core.tcl in Magic and writes build/layout/posxtal_core.gds.
+The core is 499 by 219 um. Every transistor sits in its own guard ring, and the NB mirror, the
+control and limit devices, the OTA pair and load, the detector and its twin, the PMOS threshold
+mirror and the buffer's input inverter and replica are interdigitated or common-centroid arrays
+with dummies. `signoff run signoff/posxtal_core.toml` gives SIGNOFF PASS: zero KLayout DRC
+errors, an LVS match, a capacitance-only extraction (3.8 pF of wiring in all, 38 fF on XI and
+45 fF on XO), and the core's start-up row on the extracted netlist (below). Our own script
+(`make rules`, posxtal/rules.py) measures LU.b and the wide-line spacing rules on the same GDS:
+the farthest N+ point lies 5.4 um from a tie.
 
 ## Running it
 
@@ -63,7 +91,7 @@ command `signoff`. Python 3.11 takes its packages from `requirements.txt`.
 ```
 python3 -m pip install -r requirements.txt
 make            # netlists, then every bench at the typical corner and the results table
-make test       # pytest, then signoff run on signoff/posxtal.toml, then signoff/pending
+make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
 ```
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -79,4 +107,5 @@ signed off. While rows stay open in `signoff/pending`, the verdict is `SIGNOFF O
 | posxtal/ | Python: Pierce equations, describing function, waveform measurements, command benches |
 | signoff/ | The locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest cases and their decks |
-| doc/ | Datasheet, design review, design notes, CPU cost |
+| layout/ | The Magic Tcl script of the core and its make rules |
+| doc/ | Design review, design notes, CPU cost, layout plot |
