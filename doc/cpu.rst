@@ -5,7 +5,8 @@ The figures below come from one ``signoff run signoff/posxtal.toml`` and one ``s
 signoff/posxtal_core.toml`` in the working tree of this commit, on this machine's 8 cores, one
 ngspice thread a run. A run's seconds are read from the file times of its folder. The whole
 posxtal run took 40 minutes of wall time and 293 minutes of user time, and the core's run
-4.4 minutes and 5.2 minutes.
+4.4 minutes and 5.2 minutes. A whole ``time bash .ci/run`` on a clean clone with an empty HOME
+then took 41.7 minutes of wall time and 278 minutes of user time on the same machine.
 
 .. list-table::
    :header-rows: 1
