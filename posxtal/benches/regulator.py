@@ -10,11 +10,7 @@ from . import setpoint
 def main():
     corner = spice.Corner()
     found = spice.values(spice.run(corner, "setpoint", setpoint.deck(corner)))
-    levels = found.get("setpoint_level", [])
-    currents = [-value for value in found.get("setpoint_core", [])]
-    controls = found.get("setpoint_vctl", [])
-    if len(levels) != len(setpoint.LEVELS) or len(currents) != len(levels) or len(controls) != len(levels):
-        raise RuntimeError(f"set point: expected {len(setpoint.LEVELS)} levels, got {len(currents)}")
+    levels, currents, controls = setpoint.read(found, setpoint.LEVELS)
     amplitude, control = setpoint.crossing(levels, currents, controls)
     print(f"threshold_ratio = {spice.one(found, 'setpoint_threshold_ratio'):.4g}")
     print(f"startup_current_ua = {spice.one(found, 'setpoint_startup_ua'):.4g}")

@@ -49,36 +49,43 @@ def deck(corner, levels=LEVELS, settle=36e-6):
     ])
 
 
+def bracket(currents, budget=BUDGET_AMPERES):
+    """Index k of the two levels k and k + 1 between which the core current falls through budget."""
+    for k in range(len(currents) - 1):
+        if currents[k] >= budget > currents[k + 1]:
+            return k
+    raise ValueError(f"the core current does not fall through {budget * 1e6:.3g} uA over the levels")
+
+
 def crossing(levels, currents, controls, budget=BUDGET_AMPERES):
     """Amplitude where the core current falls through budget, and VCTL there."""
     levels, currents, controls = (np.asarray(v, dtype=float) for v in (levels, currents, controls))
     if len(levels) < 2 or not (len(levels) == len(currents) == len(controls)) or np.any(currents <= 0):
         raise ValueError("set point needs two or more levels with a positive core current each")
-    for k in range(len(levels) - 1):
-        if currents[k] >= budget > currents[k + 1]:
-            weight = np.log(currents[k] / budget) / np.log(currents[k] / currents[k + 1])
-            return (float(levels[k] + weight * (levels[k + 1] - levels[k])),
-                    float(controls[k] + weight * (controls[k + 1] - controls[k])))
-    raise ValueError(f"the core current does not fall through {budget * 1e6:.3g} uA over the levels")
+    k = bracket(currents, budget)
+    weight = np.log(currents[k] / budget) / np.log(currents[k] / currents[k + 1])
+    return (float(levels[k] + weight * (levels[k + 1] - levels[k])),
+            float(controls[k] + weight * (controls[k + 1] - controls[k])))
+
+
+def read(found, levels):
+    """Levels, core currents and VCTL from the values of a set-point run of these levels."""
+    found_levels, currents, controls = (found.get(name, []) for name in ("setpoint_level", "setpoint_core", "setpoint_vctl"))
+    if not len(found_levels) == len(currents) == len(controls) == len(levels):
+        raise RuntimeError(f"set point: expected {len(levels)} levels, got {len(currents)}")
+    return np.array(found_levels), -np.array(currents), np.array(controls)
 
 
 def curve(corner, levels=COARSE_LEVELS, settle=26e-6):
     """Levels, core currents and VCTL of a set-point run."""
-    found = spice.values(spice.run(corner, "setpoint", deck(corner, levels, settle)))
-    found_levels, currents, controls = (found.get(name, []) for name in ("setpoint_level", "setpoint_core", "setpoint_vctl"))
-    if not len(found_levels) == len(currents) == len(controls) == len(levels):
-        raise RuntimeError(f"set point: expected {len(levels)} levels, got {len(currents)}")
-    levels = found_levels
-    return np.array(levels), -np.array(currents), np.array(controls)
+    return read(spice.values(spice.run(corner, "setpoint", deck(corner, levels, settle))), levels)
 
 
 def gain(levels, currents, budget=BUDGET_AMPERES):
     """The regulator's DC gain G, d ln I / d ln A, between the two levels around budget."""
     levels, currents = np.asarray(levels, dtype=float), np.asarray(currents, dtype=float)
-    for k in range(len(levels) - 1):
-        if currents[k] >= budget > currents[k + 1]:
-            return float(-np.log(currents[k + 1] / currents[k]) / np.log(levels[k + 1] / levels[k]))
-    raise ValueError(f"the core current does not fall through {budget * 1e6:.3g} uA over the levels")
+    k = bracket(currents, budget)
+    return float(-np.log(currents[k + 1] / currents[k]) / np.log(levels[k + 1] / levels[k]))
 
 
 def predict(corner, fine=True):
