@@ -12,7 +12,6 @@ negative value), and a core left at its start-up current gives 230 ohm or more."
 import os
 import sys
 
-
 from .. import measure, pierce, spice
 from . import common, forced, network, setpoint
 
