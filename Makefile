@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 BENCHES := regulator zc regulation centre osc powerup loop supply_pull
 
-.PHONY: all netlist test rules typical clean
+.PHONY: all netlist test rules typical crossings clean
 
 all: typical
 
@@ -27,7 +27,7 @@ rules: build/layout/posxtal_core.gds
 	$(PYTHON) -m posxtal.rules $<
 
 # pytest and our rule script, then the whole sign-off of both configurations, then what stays open
-test: netlist layout
+test: netlist layout extract
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
 	status=0; \
@@ -36,10 +36,14 @@ test: netlist layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the benches at the typical corner without mismatch, and their figures as one table
-typical: netlist layout
+typical: netlist layout extract
 	@for bench in $(BENCHES); do signoff sim signoff/posxtal.toml $$bench --corner tt --samples 0 || exit 1; done
 	@head -n 2 build/signoff/posxtal.sim.zc/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/posxtal.sim.$$bench/spec/table.md; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
+crossings: netlist layout extract
+	$(PYTHON) -m posxtal.crossings
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ xpinxo xo 0 vdd vddio pin
 ccp xi xo 2p
 
 * gear is safe here, since the motional branch is left out
-.option reltol=1e-4 method=gear gmin=1e-15
+.option reltol=1e-4 method=gear gmin=1e-15 klu
 .control
 set num_threads=1
 save i(vdd) v(xi) v(xo)

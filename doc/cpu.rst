@@ -1,12 +1,13 @@
 CPU cost of the benches
 =======================
 
-The figures below come from one ``signoff run signoff/posxtal.toml`` and one ``signoff run
-signoff/posxtal_core.toml`` in the working tree of this commit, on this machine's 8 cores, one
-ngspice thread a run. A run's seconds are read from the file times of its folder. The whole
-posxtal run took 40 minutes of wall time and 293 minutes of user time, and the core's run
-4.4 minutes and 5.2 minutes. A whole ``time bash .ci/run`` on a clean clone with an empty HOME
-then took 41.7 minutes of wall time and 278 minutes of user time on the same machine.
+The figures below come from one ``signoff run signoff/posxtal_core.toml`` and one ``signoff run
+signoff/posxtal.toml`` in the working tree of this commit, on this machine's 8 cores, one
+ngspice thread a run. The core's run took 43 s of wall time and 1.5 minutes of user time. The
+posxtal run took 43 minutes of wall time and 253 minutes of user time, the planted fault
+included. A run's seconds in the table are read from the file times of its folder. Up to four
+other single-threaded runs shared the machine during that run, so these seconds over-state the
+CPU time by up to a third, and only their shares are meant.
 
 .. list-table::
    :header-rows: 1
@@ -15,55 +16,58 @@ then took 41.7 minutes of wall time and 278 minutes of user time on the same mac
      - Method
      - Runs
      - Seconds per run
-     - CPU minutes
+     - Share of the run
    * - osc
-     - Set-point run of the gain stage and regulator, the centre code's network, then the whole
-       circuit with the crystal kicked to the set point, 33 us (15 us and a coarser set point
-       in mismatch samples)
+     - Set-point search on the extracted core with VCTL held, the centre code's network, then
+       the whole circuit with the crystal kicked to the set point, 33 us (15 us in mismatch
+       samples)
      - 4 + 80 samples
-     - 87 on average
-     - 122
+     - 114, and 91 for samples
+     - 39%
    * - centre
-     - Set-point run, then five forced-sine levels around it at the centre code, 1.2 V and
-       27 C (three levels in mismatch samples)
+     - Set-point search with the free VCTL at three levels, then five forced-sine levels 1%
+       apart at the centre code with VCTL held on the regulator's law (three in samples)
      - 4 + 12 samples
-     - 325 on average
-     - 87
+     - 515, and 318 for samples
+     - 30%
    * - loop
-     - Set-point run, five forced-sine levels, networks at codes 0, 16 and 31, and the core
-       current's step response
+     - Set-point search, five forced-sine levels 2% apart with the regulator free, networks at
+       codes 0, 16 and 31, and the core current's step response
      - 4
-     - 591
-     - 39
+     - 946
+     - 19%
    * - regulation
-     - Set-point run, five forced-sine levels, then each code's network
+     - Set-point search, five held forced-sine levels, then each code's network
      - 4
-     - 590
-     - 39
+     - 492
+     - 10%
    * - zc
-     - Start-up .ac for 32 codes with the pads as capacitance, and each code's two-port network
-       at a bias near the regulated one
+     - Start-up .ac for 32 codes with the pads as capacitance, and each code's two-port
+       network at a bias near the regulated one
      - 4, and 4 more for the planted trim fault
-     - 50
-     - 7
+     - 68
+     - 1.4%
    * - powerup
      - 10 us ramp of supplies, bias and trim, 2 ms, motional branch left out
      - 4
-     - 8
-     - 0.5
+     - 14
+     - 0.3%
    * - supply_pull
      - Centre-code network at 1.08 and 1.32 V
      - 4
-     - 7
-     - 0.5
+     - 5
+     - 0.1%
    * - core_zc (posxtal_core)
      - Extracted core with the pad cells and two cap_cmim loads, one .ac each
      - 4
-     - about 60
-     - 4
+     - about 10
+     - in the core's run
 
-The whole of ``.ci/run`` is therefore near 300 CPU minutes, twice the 150 that a two-core CI
-machine allows, and mismatch samples of osc and centre take 70% of it. With the extracted core
-in place of the schematic one, the forced-sine runs of centre had not finished after 10 minutes,
-twice their schematic time, when the run was stopped, which is why signoff/posxtal.toml still
-simulates the schematic core. Both stay open in signoff/pending.
+Three changes brought the forced-sine runs on the extracted core back below their schematic
+time. posxtal.reduce merges the extraction's parallel units and resistor segments, KLU factors
+the matrix of coupling capacitors ten times faster than ngspice's default solver, and the set
+point comes from runs with VCTL held, which settle in 5 us instead of 36. Even so, the whole of
+``.ci/run`` stays near 260 CPU minutes, against the 150 that a two-core CI machine allows. The
+osc mismatch samples and the centre and loop runs take nine tenths of it, and their forced-sine
+windows run at a mean step near 1.5 ns, set by the buffer's clock edges. This stays open in
+signoff/pending.

@@ -193,6 +193,54 @@ the same voltages in 2.4 s. With the pad cells in, gmin and source stepping fail
 the transient fallback stops with XO at the rail, which read -135 ohm in core_zc. A nodeset of
 XI and XO near their expected levels lets plain Newton converge there in one step.
 
+Set point read before the regulator settled
+-------------------------------------------
+
+The first set-point runs started every level from the operating point with no swing, where VCTL
+sits at its start-up level, and read the core current after 26 or 36 us. A 120 us run at tt
+showed the current still falling at 80 us, from 53 uA to 2.8 uA at 176 mV, so both runs read
+the set point high and the regulator's gain low. The set point now holds VCTL with a source. The
+held current settles within 5 us and is zero where the free regulator comes to rest, which put
+the tt set point at 174 mV on the schematic instead of 179 mV.
+
+Extracted core in the long transients
+-------------------------------------
+
+Magic's netlist gives every unit device and resistor segment its own instance, 419 in all with
+1,511 capacitors, and a forced-sine or osc run on it took three times as long as on the
+schematic. posxtal.reduce merges the parallel units and the resistor chains, which brings the
+runs back to the schematic's time, and keeps 99.9% of the capacitance. The operating point and
+-Re(Zc) at codes 0 and 31 agree with the full extraction within 1 mV and 0.13%. ngspice's
+default solver then spent 85% of each step factoring the matrix of coupling capacitors, both
+on the core alone and in the forced-sine runs, and KLU gives the same solution ten times faster.
+Every deck now asks for KLU.
+
+Forced levels with a free regulator
+-----------------------------------
+
+With the set point found accurately, the forced levels' VCTL presets came from the held runs,
+and the levels closest to the crossing still moved by 10 to 20% in their last 10 us. Between
+levels 1% apart the regulated current changes by a factor near 2.5, so the current at the
+crossing, interpolated between two such levels, moved from 6.6 to 9.1 uA with the presets
+alone. The benches that judge the regulated point now hold VCTL at each level on the
+regulator's static law from the set-point run, which settles in a few microseconds. The held
+source's current at the crossing, 0.001 nA at tt, shows that the free regulator would rest there.
+
+DC preset ringing at several microamps
+--------------------------------------
+
+With VCTL held at the law, XO's DC level swung between 0.25 and 1.0 V with a period near 8 us
+in every level, and the core current at the crossing read 10.6 to 13 uA. XO integrates any
+difference between M1's mean current and its source's on about 16 pF, and XI integrates the
+preset's pull toward XS, so the two form a loop of two integrators whose crossover rises with
+M1's transconductance. The old levels crossed at about 1.3 uA, where it stayed slow enough. The
+preset now adds 2 pF times the rate of change of XO's DC level, low-passed twice at 0.3 us, and
+stays on through the windows of the held benches, since after a release XO still drifted by
+50 to 100 mV a microsecond. At tt XO then sits at 0.55 V and the core current at the crossing
+is 8.2 uA. The preset still supplies 126 nA into XI there, because it pulls XI toward XS while
+the resistor's rectified current at full swing moves its true equilibrium, so the DC levels of
+the forced runs are not yet the resistor's own.
+
 Planted faults that the checks cannot see
 -----------------------------------------
 
@@ -209,8 +257,14 @@ Open after the second cut
 
 These failures are known and listed in signoff/pending, with their best figures there.
 
-* G falls below 30 at ff_hot at low current (R2 of the design review).
-* At ss_cold the osc bench loses XO's DC level within 30 us of the preset: XO falls to 0.16 V
-  with XI near 0.19 V, M1 runs in triode at the troughs and the core absorbs energy. The DC
-  preset of XI is not a good stand-in for the bias resistor's millisecond settling there.
+* G falls to 25 at ff_hot (R2 of the design review).
+* osc releases VCTL 2.5 us after the kick, and the regulator then winds the core up to about
+  30 uA at tt and ss_cold, because the kick lands 1 to 2% from the whole circuit's own set
+  point and the crystal's amplitude moves only over milliseconds. The count then sees 180 to
+  200 ohm from the energy balance. Trimming the kick from two short trial runs settles it, at
+  about a minute more a sample.
+* The forced-sine preset still supplies 126 nA into XI at the crossing at tt, so the DC levels
+  of the held benches are not yet the bias resistor's own at full swing.
+* The duty cycle is 66% at ff_hot on the extracted core, and 44.7% on average at ss_cold.
+* The loop bench's linearisation between free forced levels raises errors.
 * The operating point with both pad cells does not converge at ss_hot.

@@ -77,7 +77,9 @@ the row says so and signoff/pending holds it.
        corner.
      - high
      - ``regulation`` combines one forced-sine run at the centre code with each code's
-       two-port network. Long transients take the pads as their measured capacitance.
+       two-port network. Long transients take the pads as their measured capacitance. The
+       extracted core is reduced by posxtal/reduce.py, every deck uses KLU, and the set point
+       comes from runs with VCTL held. Open at about 260 CPU minutes.
      - The CPU table in ``doc/cpu.rst`` and the CI log's sign-off time.
    * - 10
      - Gear integration damps the crystal faster than it grows at 200 ohm.
@@ -141,9 +143,10 @@ the row says so and signoff/pending holds it.
      - osc measured at the wrong state: every corner started at 180 mV, and the regulator was
        still slewing in the mismatch samples' window.
      - high
-     - osc runs the gain stage and regulator alone first to find this corner's set point and
-       VCTL there, kicks the crystal to that amplitude, and holds VCTL at that value while the
-       kick builds the swing. Mismatch samples use a coarser, shorter set-point run.
+     - osc runs the extracted core alone first to find this corner's set point and VCTL there,
+       with VCTL held, kicks the crystal to that amplitude, and holds VCTL at that value while
+       the kick builds the swing. The core is the first instance in both decks, so a mismatch
+       sample draws the same devices in the set-point run as in the whole circuit.
      - ``osc.predicted_gate_mv``, ``osc.vctl_drift_mv`` and ``osc.trip_drift_mv`` at every
        corner.
    * - 18
@@ -192,8 +195,9 @@ the row says so and signoff/pending holds it.
        with a time constant of 15 to 28 us. Settled, G at ff_hot is 10 to 35 and at ss_cold 86
        to 224.
      - medium
-     - Open in part. The set-point runs still settle each level for 36 us (26 us in the coarse
-       run), and G is printed from them.
+     - The set-point runs hold VCTL with a source and find where its current is zero, which
+       settles in 5 us. G comes from the free VCTL's slope with amplitude and the core
+       current's slope with VCTL.
      - ``regulator.regulator_gain``, signoff/pending row ``regulator_gain``.
    * - R2
      - G below 30 at ff_hot at low current: 10 at code 0 (3.3 uA, 197.5 mV) and 19 to 23 at

@@ -4,9 +4,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_BLOCKS := posxtal_gain posxtal_rbias posxtal_reg posxtal_buf
 PYTHON ?= python3
 
-.PHONY: layout layout-image
+.PHONY: layout layout-image extract
 
 layout: build/layout/posxtal_core.gds build/layout/posxtal_core.spice
+
+extract: build/extracted/posxtal_core.reduced.spice
 
 layout-image: doc/posxtal_core_layout.png
 
@@ -58,6 +60,14 @@ build/layout/posxtal_core.gds: layout/posxtal_core.tcl
 build/layout/posxtal_core.spice: $(CORE_BLOCKS:%=build/netlist/%.spice) spice/posxtal_core.spice
 	@mkdir -p $(@D)
 	cat $^ | sed -e '/cparasitic/d' > $@
+
+# signoff's own extraction, reduced for the long transients of signoff/posxtal.toml
+build/extracted/posxtal_core.spice: build/layout/posxtal_core.gds build/layout/posxtal_core.spice signoff/posxtal_core.toml
+	signoff extract signoff/posxtal_core.toml posxtal_core
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+build/extracted/posxtal_core.reduced.spice: build/extracted/posxtal_core.spice posxtal/reduce.py
+	$(PYTHON) -m posxtal.reduce $< $@
 
 doc/posxtal_core_layout.png: build/layout/posxtal_core.gds
 	$(PYTHON) -c "$$LAYOUT_IMAGE" $< $@

@@ -1,6 +1,7 @@
-"""Closed loop at one trim code, the centre code unless one is given: the motional current is
-stepped until the circuit's fundamental -Re(Zc) equals Rs, with the regulator settled and CLK
-loaded."""
+"""Regulated point at one trim code, the centre code unless one is given: the motional current is
+stepped through levels around the set point until the circuit's fundamental -Re(Zc) equals Rs,
+with CLK loaded. VCTL is held at each level on the regulator's static law from the set-point run,
+and the held source's current shows how far the free regulator would be from rest there."""
 
 import argparse
 import os
@@ -9,12 +10,11 @@ import sys
 from .. import spice
 from . import common, forced
 
-# levels relative to the set point; the regulator's gain of 30 or more moves the core current by
-# a factor near e over 3% of amplitude, so the crossing lies well inside them
-LEVEL_FACTORS = (0.96, 0.98, 1.0, 1.02, 1.04)
-# Mismatch samples start from the coarse set point, which reads about 3% high because its
-# levels settle for only 26 us, and take three wider levels below it.
-SAMPLE_FACTORS = (0.92, 0.96, 1.0)
+# levels relative to the set point, which is found within about 1% with VCTL held; the
+# regulator's gain near 90 moves the core current by a factor near 2.5 over 1% of amplitude
+LEVEL_FACTORS = (0.98, 0.99, 1.0, 1.01, 1.02)
+# mismatch samples draw the same devices in the set-point run as here, and take three levels
+SAMPLE_FACTORS = (0.98, 1.0, 1.02)
 
 
 def main():
@@ -25,13 +25,15 @@ def main():
     pad = common.pad_capacitance(corner)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     factors = SAMPLE_FACTORS if sample else LEVEL_FACTORS
-    _, currents, controls = forced.levels_around(corner, pad, factors, code=code, fine=not sample)
-    text, ends = forced.deck(corner, pad, currents, first_hold=30e-6, hold=20e-6, code=code, controls=controls)
+    _, currents, controls = forced.levels_around(corner, pad, factors, code=code)
+    text, ends = forced.deck(corner, pad, currents, first_hold=20e-6, hold=14e-6, code=code, controls=controls, held=True)
     spice.run(corner, "centre", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     for level in found:
         print(f"level_gate_mv = {level.gate_volts * 1e3:.4g}")
         print(f"level_neg_re_ohm = {-level.zc.real:.4g}")
+        print(f"level_held_na = {level.held_amperes * 1e9:.4g}")
+        print(f"level_preset_na = {level.preset_amperes * 1e9:.4g}")
     point = forced.crossing(found)
     print(f"amplitude_mv = {point['gate_volts'] * 1e3:.4g}")
     print(f"core_current_ua = {point['core_amperes'] * 1e6:.4g}")
@@ -39,6 +41,8 @@ def main():
     print(f"min_vds_mv = {point['min_drain_volts'] * 1e3:.4g}")
     print(f"gate_dc_mv = {point['gate_dc_volts'] * 1e3:.4g}")
     print(f"drain_dc_mv = {point['drain_dc_volts'] * 1e3:.4g}")
+    print(f"held_na = {point['held_amperes'] * 1e9:.4g}")
+    print(f"preset_na = {point['preset_amperes'] * 1e9:.4g}")
     return 0
 
 

@@ -31,7 +31,8 @@ def deck(corner, side):
         # Without a start near the expected levels, gmin and source stepping fail at ss_hot
         # and the transient fallback stops with XO at the rail.
         ".nodeset v(xi)=0.4 v(xo)=0.5",
-        ".option reltol=1e-4",
+        # KLU factors the extracted coupling capacitors far faster than the default solver
+        ".option reltol=1e-4 klu",
         ".control",
         "set num_threads=1",
         "ac lin 1 10meg 10meg",

@@ -7,7 +7,19 @@ the gate amplitude and the circuit's Zc at that amplitude with the regulator set
 The bias resistor needs milliseconds to move XI's DC level to the one that a new amplitude
 wants, so the bench presets it. Until shortly before each window a current into XI pulls it
 toward XS, the resistor's own equilibrium, through a 2 uS transconductance behind a 0.2 us low
-pass. It is exactly zero for the last 6 us of every level."""
+pass. It is exactly zero for the last 6 us of every level. XO's DC level integrates any
+difference between M1's mean current and its source's on 16 pF, and XI integrates the preset's
+current, so the pull alone rings with a period near 8 us once M1 carries several microamps.
+The preset therefore also feeds XI with 2 pF times the rate of change of XO's DC level, taken
+through two 0.3 us low passes, which damps that loop.
+
+The regulator's own time constant is near 15 us, so a level left to settle freely needs tens of
+microseconds. The benches that judge the regulated point hold VCTL at each level on the
+regulator's static law from the set-point run instead, and read the held source's current.
+There the preset stays on through the windows as well: released, it leaves XO drifting by tens
+of millivolts a microsecond, because the resistor's equilibrium is still milliseconds away.
+The preset's own current in each window is printed, and its 10 MHz part is below 0.1% of the
+motional current."""
 
 import dataclasses
 
@@ -21,7 +33,7 @@ RAMP = 5e-6
 WINDOW = 0.5e-6
 WINDOW_STEP = 2e-9
 RELEASE = 6e-6
-XS = "xdut.xcore.xrbias.xs"
+XS = "xdut.xcore.xrbias_xs"
 VCTL = "xdut.xcore.vctl"
 CONTROL_HOLD = 3e-6
 
@@ -36,19 +48,22 @@ class Level:
     min_drain_volts: float
     gate_dc_volts: float
     drain_dc_volts: float
+    held_amperes: float = float("nan")
+    preset_amperes: float = float("nan")
 
 
-def schedule(currents, first_hold, hold):
+def schedule(currents, first_hold, hold, release=True):
     """PWL points of the motional current envelope and of the preset's gate, and each level's end."""
     points, gate, ends, time = [(0.0, 0.0)], [(0.0, 1.0)], [], 0.0
     for index, current in enumerate(currents):
         time += FIRST_RAMP if index == 0 else RAMP
         points.append((time, current))
-        if index:
+        if index and release:
             gate += [(time - RAMP, 0.0), (time - RAMP + 1e-8, 1.0)]
         time += first_hold if index == 0 else hold
         points.append((time, current))
-        gate += [(time - RELEASE, 1.0), (time - RELEASE + 1e-8, 0.0)]
+        if release:
+            gate += [(time - RELEASE, 1.0), (time - RELEASE + 1e-8, 0.0)]
         ends.append(time)
     return points, gate, ends
 
@@ -59,7 +74,13 @@ def preset():
         f"bpresetdiff presetdiff 0 v=v({XS})-v(xi)",
         "rpreset presetdiff presetlow 1k",
         "cpreset presetlow 0 200p",
-        "bpreset 0 xi i=v(presetgate)*2u*v(presetlow)",
+        "bdraincopy draincopy 0 v=v(xo)",
+        "rdrainlow draincopy drainmiddle 1k",
+        "cdrainmiddle drainmiddle 0 300p",
+        "rdrainmiddle drainmiddle drainlow 1k",
+        "cdrainlow drainlow 0 300p",
+        "bpresetcurrent presetcurrent 0 v=2u*v(presetlow)+2p*ddt(v(drainlow))",
+        "bpreset 0 xi i=v(presetgate)*v(presetcurrent)",
     ])
 
 
@@ -93,10 +114,25 @@ def control_preset(ends, controls, first_hold, hold):
     ])
 
 
-def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, extra="", controls=None):
-    points, gate, ends = schedule(currents, first_hold, hold)
+def control_hold(ends, controls):
+    """VCTL held at each level's value of the regulator's static law for the whole level, through
+    a source whose current shows how far the free regulator would be from rest."""
+    points, start = [], 0.0
+    for end, control in zip(ends, controls):
+        points += [(start + 1e-8 if start else 0.0, control), (end, control)]
+        start = end
+    return f"vcontrol {VCTL} 0 pwl({' '.join(f'{t:.8g} {v:.5g}' for t, v in points)})"
+
+
+def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, extra="", controls=None, held=False):
+    points, gate, ends = schedule(currents, first_hold, hold, release=not held)
     pwl = " ".join(f"{t:.6g} {i:.6g}" for t, i in points)
     gate_pwl = " ".join(f"{t:.8g} {v:g}" for t, v in gate)
+    if held:
+        control = control_hold(ends, controls)
+    else:
+        control = control_preset(ends, controls, first_hold, hold) if controls else ""
+    vectors = "v(xi) v(xo) i(vdd) i(vddb) v(envelope)" + (" i(vcontrol) v(presetcurrent)" if held else "")
     return "\n".join([
         common.fixture(corner, code=code, pad_farads=pad_farads),
         f"venvelope envelope 0 pwl({pwl})",
@@ -104,14 +140,14 @@ def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, ext
         preset(),
         f"bmotional xo xi i=v(envelope)*sin(2*pi*{pierce.FS:.7g}*time)",
         window_steps(ends),
-        control_preset(ends, controls, first_hold, hold) if controls else "",
+        control,
         extra,
         ".option reltol=1e-4 method=trap",
         ".control",
         "set num_threads=1",
-        "save v(xi) v(xo) v(clk) i(vdd) i(vddb) v(envelope)",
+        f"save v(clk) {vectors}",
         f"tran 8n {ends[-1]:.6g} 0 8n",
-        "wrdata forced.txt v(xi) v(xo) i(vdd) i(vddb) v(envelope)",
+        f"wrdata forced.txt {vectors}",
         ".endc",
     ]), ends
 
@@ -119,6 +155,7 @@ def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, ext
 def levels(corner, path, currents, ends):
     data = spice.table(path)
     time, xi, xo, idd, iddb = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    control, presets = (data[:, 11], data[:, 13]) if data.shape[1] > 13 else (None, None)
     found = []
     for current, end in zip(currents, ends):
         start = end - WINDOW
@@ -127,8 +164,11 @@ def levels(corner, path, currents, ends):
         difference = measure.fundamental(time, xi - xo, pierce.FS, start, end)
         # the motional current is current * sin(w t), whose complex amplitude is -j current
         zc = difference / (-1j * current)
+        held, preset_current = ((float(np.mean(control[inside])), float(np.mean(presets[inside])))
+                                if control is not None else (float("nan"), float("nan")))
         found.append(Level(current, abs(gate), zc, -np.mean(idd[inside]), -np.mean(idd[inside] + iddb[inside]),
-                           float(np.min(xo[inside])), float(np.mean(xi[inside])), float(np.mean(xo[inside]))))
+                           float(np.min(xo[inside])), float(np.mean(xi[inside])), float(np.mean(xo[inside])),
+                           held, preset_current))
     return found
 
 
@@ -150,10 +190,10 @@ def crossing(found, rs=pierce.RS):
     raise RuntimeError(f"-Re(Zc) does not fall through {rs} ohm over the levels ({table})")
 
 
-def levels_around(corner, pad_farads, factors, code=common.CENTRE, fine=True):
+def levels_around(corner, pad_farads, factors, code=common.CENTRE):
     """Levels placed around this corner's set point: their gate amplitudes, the motional
     currents that give them, and VCTL at each from the set-point run."""
-    centre, _, control_at = setpoint.predict(corner, fine)
+    centre, _, control_at = setpoint.predict(corner)
     gates = [centre * factor for factor in factors]
     currents = network.motional_for_gate(corner, pad_farads, gates, code=code)
     return gates, currents, [control_at(volts) for volts in gates]

@@ -14,6 +14,8 @@ from . import common, forced, network, regulation
 
 CODES = (0, 16, 31)
 HOLD = 30e-6
+# levels relative to the set point, wider than the held benches' since the regulator is free here
+LEVEL_FACTORS = (0.96, 0.98, 1.0, 1.02, 1.04)
 
 
 def step_response(time, current, start, end):
@@ -36,7 +38,7 @@ def response(t, y, omega):
 def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
-    _, currents, controls = forced.levels_around(corner, pad, regulation.LEVEL_FACTORS)
+    _, currents, controls = forced.levels_around(corner, pad, LEVEL_FACTORS)
     text, ends = forced.deck(corner, pad, currents, first_hold=40e-6, hold=HOLD, controls=controls)
     spice.run(corner, "loop_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)

@@ -39,14 +39,14 @@ def deck(corner, pad_farads, kick, control_volts):
         "set num_threads=1",
         "save v(clk) v(xi) v(xo) v(xdut.xbankxi.b0) v(xdut.xbankxi.b1) v(xdut.xbankxi.b2) v(xdut.xbankxi.b3)"
         " v(xdut.xbankxo.b0) v(xdut.xbankxo.b1) v(xdut.xbankxo.b2) v(xdut.xbankxo.b3) i(vdd) i(vddb) i(vmotional)"
-        " v(xdut.xcore.vctl) v(xdut.xcore.xbuf.trip)",
+        " v(xdut.xcore.vctl) v(xdut.xcore.xbuf_trip)",
         f"tran 4n {STOP:g} 0 4n",
         "wrdata osc.txt v(clk) v(xi) v(xo) i(vmotional)",
         *[line for bank in ("xi", "xo") for plate in range(4) for line in (
             f"meas tran low min v(xdut.xbank{bank}.b{plate}) from={START:g} to={STOP:g}",
             'echo "open_plate_min_v = $&low"')],
         f"meas tran core_current avg i(vdd) from={STOP - 2e-6:g} to={STOP:g}",
-        *[line for node, name in (("xdut.xcore.vctl", "vctl"), ("xdut.xcore.xbuf.trip", "trip")) for line in (
+        *[line for node, name in (("xdut.xcore.vctl", "vctl"), ("xdut.xcore.xbuf_trip", "trip")) for line in (
             f"meas tran {name}_first avg v({node}) from={START:g} to={START + 1e-6:g}",
             f"meas tran {name}_last avg v({node}) from={STOP - 1e-6:g} to={STOP:g}",
             f"let {name}_drift = 1e3 * ({name}_last - {name}_first)",
@@ -58,7 +58,7 @@ def deck(corner, pad_farads, kick, control_volts):
 def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
-    gate_volts, control_volts, _ = setpoint.predict(corner, fine=not os.environ.get("SIGNOFF_SEED"))
+    gate_volts, control_volts, _ = setpoint.predict(corner, free=False)
     kick = network.motional_for_gate(corner, pad, [gate_volts])[0]
     found = spice.values(spice.run(corner, "osc", deck(corner, pad, kick, control_volts)))
     data = spice.table(corner.folder / "osc.txt")

@@ -1,7 +1,7 @@
 """Regulated amplitude and crystal drive for every trim code, by describing function.
 
 A forced-sine run at the centre code gives the regulated core's fundamental Gm against the gate
-amplitude, with the regulator settled at each level. Each code's two-port network at the
+amplitude, with VCTL held at each level on the regulator's static law. Each code's two-port network at the
 regulated bias then gives the Gm that -Re(Zc) = Rs needs, and so the amplitude where they meet."""
 
 import sys
@@ -13,7 +13,8 @@ from .. import describing, pierce, spice
 from . import common, forced, network
 
 # levels relative to the set point, as in the centre bench
-LEVEL_FACTORS = (0.96, 0.98, 1.0, 1.02, 1.04)
+LEVEL_FACTORS = (0.98, 0.99, 1.0, 1.01, 1.02)
+EXTRAPOLATED = 4
 
 
 def effective_gm(y, zc):
@@ -56,9 +57,9 @@ def regulated_gm(networks, found):
 def gm_curve(amplitudes, gm):
     """The regulated Gm as a function of amplitude, and the range to search it over.
 
-    With a regulator gain near 50 the codes' crossings spread over about 2% of amplitude, more
-    than the two or three levels whose Gm falls, so the log of Gm is carried on in a straight
-    line for one level spacing beyond them."""
+    The codes' crossings spread over ln(I31/I0)/G of amplitude, near 4% at ff_hot where G is
+    near 30, more than the levels 1% apart around the set point cover. The log of Gm is carried
+    on in a straight line for up to EXTRAPOLATED level spacings beyond them."""
     spacing = float(np.max(np.diff(amplitudes)))
 
     def gm_of_amplitude(volts):
@@ -70,14 +71,14 @@ def gm_curve(amplitudes, gm):
             return float(gm[-1] * np.exp(slope * (volts - amplitudes[-1])))
         return float(np.exp(np.interp(volts, amplitudes, np.log(gm))))
 
-    return gm_of_amplitude, amplitudes[0] - spacing, amplitudes[-1] + spacing
+    return gm_of_amplitude, amplitudes[0] - EXTRAPOLATED * spacing, amplitudes[-1] + EXTRAPOLATED * spacing
 
 
 def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
     _, currents, controls = forced.levels_around(corner, pad, LEVEL_FACTORS)
-    text, ends = forced.deck(corner, pad, currents, first_hold=40e-6, hold=25e-6, controls=controls)
+    text, ends = forced.deck(corner, pad, currents, first_hold=20e-6, hold=14e-6, controls=controls, held=True)
     spice.run(corner, "regulation_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)

@@ -1,99 +1,186 @@
 """The regulator's set point at one corner: the gate amplitude at which the regulated core draws
-its budget current, and VCTL there. The gain stage and the regulator run alone, XI driven by a
-10 MHz sine on its DC level and XO held at its own, each level settled for 36 us. The osc bench
-starts the crystal at this amplitude with VCTL preset."""
+its budget current, and VCTL there. The core runs alone, XI driven by a 10 MHz sine on its DC
+level and XO held at its own.
+
+Left free, VCTL settles with a time constant near 15 us, and more from the start-up state, so we
+hold it with a source instead. A DC sweep gives the VCTL at which the core draws its budget. At
+each amplitude the held source's current then settles within a few microseconds, and it is zero
+where the free regulator would come to rest. The amplitude at which it is zero with VCTL at the
+budget's value is the set point, and two held values at one amplitude give the free VCTL there.
+
+The core is the deck's first instance, as it is in the fixture, so that a mismatch sample draws
+the same devices here as in the whole circuit. The regulator bench runs the same search on the
+gain stage and regulator schematics, whose device names it probes."""
 
 import numpy as np
 
 from .. import pierce, spice
 
-LEVELS = tuple(np.round(np.arange(0.14, 0.2401, 0.005), 3))
-# the benches that only need a starting point take every other level, settled for less time
-COARSE_LEVELS = LEVELS[::2]
 BUDGET_AMPERES = 8e-6
 GATE_DC = 0.38
 DRAIN_DC = 0.5
+SEARCH_LEVELS = (0.14, 0.19, 0.24)
+# levels relative to the estimate: the set point is interpolated over the wide ones, and the free
+# VCTL is found at the near ones, where the OTA's output is still linear
+LEVEL_FACTORS = (0.96, 0.98, 1.0, 1.02, 1.04)
+NEAR_FACTORS = (0.98, 1.0, 1.02)
+ROUNDS = 3
+CONTROL_STEP = 0.04
+SETTLE = 5e-6
+WINDOW = 1e-6
 
 
-def deck(corner, levels=LEVELS, settle=36e-6):
-    control = [
-        "set num_threads=1",
-        "op",
-        "let threshold = @n.xreg.xmnr.nsg13_lv_nmos[ids] / 1u",
-        "let startup = -i(vddg) * 1e6",
-        'echo "setpoint_threshold_ratio = $&threshold"',
-        'echo "setpoint_startup_ua = $&startup"',
-    ]
-    for level in levels:
-        control += [
-            f"alter @vxi[sin] = [ {GATE_DC} {level} {pierce.FS:.7g} 0 0 0 ]",
-            f"tran 8n {settle + 4e-6:g} 0 8n",
-            f"meas tran core avg i(vddg) from={settle:g} to={settle + 4e-6:g}",
-            f"meas tran control avg v(vctl) from={settle:g} to={settle + 4e-6:g}",
-            f'echo "setpoint_level = {level}"',
-            'echo "setpoint_core = $&core"',
-            'echo "setpoint_vctl = $&control"',
-        ]
-    return "\n".join([
+def circuit(corner, held, core=True):
+    """The circuit of the set-point runs, with VCTL held at held unless it is None."""
+    if core:
+        lines, control = ["xcore vdd vddb 0 ibias xi xo clk posxtal_core"], "xcore.vctl"
+    else:
+        lines, control = ["xgain vdd 0 ibias vctl xi xo nb posxtal_gain", "xreg vdd 0 nb xi vctl posxtal_reg"], "vctl"
+    return [
+        *lines,
         f".param vdd={corner.vdd:.4g}",
         "vdd vdd 0 {vdd}",
-        "vddg vddg 0 {vdd}",
+        "vddb vddb 0 {vdd}",
         "ib 0 ibias dc 1u",
         "rib ibias 0 100meg",
-        "xgain vddg 0 ibias vctl xi xo nb posxtal_gain",
-        "xreg vdd 0 nb xi vctl posxtal_reg",
         f"vxo xo 0 dc {DRAIN_DC}",
         f"vxi xi 0 dc {GATE_DC} sin({GATE_DC} 0 {pierce.FS:.7g} 0 0 0)",
-        ".option reltol=1e-4 method=trap",
-        ".control", *control, ".endc",
-    ])
+        *([f"vhold {control} 0 dc {held:.5g}"] if held is not None else []),
+        # As in the fixture, plain Newton from zero does not converge on the extracted core. KLU
+        # factors its matrix of coupling capacitors nine times faster than the default solver,
+        # and trtol at 20 halves the steps for 0.4% in the held current.
+        ".option reltol=1e-4 method=trap noopiter klu trtol=20",
+    ]
 
 
-def bracket(currents, budget=BUDGET_AMPERES):
-    """Index k of the two levels k and k + 1 between which the core current falls through budget."""
-    for k in range(len(currents) - 1):
-        if currents[k] >= budget > currents[k + 1]:
-            return k
-    raise ValueError(f"the core current does not fall through {budget * 1e6:.3g} uA over the levels")
+def free_deck(corner):
+    """The schematic's operating point with no swing: the threshold current over IBIAS and the
+    start-up current."""
+    return "\n".join([*circuit(corner, None, core=False), ".control", "set num_threads=1", "op",
+                      "let threshold = @n.xreg.xmnr.nsg13_lv_nmos[ids] / 1u",
+                      "let startup = -i(vdd) * 1e6",
+                      'echo "setpoint_threshold_ratio = $&threshold"',
+                      'echo "setpoint_startup_ua = $&startup"', ".endc"])
 
 
-def crossing(levels, currents, controls, budget=BUDGET_AMPERES):
-    """Amplitude where the core current falls through budget, and VCTL there."""
-    levels, currents, controls = (np.asarray(v, dtype=float) for v in (levels, currents, controls))
-    if len(levels) < 2 or not (len(levels) == len(currents) == len(controls)) or np.any(currents <= 0):
-        raise ValueError("set point needs two or more levels with a positive core current each")
-    k = bracket(currents, budget)
-    weight = np.log(currents[k] / budget) / np.log(currents[k] / currents[k + 1])
-    return (float(levels[k] + weight * (levels[k + 1] - levels[k])),
-            float(controls[k] + weight * (controls[k + 1] - controls[k])))
+def sweep_deck(corner, core=True):
+    """Core current against held VCTL with no swing."""
+    return "\n".join([*circuit(corner, 0.0, core), ".control", "set num_threads=1",
+                      f"dc vhold 0 {corner.vdd / 2:.4g} 0.005", "wrdata control_sweep.txt -i(vdd)", ".endc"])
 
 
-def read(found, levels):
-    """Levels, core currents and VCTL from the values of a set-point run of these levels."""
-    found_levels, currents, controls = (found.get(name, []) for name in ("setpoint_level", "setpoint_core", "setpoint_vctl"))
-    if not len(found_levels) == len(currents) == len(controls) == len(levels):
-        raise RuntimeError(f"set point: expected {len(levels)} levels, got {len(currents)}")
-    return np.array(found_levels), -np.array(currents), np.array(controls)
+def held_deck(corner, points, core=True):
+    """Each (amplitude, VCTL) point settled with VCTL held, and the held source's current."""
+    control = ["set num_threads=1"]
+    for level, held in points:
+        control += [
+            f"alter @vxi[sin] = [ {GATE_DC} {level:.5g} {pierce.FS:.7g} 0 0 0 ]",
+            f"alter vhold dc = {held:.5g}",
+            f"tran 8n {SETTLE + WINDOW:g} 0 8n",
+            f"meas tran held avg i(vhold) from={SETTLE:g} to={SETTLE + WINDOW:g}",
+            f"meas tran core avg i(vdd) from={SETTLE:g} to={SETTLE + WINDOW:g}",
+            'echo "setpoint_held = $&held"',
+            'echo "setpoint_core = $&core"',
+        ]
+    return "\n".join([*circuit(corner, points[0][1], core), ".control", *control, ".endc"])
 
 
-def curve(corner, levels=COARSE_LEVELS, settle=26e-6):
-    """Levels, core currents and VCTL of a set-point run."""
-    return read(spice.values(spice.run(corner, "setpoint", deck(corner, levels, settle))), levels)
+def budget_control(controls, currents, budget=BUDGET_AMPERES):
+    """VCTL at which the core current rises through budget, interpolated in its logarithm."""
+    controls, currents = np.asarray(controls, dtype=float), np.asarray(currents, dtype=float)
+    for k in range(len(controls) - 1):
+        if 0 < currents[k] <= budget < currents[k + 1]:
+            weight = np.log(budget / currents[k]) / np.log(currents[k + 1] / currents[k])
+            return float(controls[k] + weight * (controls[k + 1] - controls[k]))
+    raise ValueError(f"the core current does not rise through {budget * 1e6:.3g} uA over the VCTL sweep")
 
 
-def gain(levels, currents, budget=BUDGET_AMPERES):
-    """The regulator's DC gain G, d ln I / d ln A, between the two levels around budget."""
-    levels, currents = np.asarray(levels, dtype=float), np.asarray(currents, dtype=float)
-    k = bracket(currents, budget)
-    return float(-np.log(currents[k + 1] / currents[k]) / np.log(levels[k + 1] / levels[k]))
+def zero_crossing(levels, held):
+    """Amplitude where the held source's current falls through zero, linear between two levels."""
+    levels, held = np.asarray(levels, dtype=float), np.asarray(held, dtype=float)
+    for k in range(len(levels) - 1):
+        if held[k] >= 0 > held[k + 1]:
+            return float(levels[k] + held[k] / (held[k] - held[k + 1]) * (levels[k + 1] - levels[k]))
+    raise ValueError("the held VCTL's current does not fall through zero over the levels")
 
 
-def predict(corner, fine=True):
-    """Set-point amplitude, VCTL there, and a function giving VCTL at any amplitude of the run.
+def free_controls(first, second, step=CONTROL_STEP, base=0.0):
+    """VCTL at which the held current would be zero, from currents held at base and base + step."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if np.any(first <= second):
+        raise ValueError("the held current does not fall as VCTL rises")
+    return base + step * first / (first - second)
 
-    The regulator's gain of 30 or more doubles the core current for 2% of amplitude, so a
-    crystal started from the coarse run's prediction is rarely sustained at first. Mismatch
-    samples, which judge only duty cycle and amplitude, take the coarse run all the same."""
-    levels, currents, controls = curve(corner, LEVELS, 36e-6) if fine else curve(corner)
-    amplitude, control = crossing(levels, currents, controls)
+
+def next_estimate(levels, held):
+    """A new centre when the levels do not bracket the zero: the straight line through the two
+    levels nearest it, kept within one level spacing outside them."""
+    levels, held = np.asarray(levels, dtype=float), np.asarray(held, dtype=float)
+    order = np.argsort(np.abs(held))[:2]
+    (a, b), (i, j) = levels[order], held[order]
+    spacing = float(np.max(levels) - np.min(levels)) / (len(levels) - 1)
+    guess = a - i * (b - a) / (j - i) if i != j else a
+    return float(np.clip(guess, np.min(levels) - spacing, np.max(levels) + spacing))
+
+
+def held_run(corner, points, name, core=True):
+    found = spice.values(spice.run(corner, name, held_deck(corner, points, core)))
+    held, core = (np.array(found.get(key, [])) for key in ("setpoint_held", "setpoint_core"))
+    if not len(held) == len(core) == len(points):
+        raise RuntimeError(f"set point: expected {len(points)} held points, got {len(held)}")
+    return held, -core
+
+
+def control_sweep(corner, core=True):
+    """VCTL values and the core current at each, with no swing."""
+    spice.run(corner, "setpoint_sweep", sweep_deck(corner, core))
+    data = spice.table(corner.folder / "control_sweep.txt")
+    return data[:, 0], data[:, 1]
+
+
+def gain(levels, controls, sweep, budget=BUDGET_AMPERES):
+    """The regulator's DC gain G, -d ln I / d ln A, at the set point: the free VCTL's slope with
+    amplitude times the core current's logarithmic slope with VCTL."""
+    sweep_controls, sweep_currents = sweep
+    at = budget_control(sweep_controls, sweep_currents, budget)
+    inside = (sweep_currents > 0) & (np.abs(sweep_controls - at) <= 0.02)
+    per_volt = np.polyfit(sweep_controls[inside], np.log(sweep_currents[inside]), 1)[0]
+    levels, controls = np.asarray(levels, dtype=float), np.asarray(controls, dtype=float)
+    k = int(np.clip(np.searchsorted(-controls, -at), 1, len(levels) - 1))
+    slope = (controls[k] - controls[k - 1]) / (levels[k] - levels[k - 1])
+    amplitude = levels[k - 1] + (at - controls[k - 1]) / slope
+    return float(-per_volt * slope * amplitude)
+
+
+def solve(corner, core=True, free=True):
+    """Set-point amplitude, the budget's VCTL, the levels around the set point with the free VCTL
+    at each (none unless free), and the VCTL sweep."""
+    sweep = control_sweep(corner, core)
+    control = budget_control(*sweep)
+    search, _ = held_run(corner, [(level, control) for level in SEARCH_LEVELS], "setpoint_search", core)
+    estimate = zero_crossing(SEARCH_LEVELS, search)
+    for round_number in range(ROUNDS):
+        levels = [estimate * factor for factor in LEVEL_FACTORS]
+        near = [estimate * factor for factor in NEAR_FACTORS]
+        points = [(level, control) for level in levels] + [(level, control + CONTROL_STEP) for level in near if free]
+        held, _ = held_run(corner, points, f"setpoint_levels_{round_number}", core)
+        at_budget, above = held[:len(levels)], held[len(levels):]
+        try:
+            amplitude = zero_crossing(levels, at_budget)
+        except ValueError:
+            estimate = next_estimate(levels, at_budget)
+            continue
+        if not free:
+            return amplitude, control, near, None, sweep
+        near_held = [at_budget[LEVEL_FACTORS.index(factor)] for factor in NEAR_FACTORS]
+        return amplitude, control, near, free_controls(near_held, above, base=control), sweep
+    raise RuntimeError(f"set point not bracketed after {ROUNDS} rounds, last estimate {estimate * 1e3:.1f} mV")
+
+
+def predict(corner, free=True):
+    """Set-point amplitude, VCTL there, and a function giving the free VCTL at amplitudes near it
+    (none unless free)."""
+    amplitude, control, levels, controls, _ = solve(corner, free=free)
+    if not free:
+        return amplitude, control, None
     return amplitude, control, lambda volts: float(np.interp(volts, levels, controls))

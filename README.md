@@ -27,46 +27,48 @@ of IBIAS through a 0.78 Mohm rppd. Every mirror is a count of identical unit dev
 unit of 1/20 um, a PMOS unit of 2/10 um), so the threshold current is 0.105 to 0.113 of IBIAS
 at every corner. A PMOS pair in weak inversion drives an 18 Mohm rhigh to VR, a diode of the
 control device's own unit, and the control device (16 units) sets the core current through a
-1:25 PMOS mirror. The DC loop gain G, the relative change of core current per relative change of
-amplitude, is 58 at tt and 41 at ff_hot between the set-point levels around 8 uA
+1:25 PMOS mirror. The DC loop gain G, the relative change of core current per relative change of amplitude, comes
+from the set-point runs, which hold VCTL with a source and find where its current is zero
 (`signoff sim signoff/posxtal.toml regulator`, schematic). At start-up the core draws 50 to
 55 uA, limited by 24 NB units.
 
 ## Results
 
-The figures below are on the schematic (xschem netlists with estimated wire loads) from one
-`signoff run signoff/posxtal.toml` of this commit's circuit in the working tree, except the
-regulation and loop rows, which come from `signoff sim signoff/posxtal.toml BENCH --corner
-CORNER` runs of the same circuit after a fix to those two benches, and the last row, which is
-the extracted core from `signoff run signoff/posxtal_core.toml`. Rows that are missed stay open
-in `signoff/pending`, with their reasons. The centre-code rows run at 1.2 V and 27 C at each
+The figures below come from one `signoff run signoff/posxtal.toml` in the working tree of this
+commit, on the extracted core, reduced by posxtal/reduce.py, with the banks and pad cells as
+schematic. The regulation row at ff_hot comes from `signoff sim signoff/posxtal.toml regulation
+--corner ff_hot` after the fix to its extrapolation, and the last row from `signoff run
+signoff/posxtal_core.toml` on the full extraction. Rows that are missed stay open in
+`signoff/pending`, with their reasons. The centre-code rows run at 1.2 V and 27 C at each
 corner's process, so the ss_cold and ss_hot columns are the same case there.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -Re(Zc) at start-up, worst code (at least 200 ohm) | 345.3 | 350.8 | 231.0 | 343.5 |
-| Trim range at critical Gm (at least 70 ppm) | 86.4 | 82.8 | 82.7 | 90.1 |
-| Largest trim step (at most 8 ppm) | 5.44 | 5.30 | 5.30 | 5.57 |
+| -Re(Zc) at start-up, worst code (at least 200 ohm) | 345.2 | 350.9 | 231.4 | 343.1 |
+| Trim range at critical Gm (at least 70 ppm) | 85.8 | 82.3 | 82.2 | 89.5 |
+| Largest trim step (at most 8 ppm) | 5.39 | 5.26 | 5.25 | 5.51 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
-| Bias ready after power-up (at most 100 us) | 13.7 | 18.5 | 14.7 | 30.7 |
-| Regulated gate amplitude over codes (150 to 350 mV) | 173.2 to 176.0 | 162.7 to 166.3 | 190.7 to 193.8 | 183.8 to 192.3 |
-| Crystal drive, worst code (at most 8 uW) | 1.68 | 1.77 | 2.38 | 1.60 |
-| Centre-code amplitude at 1.2 V, 27 C (mV) | 176.3 | 184.3 | 184.3 | 168.6 |
-| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 167.4 to 189.3 over 11 samples (sigma 3.6 mV); the 12th fails in the bench | | | |
-| Core current at 1.2 V, 27 C (at most 10 uA) | 6.58 | 6.37 | 6.37 | 6.48 |
-| Supply current at 1.2 V, 27 C (at most 40 uA) | 14.2 | 13.1 | 13.1 | 15.3 |
-| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | 42.0, missed | 6.5, missed | not measured | 67.7 |
-| Clean CLK cycles (at least 200) | 220 | 75, missed | 224 | 228 |
-| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 45.2 to 54.7 | 37.0 to 74.1, missed | 45.8 to 56.4, missed | 53.6 to 58.7, missed |
-| Supply pulling, stretch (at most 1 ppm) | 0.0034 to 0.0144 over the corners | | | |
+| Bias ready after power-up (at most 100 us) | 14.3 | 19.3 | 15.4 | 41.5 |
+| Regulated gate amplitude over codes (150 to 350 mV) | 180.7 to 183.8 | 170.5 to 172.5 | 199.7 to 204.2 | 189.7 to 197.5 |
+| Crystal drive, worst code (at most 8 uW) | 1.84 | 1.91 | 2.62 | 1.71 |
+| Centre-code amplitude at 1.2 V, 27 C (mV) | 182.0 | 189.9 | 189.9 | 174.2 |
+| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 171.5 to 190.9 (sigma 3.2 mV) | | | |
+| Core current at 1.2 V, 27 C (at most 10 uA) | 8.20 | 8.94 | 8.94 | 8.02 |
+| Supply current at 1.2 V, 27 C (at most 40 uA) | 15.9 | 15.8 | 15.8 | 18.6 |
+| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | error | error | error | 130 and 292, not trusted |
+| Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
+| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 45.1 to 50.3 | 42.6 to 46.8, missed | 46.0 to 49.6 | 60.4 to 71.9, missed |
+| Supply pulling, stretch (at most 1 ppm) | 0.0085 | 0.0029 | 0.0045 | 0.0132 |
 | Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 348.4 | 354.8 | 234.7 | 345.6 |
 
-The regulator's own figures come from `signoff sim signoff/posxtal.toml regulator` (schematic):
-the threshold current is 0.109 of IBIAS at tt and 0.113 at ff_hot, the set point 179 and
-189 mV, and G 58 and 41. The loop bench's figures at ss_cold and ss_hot rest on a
-linearisation between forced levels 2% apart, across which the regulated current changes by a
-factor near e, so they are not trusted yet. A closed-loop osc run at ss_cold loses XO's DC level
-within 30 us of the bench's DC preset, which is why it counts only 75 cycles. The Verilog-A
+The regulator's own figures come from `signoff sim signoff/posxtal.toml regulator` on the gain
+stage and regulator schematics: the threshold current is 0.105 to 0.113 of IBIAS, the set point
+175 mV at tt, and G 91 at tt, 149 at ss_cold, 74 at ss_hot and 25 at ff_hot. The centre and
+regulation benches hold VCTL at each forced level on that static law, measured again on the
+extracted core, and the held source's current at the crossing is below 4 nA, so the free
+regulator would rest there. osc counts 228 cycles at every corner, but at tt and ss_cold the
+regulator winds the core up after VCTL is released, so the count sees 110 to 200 ohm rather than
+a core regulated near Rs. The crossings of the ranges are in doc/crossings.rst. The Verilog-A
 model and the start-up rows are not built yet.
 
 ## Layout
@@ -79,7 +81,10 @@ control and limit devices, the OTA pair and load, the detector and its twin, the
 mirror and the buffer's input inverter and replica are interdigitated or common-centroid arrays
 with dummies. `signoff run signoff/posxtal_core.toml` gives SIGNOFF PASS: zero KLayout DRC
 errors, an LVS match, a capacitance-only extraction (3.8 pF of wiring in all, 38 fF on XI and
-45 fF on XO), and the core's start-up row on the extracted netlist (below). Our own script
+45 fF on XO), and the core's start-up row on the extracted netlist (below). `make extract`
+takes signoff's extraction of the core and reduces it with posxtal/reduce.py, which merges
+parallel unit devices and resistor segments and keeps 99.9% of the capacitance, so that the
+benches of signoff/posxtal.toml run on the drawn core in the schematic's time. Our own script
 (`make rules`, posxtal/rules.py) measures LU.b and the wide-line spacing rules on the same GDS:
 the farthest N+ point lies 5.4 um from a tie.
 
@@ -92,6 +97,7 @@ command `signoff`. Python 3.11 takes its packages from `requirements.txt`.
 python3 -m pip install -r requirements.txt
 make            # netlists, then every bench at the typical corner and the results table
 make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
+make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 ```
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
