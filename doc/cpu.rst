@@ -66,8 +66,10 @@ CPU time by up to a third, and only their shares are meant.
 Three changes brought the forced-sine runs on the extracted core back below their schematic
 time. posxtal.reduce merges the extraction's parallel units and resistor segments, KLU factors
 the matrix of coupling capacitors ten times faster than ngspice's default solver, and the set
-point comes from runs with VCTL held, which settle in 5 us instead of 36. Even so, the whole of
-``.ci/run`` stays near 260 CPU minutes, against the 150 that a two-core CI machine allows. The
+point comes from runs with VCTL held, which settle in 5 us instead of 36. Even so, a whole
+``time bash .ci/run`` on a clean clone with an empty HOME took 230 minutes of user time and
+32 minutes of wall time on this machine, against the 150 CPU minutes that a two-core CI
+machine allows. The
 osc mismatch samples and the centre and loop runs take nine tenths of it, and their forced-sine
 windows run at a mean step near 1.5 ns, set by the buffer's clock edges. This stays open in
 signoff/pending.

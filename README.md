@@ -38,7 +38,8 @@ The figures below come from one `signoff run signoff/posxtal.toml` in the workin
 commit, on the extracted core, reduced by posxtal/reduce.py, with the banks and pad cells as
 schematic. The regulation row at ff_hot comes from `signoff sim signoff/posxtal.toml regulation
 --corner ff_hot` after the fix to its extrapolation, and the last row from `signoff run
-signoff/posxtal_core.toml` on the full extraction. Rows that are missed stay open in
+signoff/posxtal_core.toml` on the full extraction. The loop row comes from the clean-clone
+CI run of this commit, where the loop bench takes free levels 2% apart. Rows that are missed stay open in
 `signoff/pending`, with their reasons. The centre-code rows run at 1.2 V and 27 C at each
 corner's process, so the ss_cold and ss_hot columns are the same case there.
 
@@ -55,7 +56,7 @@ corner's process, so the ss_cold and ss_hot columns are the same case there.
 | Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 171.5 to 190.9 (sigma 3.2 mV) | | | |
 | Core current at 1.2 V, 27 C (at most 10 uA) | 8.20 | 8.94 | 8.94 | 8.02 |
 | Supply current at 1.2 V, 27 C (at most 40 uA) | 15.9 | 15.8 | 15.8 | 18.6 |
-| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | error | error | error | 130 and 292, not trusted |
+| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | error | 337, 24.9, 47.6, not trusted | 358.6, 19.3, 43.1, not trusted | error |
 | Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
 | Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 45.1 to 50.3 | 42.6 to 46.8, missed | 46.0 to 49.6 | 60.4 to 71.9, missed |
 | Supply pulling, stretch (at most 1 ppm) | 0.0085 | 0.0029 | 0.0045 | 0.0132 |
