@@ -152,8 +152,7 @@ def join_resistor_chains(ports, elements):
 
 
 def capacitor(name, first, second, farads):
-    element = Element(f"{name} {first} {second} {farads:.6g}")
-    return element
+    return Element(f"{name} {first} {second} {farads:.6g}")
 
 
 def merge_transistors(elements):

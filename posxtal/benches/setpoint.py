@@ -78,9 +78,7 @@ def held_deck(corner, points, core=True):
             f"alter vhold dc = {held:.5g}",
             f"tran 8n {SETTLE + WINDOW:g} 0 8n",
             f"meas tran held avg i(vhold) from={SETTLE:g} to={SETTLE + WINDOW:g}",
-            f"meas tran core avg i(vdd) from={SETTLE:g} to={SETTLE + WINDOW:g}",
             'echo "setpoint_held = $&held"',
-            'echo "setpoint_core = $&core"',
         ]
     return "\n".join([*circuit(corner, points[0][1], core), ".control", *control, ".endc"])
 
@@ -124,11 +122,12 @@ def next_estimate(levels, held):
 
 
 def held_run(corner, points, name, core=True):
+    """The held source's current at each (amplitude, VCTL) point."""
     found = spice.values(spice.run(corner, name, held_deck(corner, points, core)))
-    held, core = (np.array(found.get(key, [])) for key in ("setpoint_held", "setpoint_core"))
-    if not len(held) == len(core) == len(points):
+    held = np.array(found.get("setpoint_held", []))
+    if len(held) != len(points):
         raise RuntimeError(f"set point: expected {len(points)} held points, got {len(held)}")
-    return held, -core
+    return held
 
 
 def control_sweep(corner, core=True):
@@ -157,13 +156,13 @@ def solve(corner, core=True, free=True):
     at each (none unless free), and the VCTL sweep."""
     sweep = control_sweep(corner, core)
     control = budget_control(*sweep)
-    search, _ = held_run(corner, [(level, control) for level in SEARCH_LEVELS], "setpoint_search", core)
+    search = held_run(corner, [(level, control) for level in SEARCH_LEVELS], "setpoint_search", core)
     estimate = zero_crossing(SEARCH_LEVELS, search)
     for round_number in range(ROUNDS):
         levels = [estimate * factor for factor in LEVEL_FACTORS]
         near = [estimate * factor for factor in NEAR_FACTORS]
         points = [(level, control) for level in levels] + [(level, control + CONTROL_STEP) for level in near if free]
-        held, _ = held_run(corner, points, f"setpoint_levels_{round_number}", core)
+        held = held_run(corner, points, f"setpoint_levels_{round_number}", core)
         at_budget, above = held[:len(levels)], held[len(levels):]
         try:
             amplitude = zero_crossing(levels, at_budget)
