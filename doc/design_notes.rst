@@ -198,19 +198,22 @@ Set point read before the regulator settled
 
 The first set-point runs started every level from the operating point with no swing, where VCTL
 sits at its start-up level, and read the core current after 26 or 36 us. A 120 us run at tt
-showed the current still falling at 80 us, from 53 uA to 2.8 uA at 176 mV, so both runs read
+(a hand-run deck of the gain stage and regulator schematics) showed the current still falling
+at 80 us, from 53 uA to 2.8 uA at 176 mV, so both runs read
 the set point high and the regulator's gain low. The set point now holds VCTL with a source. The
 held current settles within 5 us and is zero where the free regulator comes to rest, which put
-the tt set point at 174 mV on the schematic instead of 179 mV.
+the tt set point at 174 mV on the schematic instead of 179 mV (``signoff sim ... regulator
+--corner tt`` before and after).
 
 Extracted core in the long transients
 -------------------------------------
 
 Magic's netlist gives every unit device and resistor segment its own instance, 419 in all with
-1,511 capacitors, and a forced-sine or osc run on it took three times as long as on the
+1,511 capacitors, and a 12 us osc deck run by hand on it took three times as long as on the
 schematic. posxtal.reduce merges the parallel units and the resistor chains, which brings the
 runs back to the schematic's time, and keeps 99.9% of the capacitance. The operating point and
--Re(Zc) at codes 0 and 31 agree with the full extraction within 1 mV and 0.13%. ngspice's
+-Re(Zc) at codes 0 and 31 agree with the full extraction within 1 mV and 0.13% (the core_zc
+decks of posxtal_core at tt, run by hand on both netlists). ngspice's
 default solver then spent 85% of each step factoring the matrix of coupling capacitors, both
 on the core alone and in the forced-sine runs, and KLU gives the same solution ten times faster.
 Every deck now asks for KLU.
@@ -221,25 +224,37 @@ Forced levels with a free regulator
 With the set point found accurately, the forced levels' VCTL presets came from the held runs,
 and the levels closest to the crossing still moved by 10 to 20% in their last 10 us. Between
 levels 1% apart the regulated current changes by a factor near 2.5, so the current at the
-crossing, interpolated between two such levels, moved from 6.6 to 9.1 uA with the presets
-alone. The benches that judge the regulated point now hold VCTL at each level on the
+crossing, interpolated between two such levels, moved from 6.6 uA (the previous CI run on
+the schematic) to 9.1 uA (``signoff sim ... centre --corner tt`` on the extracted core) with the
+presets alone. The benches that judge the regulated point now hold VCTL at each level on the
 regulator's static law from the set-point run, which settles in a few microseconds. The held
-source's current at the crossing, 0.001 nA at tt, shows that the free regulator would rest there.
+source's current at the crossing, 0.001 nA at tt in the whole sign-off run of this change on
+the extracted core, shows that the free regulator would rest there.
 
 DC preset ringing at several microamps
 --------------------------------------
 
 With VCTL held at the law, XO's DC level swung between 0.25 and 1.0 V with a period near 8 us
-in every level, and the core current at the crossing read 10.6 to 13 uA. XO integrates any
+in every level, and the core current at the crossing read 10.6 to 13 uA (``signoff sim ...
+centre`` at tt and ss_cold, extracted core). XO integrates any
 difference between M1's mean current and its source's on about 16 pF, and XI integrates the
 preset's pull toward XS, so the two form a loop of two integrators whose crossover rises with
 M1's transconductance. The old levels crossed at about 1.3 uA, where it stayed slow enough. The
 preset now adds 2 pF times the rate of change of XO's DC level, low-passed twice at 0.3 us, and
 stays on through the windows of the held benches, since after a release XO still drifted by
 50 to 100 mV a microsecond. At tt XO then sits at 0.55 V and the core current at the crossing
-is 8.2 uA. The preset still supplies 126 nA into XI there, because it pulls XI toward XS while
+is 8.2 uA, in the whole sign-off run of this change on the extracted core. The preset still supplies 126 nA into XI there, because it pulls XI toward XS while
 the resistor's rectified current at full swing moves its true equilibrium, so the DC levels of
 the forced runs are not yet the resistor's own.
+
+Regulated Gm beyond the levels at ff_hot
+----------------------------------------
+
+With the held levels 1% apart, the regulation bench raised "the regulated Gm does not cross
+44.6 uS" at ff_hot in the whole sign-off run of this change. G is near 25 there, so the codes'
+crossings spread over about 4% of amplitude, and the log of Gm was carried on for only one
+level spacing beyond the levels. It is now carried on for four, and ``signoff sim ...
+regulation --corner ff_hot`` on the extracted core gives 189.7 to 197.5 mV over the codes.
 
 Planted faults that the checks cannot see
 -----------------------------------------
@@ -267,4 +282,5 @@ These failures are known and listed in signoff/pending, with their best figures 
   of the held benches are not yet the bias resistor's own at full swing.
 * The duty cycle is 66% at ff_hot on the extracted core, and 44.7% on average at ss_cold.
 * The loop bench's linearisation between free forced levels raises errors.
+* The power-up deck stops on a timestep too small at ff, 85 C and 1.08 V (doc/crossings.rst).
 * The operating point with both pad cells does not converge at ss_hot.
