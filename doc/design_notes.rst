@@ -256,6 +256,53 @@ crossings spread over about 4% of amplitude, and the log of Gm was carried on fo
 level spacing beyond the levels. It is now carried on for four, and ``signoff sim ...
 regulation --corner ff_hot`` on the extracted core gives 189.7 to 197.5 mV over the codes.
 
+Buffer edges in the forced-sine runs
+------------------------------------
+
+The forced-sine windows ran at a mean step near 1.5 ns, and with the osc samples they took nine
+tenths of CI's time. A 20 us piece of the centre deck at the ff process, run by hand with the
+buffer's supply at 0 V, took 14 s instead of 57 s, so the buffer's clock edges set the step, not
+the sine. The gate amplitude moved by 0.3% between the two runs. We first turned VDDB on for the
+last 2 us of each level only. That kicked XI's DC level by 20 to 25 mV at ss_cold, which had not
+settled by the window, and -Re(Zc) then rose with amplitude at a fixed VCTL in the loop bench's
+levels (the whole sign-off run of that trial). The benches that judge only the core's amplitude
+and current (regulation, loop and the centre samples) now leave VDDB off, and centre's nominal
+runs keep it on for the supply current. At tt the centre amplitude is 182.0 mV with the buffer
+running and 181.3 to 184.6 mV in two samples without it, and the centre bench's nominal run
+takes 300 s against 372 s before, now that it has three levels (``signoff sim ... centre
+--corner tt --samples 2``).
+
+Held set point read at 5 us
+---------------------------
+
+The set point's held runs start from the operating point with no swing and read the held
+current from 5 to 6 us. A hand-run copy of the tt levels deck read at 20 us gave currents 4 nA
+lower. The OTA's output conductance is near 0.14 uS, so the free VCTL of the static law reads
+about 30 mV high on the set-point circuit, and in the loop bench's free run at tt VCTL fell
+from the law's 194 mV to 154 mV. The set-point amplitude moves by about 0.5% for it, because G
+is near 90. Reading at 20 us would triple the set point's cost. Holding the levels one after
+another in a single transient left half of each 2% step unsettled after 2 us, because the
+detector's small-signal time constant is near 3 us, so the runs still start from no swing. In
+the whole circuit the held current at the crossing stays within a few nanoamps, so the centre
+and regulation benches, which hold VCTL on the law, sit near the free regulator's rest.
+
+Loop gain between free forced levels
+------------------------------------
+
+The loop bench linearised the regulator between free forced levels 1 to 2% apart, across which
+the regulated current changes several times. It raised errors at tt and ff_hot and gave 19 to
+358 degrees elsewhere in the clean-clone CI run of the previous change. It now measures each
+part of the loop at the regulated point. Three held forced levels at the centre code give
+-Re(Zc) against amplitude at a fixed VCTL, which sets the envelope's pole, and against VCTL at
+a fixed amplitude. The static law gives VCTL against amplitude. The regulator's dynamics come
+from a 0.2% amplitude step on the set-point circuit with VCTL free, taken against the same run
+without the step, and the gain device's response to VCTL from an .ac of the whole circuit at
+XI. The step's final change of VCTL is 6% below the law's at tt, and 44% and 63% below it at
+ff_hot and ss_hot, where the free run drifts 50 mV or more from the law's VCTL (see above). The
+bench takes the law's, the larger gain, which gives the smaller margin. With the buffer's supply
+off it gives 54 to 61 degrees at tt and 65 to 82 degrees at the other corners (``signoff sim
+... loop`` at each corner on the extracted core).
+
 Planted faults that the checks cannot see
 -----------------------------------------
 
@@ -281,6 +328,5 @@ These failures are known and listed in signoff/pending, with their best figures 
 * The forced-sine preset still supplies 126 nA into XI at the crossing at tt, so the DC levels
   of the held benches are not yet the bias resistor's own at full swing.
 * The duty cycle is 66% at ff_hot on the extracted core, and 44.7% on average at ss_cold.
-* The loop bench's linearisation between free forced levels raises errors.
 * The power-up deck stops on a timestep too small at ff, 85 C and 1.08 V (doc/crossings.rst).
 * The operating point with both pad cells does not converge at ss_hot.

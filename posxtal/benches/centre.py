@@ -12,8 +12,9 @@ from . import common, forced
 
 # levels relative to the set point, which is found within about 1% with VCTL held; the
 # regulator's gain near 90 moves the core current by a factor near 2.5 over 1% of amplitude
-LEVEL_FACTORS = (0.98, 0.99, 1.0, 1.01, 1.02)
-# mismatch samples draw the same devices in the set-point run as here, and take three levels
+LEVEL_FACTORS = (0.99, 1.0, 1.01)
+# Mismatch samples draw the same devices in the set-point run as here. They judge the amplitude
+# alone, so they run with the buffer's supply off and take levels wider apart.
 SAMPLE_FACTORS = (0.98, 1.0, 1.02)
 
 
@@ -26,7 +27,8 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     factors = SAMPLE_FACTORS if sample else LEVEL_FACTORS
     _, currents, controls = forced.levels_around(corner, pad, factors, code=code)
-    text, ends = forced.deck(corner, pad, currents, first_hold=20e-6, hold=14e-6, code=code, controls=controls, held=True)
+    text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=14e-6, controls=controls, code=code,
+                             buffer=not sample)
     spice.run(corner, "centre", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     for level in found:
@@ -37,7 +39,8 @@ def main():
     point = forced.crossing(found)
     print(f"amplitude_mv = {point['gate_volts'] * 1e3:.4g}")
     print(f"core_current_ua = {point['core_amperes'] * 1e6:.4g}")
-    print(f"supply_current_ua = {point['supply_amperes'] * 1e6:.4g}")
+    if not sample:
+        print(f"supply_current_ua = {point['supply_amperes'] * 1e6:.4g}")
     print(f"min_vds_mv = {point['min_drain_volts'] * 1e3:.4g}")
     print(f"gate_dc_mv = {point['gate_dc_volts'] * 1e3:.4g}")
     print(f"drain_dc_mv = {point['drain_dc_volts'] * 1e3:.4g}")

@@ -6,17 +6,19 @@ CODES = range(32)
 CENTRE = 16
 
 
-def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad_farads=None):
+def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad_farads=None, buffer="{vdd}"):
     """posxtal with its pads, a 1 uA bias source with 100 Mohm beside it, static trim and CLK's load.
 
     The trim pins are driven through 1 kohm so that a code change has real edges. Long transients
-    pass pad_farads, the pad cell's capacitance measured at this corner, in place of the cells."""
+    pass pad_farads, the pad cell's capacitance measured at this corner, in place of the cells.
+    buffer is the value of the buffer's supply VDDB, the corner's supply unless a bench turns it
+    off or switches it."""
     bits = spice.code_bits(code)
     lines = [
         ".param vdd={:.4g} vddio={:.4g} ibias={:.6g}".format(corner.vdd, corner.vddio, ibias),
         "xdut vdd vddb 0 ibias xi xo t4 t3 t2 t1 t0 clk posxtal",
         "vdd vdd 0 {vdd}",
-        "vddb vddb 0 {vdd}",
+        f"vddb vddb 0 {buffer}",
         "vddio vddio 0 {vddio}",
         "ib 0 ibias dc {ibias}",
         "rib ibias 0 100meg",

@@ -1,25 +1,25 @@
 """Forced-sine runs: a 10 MHz sine current in place of the crystal's motional branch, stepped
 through several amplitudes in one transient so that each level starts from the last one's state.
 
-At each level we take the fundamental of the pin voltages over the last microsecond, which gives
-the gate amplitude and the circuit's Zc at that amplitude with the regulator settled.
+At each level we take the fundamental of the pin voltages over the last half microsecond, which
+gives the gate amplitude and the circuit's Zc at that amplitude. The regulator's own time
+constant is near 15 us, so a level left to settle freely would need tens of microseconds. We
+hold VCTL at each level on the regulator's static law from the set-point run instead, and read
+the held source's current, which shows how far the free regulator would be from rest.
 
 The bias resistor needs milliseconds to move XI's DC level to the one that a new amplitude
-wants, so the bench presets it. Until shortly before each window a current into XI pulls it
-toward XS, the resistor's own equilibrium, through a 2 uS transconductance behind a 0.2 us low
-pass. It is exactly zero for the last 6 us of every level. XO's DC level integrates any
-difference between M1's mean current and its source's on 16 pF, and XI integrates the preset's
-current, so the pull alone rings with a period near 8 us once M1 carries several microamps.
-The preset therefore also feeds XI with 2 pF times the rate of change of XO's DC level, taken
-through two 0.3 us low passes, which damps that loop.
+wants, so a preset current into XI pulls it toward XS, the resistor's own equilibrium, through a
+2 uS transconductance behind a 0.2 us low pass. XO's DC level integrates any difference between
+M1's mean current and its source's on 16 pF, and XI integrates the preset's current, so the pull
+alone rings with a period near 8 us once M1 carries several microamps. The preset therefore also
+feeds XI with 2 pF times the rate of change of XO's DC level, taken through two 0.3 us low
+passes, which damps that loop. It stays on through the windows, because released it leaves XO
+drifting by tens of millivolts a microsecond. Its current in each window is printed, and its
+10 MHz part is below 0.1% of the motional current.
 
-The regulator's own time constant is near 15 us, so a level left to settle freely needs tens of
-microseconds. The benches that judge the regulated point hold VCTL at each level on the
-regulator's static law from the set-point run instead, and read the held source's current.
-There the preset stays on through the windows as well: released, it leaves XO drifting by tens
-of millivolts a microsecond, because the resistor's equilibrium is still milliseconds away.
-The preset's own current in each window is printed, and its 10 MHz part is below 0.1% of the
-motional current."""
+The buffer's clock edges hold the transient to a step four times finer than the sine alone
+needs. Benches that judge only the core's amplitude and current therefore leave the buffer's
+supply off, and the centre bench's nominal runs keep it on."""
 
 import dataclasses
 
@@ -32,10 +32,8 @@ FIRST_RAMP = 20e-6
 RAMP = 5e-6
 WINDOW = 0.5e-6
 WINDOW_STEP = 2e-9
-RELEASE = 6e-6
 XS = "xdut.xcore.xrbias_xs"
 VCTL = "xdut.xcore.vctl"
-CONTROL_HOLD = 3e-6
 
 
 @dataclasses.dataclass
@@ -52,20 +50,16 @@ class Level:
     preset_amperes: float = float("nan")
 
 
-def schedule(currents, first_hold, hold, release=True):
-    """PWL points of the motional current envelope and of the preset's gate, and each level's end."""
-    points, gate, ends, time = [(0.0, 0.0)], [(0.0, 1.0)], [], 0.0
+def schedule(currents, first_hold, hold):
+    """PWL points of the motional current envelope, and each level's end."""
+    points, ends, time = [(0.0, 0.0)], [], 0.0
     for index, current in enumerate(currents):
         time += FIRST_RAMP if index == 0 else RAMP
         points.append((time, current))
-        if index and release:
-            gate += [(time - RAMP, 0.0), (time - RAMP + 1e-8, 1.0)]
         time += first_hold if index == 0 else hold
         points.append((time, current))
-        if release:
-            gate += [(time - RELEASE, 1.0), (time - RELEASE + 1e-8, 0.0)]
         ends.append(time)
-    return points, gate, ends
+    return points, ends
 
 
 def preset():
@@ -94,26 +88,6 @@ def window_steps(ends, step=WINDOW_STEP):
     return f"vsteps steps 0 pwl({values})\nrsteps steps 0 1meg"
 
 
-def control_preset(ends, controls, first_hold, hold):
-    """Holds VCTL at each level's expected value through the ramp into the level and CONTROL_HOLD
-    after it, so the regulator settles from near its final state instead of slewing."""
-    target, gate = [], [(0.0, 1.0)]
-    for index, (end, control) in enumerate(zip(ends, controls)):
-        start = end - (first_hold + FIRST_RAMP if index == 0 else hold + RAMP)
-        release = start + (FIRST_RAMP if index == 0 else RAMP) + CONTROL_HOLD
-        target += [(start + 1e-8, control), (end, control)]
-        if index:
-            gate += [(start, 0.0), (start + 1e-8, 1.0)]
-        gate += [(release, 1.0), (release + 1e-8, 0.0)]
-    target_pwl = " ".join(f"{t:.8g} {v:.5g}" for t, v in target)
-    gate_pwl = " ".join(f"{t:.8g} {v:g}" for t, v in gate)
-    return "\n".join([
-        f"vcontroltarget controltarget 0 pwl(0 {controls[0]:.5g} {target_pwl})",
-        f"vcontrolgate controlgate 0 pwl({gate_pwl})",
-        f"bcontrol 0 {VCTL} i=v(controlgate)*20u*(v(controltarget)-v({VCTL}))",
-    ])
-
-
 def control_hold(ends, controls):
     """VCTL held at each level's value of the regulator's static law for the whole level, through
     a source whose current shows how far the free regulator would be from rest."""
@@ -124,24 +98,18 @@ def control_hold(ends, controls):
     return f"vcontrol {VCTL} 0 pwl({' '.join(f'{t:.8g} {v:.5g}' for t, v in points)})"
 
 
-def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, extra="", controls=None, held=False):
-    points, gate, ends = schedule(currents, first_hold, hold, release=not held)
+def deck(corner, pad_farads, currents, first_hold, hold, controls, code=common.CENTRE, buffer=True):
+    points, ends = schedule(currents, first_hold, hold)
     pwl = " ".join(f"{t:.6g} {i:.6g}" for t, i in points)
-    gate_pwl = " ".join(f"{t:.8g} {v:g}" for t, v in gate)
-    if held:
-        control = control_hold(ends, controls)
-    else:
-        control = control_preset(ends, controls, first_hold, hold) if controls else ""
-    vectors = "v(xi) v(xo) i(vdd) i(vddb) v(envelope)" + (" i(vcontrol) v(presetcurrent)" if held else "")
+    vectors = "v(xi) v(xo) i(vdd) i(vddb) v(envelope) i(vcontrol) v(presetcurrent)"
     return "\n".join([
-        common.fixture(corner, code=code, pad_farads=pad_farads),
+        common.fixture(corner, code=code, pad_farads=pad_farads, buffer="{vdd}" if buffer else "0"),
         f"venvelope envelope 0 pwl({pwl})",
-        f"vpresetgate presetgate 0 pwl({gate_pwl})",
+        "vpresetgate presetgate 0 dc 1",
         preset(),
         f"bmotional xo xi i=v(envelope)*sin(2*pi*{pierce.FS:.7g}*time)",
         window_steps(ends),
-        control,
-        extra,
+        control_hold(ends, controls),
         ".option reltol=1e-4 method=trap",
         ".control",
         "set num_threads=1",
@@ -155,7 +123,7 @@ def deck(corner, pad_farads, currents, first_hold, hold, code=common.CENTRE, ext
 def levels(corner, path, currents, ends):
     data = spice.table(path)
     time, xi, xo, idd, iddb = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    control, presets = (data[:, 11], data[:, 13]) if data.shape[1] > 13 else (None, None)
+    control, presets = data[:, 11], data[:, 13]
     found = []
     for current, end in zip(currents, ends):
         start = end - WINDOW
@@ -164,8 +132,7 @@ def levels(corner, path, currents, ends):
         difference = measure.fundamental(time, xi - xo, pierce.FS, start, end)
         # the motional current is current * sin(w t), whose complex amplitude is -j current
         zc = difference / (-1j * current)
-        held, preset_current = ((float(np.mean(control[inside])), float(np.mean(presets[inside])))
-                                if control is not None else (float("nan"), float("nan")))
+        held, preset_current = float(np.mean(control[inside])), float(np.mean(presets[inside]))
         found.append(Level(current, abs(gate), zc, -np.mean(idd[inside]), -np.mean(idd[inside] + iddb[inside]),
                            float(np.min(xo[inside])), float(np.mean(xi[inside])), float(np.mean(xo[inside])),
                            held, preset_current))

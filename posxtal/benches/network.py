@@ -43,6 +43,21 @@ def admittances(corner, codes, ibias, name="network", pad_farads=None):
     return result
 
 
+def admittances_by_bits(corner, codes, ibias, name="network", pad_farads=None):
+    """{code: (y11, y12, y21, y22)} at 10 MHz from code 0 and the five one-bit codes.
+
+    The banks are shunt admittances at the pins, and each branch's switch and plate hold depend
+    on its own bit alone, so a code's network is code 0's plus each set bit's change from it."""
+    bits = [1 << bit for bit in range(5)]
+    measured = admittances(corner, [0, *bits], ibias, name=name, pad_farads=pad_farads)
+    base = np.array(measured[0])
+    result = {}
+    for code in codes:
+        y = base + sum(np.array(measured[bit]) - base for bit in bits if code & bit)
+        result[code] = tuple(complex(value) for value in y)
+    return result
+
+
 def startup_current(corner, pad_farads):
     """Core supply current at 1 uA of IBIAS with no swing."""
     body = "\n".join([common.fixture(corner, pad_farads=pad_farads), ".control", "set num_threads=1", "op",

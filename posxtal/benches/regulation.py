@@ -1,8 +1,9 @@
 """Regulated amplitude and crystal drive for every trim code, by describing function.
 
 A forced-sine run at the centre code gives the regulated core's fundamental Gm against the gate
-amplitude, with VCTL held at each level on the regulator's static law. Each code's two-port network at the
-regulated bias then gives the Gm that -Re(Zc) = Rs needs, and so the amplitude where they meet."""
+amplitude, with VCTL held at each level on the regulator's static law and the buffer's supply off.
+Each code's two-port network at the regulated bias then gives the Gm that -Re(Zc) = Rs needs, and
+so the amplitude where they meet."""
 
 import sys
 
@@ -78,13 +79,13 @@ def main():
     corner = spice.Corner()
     pad = common.pad_capacitance(corner)
     _, currents, controls = forced.levels_around(corner, pad, LEVEL_FACTORS)
-    text, ends = forced.deck(corner, pad, currents, first_hold=20e-6, hold=14e-6, controls=controls, held=True)
+    text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=14e-6, controls=controls, buffer=False)
     spice.run(corner, "regulation_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)
 
     scale = centre["core_amperes"] / network.startup_current(corner, pad)
-    networks = network.admittances(corner, list(common.CODES), 1e-6 * scale, pad_farads=pad)
+    networks = network.admittances_by_bits(corner, list(common.CODES), 1e-6 * scale, pad_farads=pad)
 
     amplitudes, gm = regulated_gm(networks, found)
 

@@ -20,18 +20,18 @@ BUDGET_AMPERES = 8e-6
 GATE_DC = 0.38
 DRAIN_DC = 0.5
 SEARCH_LEVELS = (0.14, 0.19, 0.24)
-# levels relative to the estimate: the set point is interpolated over the wide ones, and the free
-# VCTL is found at the near ones, where the OTA's output is still linear
-LEVEL_FACTORS = (0.96, 0.98, 1.0, 1.02, 1.04)
-NEAR_FACTORS = (0.98, 1.0, 1.02)
+# levels relative to the estimate, which the search gives within a fraction of a percent; the free
+# VCTL is found at the same levels, where the OTA's output is still linear
+LEVEL_FACTORS = (0.98, 1.0, 1.02)
 ROUNDS = 3
 CONTROL_STEP = 0.04
 SETTLE = 5e-6
 WINDOW = 1e-6
 
 
-def circuit(corner, held, core=True):
-    """The circuit of the set-point runs, with VCTL held at held unless it is None."""
+def circuit(corner, held, core=True, gate=None):
+    """The circuit of the set-point runs, with VCTL held at held unless it is None. XI is driven by
+    gate, a source line, or by a sine source whose amplitude the held runs alter."""
     if core:
         lines, control = ["xcore vdd vddb 0 ibias xi xo clk posxtal_core"], "xcore.vctl"
     else:
@@ -44,7 +44,7 @@ def circuit(corner, held, core=True):
         "ib 0 ibias dc 1u",
         "rib ibias 0 100meg",
         f"vxo xo 0 dc {DRAIN_DC}",
-        f"vxi xi 0 dc {GATE_DC} sin({GATE_DC} 0 {pierce.FS:.7g} 0 0 0)",
+        gate or f"vxi xi 0 dc {GATE_DC} sin({GATE_DC} 0 {pierce.FS:.7g} 0 0 0)",
         *([f"vhold {control} 0 dc {held:.5g}"] if held is not None else []),
         # As in the fixture, plain Newton from zero does not converge on the extracted core. KLU
         # factors its matrix of coupling capacitors nine times faster than the default solver,
@@ -137,13 +137,18 @@ def control_sweep(corner, core=True):
     return data[:, 0], data[:, 1]
 
 
+def log_slope(sweep, at):
+    """The core current's logarithmic slope with VCTL, d ln I / d VCTL, over 20 mV either side of at."""
+    sweep_controls, sweep_currents = sweep
+    inside = (sweep_currents > 0) & (np.abs(sweep_controls - at) <= 0.02)
+    return float(np.polyfit(sweep_controls[inside], np.log(sweep_currents[inside]), 1)[0])
+
+
 def gain(levels, controls, sweep, budget=BUDGET_AMPERES):
     """The regulator's DC gain G, -d ln I / d ln A, at the set point: the free VCTL's slope with
     amplitude times the core current's logarithmic slope with VCTL."""
-    sweep_controls, sweep_currents = sweep
-    at = budget_control(sweep_controls, sweep_currents, budget)
-    inside = (sweep_currents > 0) & (np.abs(sweep_controls - at) <= 0.02)
-    per_volt = np.polyfit(sweep_controls[inside], np.log(sweep_currents[inside]), 1)[0]
+    at = budget_control(*sweep, budget)
+    per_volt = log_slope(sweep, at)
     levels, controls = np.asarray(levels, dtype=float), np.asarray(controls, dtype=float)
     k = int(np.clip(np.searchsorted(-controls, -at), 1, len(levels) - 1))
     slope = (controls[k] - controls[k - 1]) / (levels[k] - levels[k - 1])
@@ -160,8 +165,7 @@ def solve(corner, core=True, free=True):
     estimate = zero_crossing(SEARCH_LEVELS, search)
     for round_number in range(ROUNDS):
         levels = [estimate * factor for factor in LEVEL_FACTORS]
-        near = [estimate * factor for factor in NEAR_FACTORS]
-        points = [(level, control) for level in levels] + [(level, control + CONTROL_STEP) for level in near if free]
+        points = [(level, control) for level in levels] + [(level, control + CONTROL_STEP) for level in levels if free]
         held = held_run(corner, points, f"setpoint_levels_{round_number}", core)
         at_budget, above = held[:len(levels)], held[len(levels):]
         try:
@@ -170,9 +174,8 @@ def solve(corner, core=True, free=True):
             estimate = next_estimate(levels, at_budget)
             continue
         if not free:
-            return amplitude, control, near, None, sweep
-        near_held = [at_budget[LEVEL_FACTORS.index(factor)] for factor in NEAR_FACTORS]
-        return amplitude, control, near, free_controls(near_held, above, base=control), sweep
+            return amplitude, control, levels, None, sweep
+        return amplitude, control, levels, free_controls(at_budget, above, base=control), sweep
     raise RuntimeError(f"set point not bracketed after {ROUNDS} rounds, last estimate {estimate * 1e3:.1f} mV")
 
 
