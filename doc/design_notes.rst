@@ -303,6 +303,20 @@ bench takes the law's, the larger gain, which gives the smaller margin. With the
 off it gives 54 to 61 degrees at tt and 65 to 82 degrees at the other corners (``signoff sim
 ... loop`` at each corner on the extracted core).
 
+Shorter osc samples
+-------------------
+
+The 80 osc samples took a third of CI's time, so we tried shorter ones. Counting from 7 us, with
+the preset released at 5 us, read the mean duty cycle 2 to 3.5% below the nominal run's at tt,
+ss_cold and ss_hot, because the DC levels were still settling (the whole sign-off run of that
+trial). reltol at 3e-4 instead of 1e-4 took a third off each run, but one tt sample of 20 then
+settled into another state, with 6.7 mV more VCTL drift and a duty cycle of 40.3% instead of
+46.8% (its deck rerun by hand at both tolerances). The samples now keep the nominal run's
+tolerance and count 30 cycles from 10 to 13 us. That still reads the duty cycle 0.2 to 0.5%
+below a count from 10 to 15 us (two ss_cold samples with ``signoff sim ... osc --corner ss_cold
+--samples 2``, against the clean-clone CI run of the previous change), since the duty cycle
+still creeps up by a few tenths of a percent there.
+
 Planted faults that the checks cannot see
 -----------------------------------------
 

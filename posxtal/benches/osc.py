@@ -19,9 +19,8 @@ SUSTAINED_BAND = (0.25 * pierce.RS, 4.0 * pierce.RS)
 HOLD = 2.5e-6
 PRESET = 8e-6
 START = 10e-6
-# Mismatch samples judge only the duty cycle, which 20 cycles give as well as 230. Counting from
-# 7 us instead read it 2 to 3.5% low at tt, ss_cold and ss_hot, before the DC levels settle.
-STOP = 12e-6 if os.environ.get("SIGNOFF_SEED") else 33e-6
+# mismatch samples judge only the duty cycle, over 30 cycles once the DC levels have settled
+STOP = 13e-6 if os.environ.get("SIGNOFF_SEED") else 33e-6
 
 
 def deck(corner, pad_farads, kick, control_volts):
@@ -35,8 +34,7 @@ def deck(corner, pad_farads, kick, control_volts):
         f"bhold 0 xdut.xcore.vctl i=v(holdgate)*20u*({control_volts:.4g}-v(xdut.xcore.vctl))",
         f"vpresetgate presetgate 0 pwl(0 1 {PRESET:g} 1 {PRESET + 1e-8:.8g} 0)",
         forced.preset(),
-        # reltol at 3e-4 takes a third off the run and moved a sample's duty cycle by 0.01%
-        ".option reltol=3e-4 method=trap",
+        ".option reltol=1e-4 method=trap",
         ".control",
         "set num_threads=1",
         "save v(clk) v(xi) v(xo) v(xdut.xbankxi.b0) v(xdut.xbankxi.b1) v(xdut.xbankxi.b2) v(xdut.xbankxi.b3)"
