@@ -77,8 +77,32 @@ A self-biased inverter starved by PMOS and NMOS mirrors in series left a dead ba
 0.3 V, which a 100 to 150 mV input could not cross (28 to 38% duty at tt and ff_hot). With the
 signal running through the self-biased stage, its clipped output moved its own bias and the
 duty ranged from 44 to 56%. The input inverter now takes its trip point from a matched copy with
-input and output tied, which sees no signal, through a 2 Mohm rhigh. A MOS pseudo-resistor
+input and output tied, which sees no signal, through a 1 Mohm rhigh. A MOS pseudo-resistor
 there passed only 1 fA at -40 C, so 0.2 pA of gate leakage moved the bias by up to 230 mV.
+
+Clock buffer duty cycle on the drawn core
+-----------------------------------------
+
+The extracted core gave 66% at ff_hot and 45.5% at ss_cold. The first stage's pull-down was
+0.8 uA from M6, which sat in the NB array with 23 fF of wiring on input_low, and M5 drags
+input_low with first. At ff_hot, where the trip sits 0.3 V below VDDB, first then fell only to
+0.46 V and lingered at the second stage's threshold. The buffer alone gave 55.5% from its
+schematic and 65.8% with the extracted capacitances added. Its output came 11 to 21 ns after
+the input's crossings, so any change with corner showed in the duty cycle. L = 20 um limits have a
+second fault. In triode, when first is low, their drains hold a large channel charge, and a
+1.6 uA limit of such units held first low until sense was 87 mV below the trip point.
+
+M3 and M6 are now eight 1 by 1 um units each, 1.6 uA, beside the inverter. Their diode M14 is
+fed from four NB units through a PMOS mirror of 1 by 1 um units. M4 and M1 are 4 by 0.5 um
+PMOS, which still sets the trip against M6 alone, and M5 and M2 are small. R1 at 1 Mohm and C2
+at 96 fF bring the input capacitance that XO sees from 67 to 40 fF. CLK now follows the input's
+crossings by 10 to 11 ns on both edges at every corner, the two edges within about 1 ns of each
+other. With M4 and M1 at 2 by 0.5 um their offset dominated the spread, and the whole circuit
+gave 44.6 to 51.9% at tt over 20 samples.
+
+XO itself is not symmetric. It spends 52.6% of the period above its mean at ss_cold and 48% at
+ff_hot, which the inverting buffer turns into -2.6% and +2% at CLK. When we studied the buffer alone,
+we therefore drove IN with XO's first five harmonics from the whole-circuit runs.
 
 Operating point time
 --------------------
@@ -317,6 +341,17 @@ below a count from 10 to 15 us (two ss_cold samples with ``signoff sim ... osc -
 --samples 2``, against the clean-clone CI run of the previous change), since the duty cycle
 still creeps up by a few tenths of a percent there.
 
+Operating point of the core with both pad cells
+-----------------------------------------------
+
+With the new buffer, core_zc gave -135 ohm at ss_hot and code 31. From the fixed start at XI
+0.4 V and XO 0.5 V, gmin and source stepping both failed there, and ngspice's transient fallback
+stopped with XO at 1.07 V and a fifth of the start-up current. The code 0 run had fallen back
+too, to a third of it, and read 327 ohm against 932 ohm at the converged point (the two decks
+rerun by hand with other starts). core_zc now tries three starts in turn and takes the first
+run whose operating point converged, and fails if none does. At ss_hot all of them converge to
+XI 0.33 V, XO 0.76 V and 50 uA.
+
 Planted faults that the checks cannot see
 -----------------------------------------
 
@@ -341,6 +376,5 @@ These failures are known and listed in signoff/pending, with their best figures 
   about a minute more a sample.
 * The forced-sine preset still supplies 126 nA into XI at the crossing at tt, so the DC levels
   of the held benches are not yet the bias resistor's own at full swing.
-* The duty cycle is 66% at ff_hot on the extracted core, and 44.7% on average at ss_cold.
 * The power-up deck stops on a timestep too small at ff, 85 C and 1.08 V (doc/crossings.rst).
 * The operating point with both pad cells does not converge at ss_hot.

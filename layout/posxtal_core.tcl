@@ -444,10 +444,15 @@ proc dummy {name type w l rail} {
     list mos $name $type $w $l [list $rail $rail] [list $rail] $rail
 }
 
-# NB mirror: MNB, M3 and M6 about a common centre
-lassign [pairs VSS {NB replica_low input_low NB input_low replica_low NB} NB] nb_a_contacts nb_a_gates
-lassign [pairs VSS {replica_low input_low NB NB input_low replica_low} NB] nb_b_contacts nb_b_gates
+# NB mirror: MNB and the buffer's M11 about a common centre
+lassign [pairs VSS {NB pbias NB pbias NB} NB] nb_a_contacts nb_a_gates
+lassign [pairs VSS {NB NB} NB] nb_b_contacts nb_b_gates
 lassign [pairs VSS {VR VR VR} VR] mref_contacts mref_gates
+
+# buffer limits M3 and M6 interleaved about their diode M14, and the P mirror M12 and M13
+lassign [pairs VSS {input_low replica_low input_low replica_low nbias replica_low input_low replica_low input_low} nbias] \
+    limit_contacts limit_gates
+lassign [pairs VDDB {pbias nbias} pbias] pmirror_contacts pmirror_gates
 
 # MC and ML in mirrored halves
 lassign [cascode_row {2 4 4 2}] cascode_a_contacts cascode_a_gates
@@ -461,7 +466,7 @@ for {set i 0} {$i <= 20} {incr i} {lappend mp0_contacts [expr {$i % 2 ? "PG" : "
 lappend mp0_contacts OS
 
 # Rows from the bottom. Whatever touches XI or XO starts its row, next to the trunks of those two at the left edge.
-# The clock buffer sits under its capacitors and resistor, flipped where that keeps a net in one channel.
+# The clock buffer sits under its capacitors and resistor.
 set rows [list \
     [list [list mos cascode_a nmos 1 20 $cascode_a_contacts $cascode_a_gates VSS]] \
     [list [list mos cascode_b nmos 1 20 $cascode_b_contacts $cascode_b_gates VSS]] \
@@ -508,17 +513,16 @@ set rows [list \
         [list mos cv pmos 4 8 {VSS VSS} {VCTL} VSS] \
     ] \
     [list \
-        [dummy input_left nmos 2 1 VSS] \
-        [list mos m5 nmos 2 1 {first input_low} {sense} VSS 1] \
-        [list mos m2 nmos 2 1 {trip replica_low} {trip} VSS 1] \
-        [dummy input_right nmos 2 1 VSS] \
-        [dummy replica_left pmos 4 1 VDDB] \
-        [list mos m4m1 pmos 4 1 {trip VDDB first} {trip sense} VDDB 1] \
-        [dummy replica_right pmos 4 1 VDDB] \
+        [list mos limits nmos 1 1 $limit_contacts $limit_gates VSS] \
+        [list mos m5 nmos 0.5 0.5 {first input_low} {sense} VSS] \
+        [list mos m2 nmos 0.5 0.5 {trip replica_low} {trip} VSS] \
+        [list mos m4 pmos 4 0.5 {first VDDB} {sense} VDDB] \
+        [list mos replica_pmos pmos 4 0.5 {trip VDDB} {trip} VDDB] \
+        [list mos pmirror pmos 1 1 $pmirror_contacts $pmirror_gates VDDB] \
         [list mos m7 nmos 0.3 0.13 {second VSS} {first} VSS] \
         [list mos m8 pmos 0.3 0.13 {second VDDB} {first} VDDB] \
-        [list mos m9 nmos 1 0.13 {CLK VSS} {second} VSS] \
-        [list mos m10 pmos 1.3 0.13 {CLK VDDB} {second} VDDB] \
+        [list mos m9 nmos 0.3 0.13 {CLK VSS} {second} VSS] \
+        [list mos m10 pmos 0.6 0.13 {CLK VDDB} {second} VDDB] \
         [dummy detector_left nmos 2 8 VSS] \
         [list mos detector nmos 2 8 {DET VSS TW VSS DET} {DET TW TW DET} VSS] \
         [dummy detector_right nmos 2 8 VSS] \
@@ -526,9 +530,9 @@ set rows [list \
     [list \
         [list res rlp rhigh 42.25 8 XO XOF] \
         [list cap cx 18 XO XS] \
-        [list cap c2 10 XO sense] \
+        [list cap c2 8 XO sense] \
         [list cap cc 25.8 XI DET] \
-        [list res r1 rhigh 42.5 16 trip sense] \
+        [list res r1 rhigh 42.5 8 trip sense] \
         [list cap c1 10 trip VSS] \
         [list cap cdp 18.3 DETP VSS] \
         [list res rth rppd 34.5 44 DETP DET] \

@@ -11,36 +11,45 @@ TWO = {'P': (0, -30), 'M': (0, 30)}
 
 # name, symbol, x, y, attributes, pins, reason
 DEVICES = [
-    ('M1', 'pmos', 400, -40, 'w=4u l=1u', dict(S='VDDB', G='trip', D='trip', B='VDDB'),
-     'replica of M4, trip one VSG below VDDB'),
-    ('M2', 'nmos', 400, 120, 'w=2u l=1u', dict(D='trip', G='trip', S='replica_low', B='VSS'),
+    ('M11', 'nmos', -400, 280, 'w=4u l=20u ng=4', dict(D='pbias', G='NB', S='VSS', B='VSS'),
+     'four NB units, 0.4 uA'),
+    ('M12', 'pmos', -400, -40, 'w=2u l=1u ng=2', dict(S='VDDB', G='pbias', D='pbias', B='VDDB'),
+     'diode of two P units, 0.2 uA each'),
+    ('M13', 'pmos', 0, -40, 'w=2u l=1u ng=2', dict(S='VDDB', G='pbias', D='nbias', B='VDDB'),
+     'two P units, 0.4 uA'),
+    ('M14', 'nmos', 0, 280, 'w=2u l=1u ng=2', dict(D='nbias', G='nbias', S='VSS', B='VSS'),
+     'diode of two short N units, 0.2 uA each'),
+    ('M1', 'pmos', 400, -40, 'w=4u l=0.5u', dict(S='VDDB', G='trip', D='trip', B='VDDB'),
+     'replica of M4, trip one VSG at 1.6 uA below VDDB'),
+    ('M2', 'nmos', 400, 120, 'w=0.5u l=0.5u', dict(D='trip', G='trip', S='replica_low', B='VSS'),
      'replica of M5'),
-    ('M3', 'nmos', 400, 280, 'w=8u l=20u ng=8', dict(D='replica_low', G='NB', S='VSS', B='VSS'),
-     'eight NB units, 0.8 uA limit, saturated at every corner'),
+    ('M3', 'nmos', 400, 280, 'w=8u l=1u ng=8', dict(D='replica_low', G='nbias', S='VSS', B='VSS'),
+     'eight short units, 1.6 uA'),
     ('C1', 'cmim', 800, 120, 'w=10e-6 l=10e-6', dict(P='trip', M='VSS'),
      '150 fF holds the trip level against the 10 MHz current of R1'),
-    ('R1', 'rhigh', 800, -200, 'w=0.5e-6 l=680e-6', dict(P='trip', M='sense'),
-     '2 Mohm, high-pass corner near 0.3 MHz, linear so the sine keeps its mean'),
-    ('C2', 'cmim', 1200, -200, 'w=10e-6 l=10e-6', dict(P='IN', M='sense'),
-     '150 fF coupling, IN sees 60 fF'),
-    ('M4', 'pmos', 1600, -40, 'w=4u l=1u', dict(S='VDDB', G='sense', D='first', B='VDDB'),
-     'same as M1, trip follows the replica'),
-    ('M5', 'nmos', 1600, 120, 'w=2u l=1u', dict(D='first', G='sense', S='input_low', B='VSS'),
-     'same as M2, trip follows the replica'),
-    ('M6', 'nmos', 1600, 280, 'w=8u l=20u ng=8', dict(D='input_low', G='NB', S='VSS', B='VSS'),
-     'copy of M3'),
+    ('R1', 'rhigh', 800, -200, 'w=0.5e-6 l=340e-6', dict(P='trip', M='sense'),
+     '1 Mohm, high-pass corner near 1 MHz, half the capacitance of 2 Mohm on sense'),
+    ('C2', 'cmim', 1200, -200, 'w=8e-6 l=8e-6', dict(P='IN', M='sense'),
+     '96 fF coupling, IN sees about 40 fF when drawn'),
+    ('M4', 'pmos', 1600, -40, 'w=4u l=0.5u', dict(S='VDDB', G='sense', D='first', B='VDDB'),
+     '2 um2, sets the trip against M6, 2.2 mV sigma offset to M1'),
+    ('M5', 'nmos', 1600, 120, 'w=0.5u l=0.5u', dict(D='first', G='sense', S='input_low', B='VSS'),
+     'small, since M6 and not M5 sets the trip'),
+    ('M6', 'nmos', 1600, 280, 'w=8u l=1u ng=8', dict(D='input_low', G='nbias', S='VSS', B='VSS'),
+     'copy of M3, short so that its drain holds little charge in triode'),
     ('M7', 'nmos', 2000, 120, 'w=0.3u l=0.13u', dict(D='second', G='first', S='VSS', B='VSS'),
-     'trip near VDDB/2, centres the duty cycle'),
+     'minimum load on first'),
     ('M8', 'pmos', 2000, -40, 'w=0.3u l=0.13u', dict(S='VDDB', G='first', D='second', B='VDDB'),
-     'trip near VDDB/2, centres the duty cycle'),
-    ('M9', 'nmos', 2400, 120, 'w=1u l=0.13u', dict(D='OUT', G='second', S='VSS', B='VSS'),
-     '0.6 ns fall into 100 fF'),
-    ('M10', 'pmos', 2400, -40, 'w=1.3u l=0.13u', dict(S='VDDB', G='second', D='OUT', B='VDDB'),
-     '0.8 ns rise into 100 fF'),
+     'minimum load on first'),
+    ('M9', 'nmos', 2400, 120, 'w=0.3u l=0.13u', dict(D='OUT', G='second', S='VSS', B='VSS'),
+     '1.2 ns fall into 100 fF at tt, little crowbar current'),
+    ('M10', 'pmos', 2400, -40, 'w=0.6u l=0.13u', dict(S='VDDB', G='second', D='OUT', B='VDDB'),
+     '1.2 ns rise into 100 fF at tt, little crowbar current'),
 ]
 
-WIRES = [('C3', 'sense', 1200, 120, '2f'), ('C4', 'first', 2000, 320, '2f'), ('C5', 'second', 2400, 320, '3f'),
-         ('C6', 'OUT', 2800, 120, '5f'), ('C7', 'trip', 800, 360, '2f')]
+WIRES = [('C3', 'sense', 1200, 120, '3f'), ('C4', 'first', 2000, 320, '3f'), ('C5', 'second', 2400, 320, '3f'),
+         ('C6', 'OUT', 2800, 120, '5f'), ('C7', 'trip', 800, 360, '3f'), ('C8', 'pbias', -400, 440, '3f'),
+         ('C9', 'nbias', 0, 440, '3f'), ('C10', 'input_low', 1600, 440, '1f'), ('C11', 'replica_low', 400, 440, '1f')]
 
 PINS = [('iopin', 'VDDB'), ('iopin', 'VSS'), ('ipin', 'NB'), ('ipin', 'IN'), ('opin', 'OUT')]
 
@@ -56,7 +65,9 @@ def pin_label(x, y, net):
 
 
 out.append('T {Input inverter M4-M6 biased at the trip point of its replica M1-M3 through R1,'
-           ' so that IN sets no DC level and the duty cycle stays near 50 %.} -400 -480 0 0 0.3 0.3 {}')
+           ' so that IN sets no DC level and the duty cycle stays near 50 %.'
+           ' M6 limits the pull-down of first to 1.6 uA, and its short units come from NB through M11-M14.}'
+           ' -400 -480 0 0 0.3 0.3 {}')
 for k, (kind, net) in enumerate(PINS):
     out.append('C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}' % (kind, -400 + 40 * k, k + 1, net))
 

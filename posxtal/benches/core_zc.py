@@ -12,7 +12,14 @@ from .. import pierce, spice
 BANK_SQUARES = {0: 68.7e-6, 31: 112.9e-6}
 
 
-def deck(corner, side):
+# Starts for the operating point, tried in turn. With both pad cells, gmin and source stepping
+# fail from some of them at ss_hot, and ngspice's transient fallback then stops with XO near the
+# rail at a third of the start-up current, so such a run is not taken.
+NODESETS = ((0.4, 0.5), (0.35, 0.6), (0.3, 1.0))
+FALLBACK = "source stepping failed"
+
+
+def deck(corner, side, nodeset):
     return "\n".join([
         f".param vdd={corner.vdd:.4g} vddio={corner.vddio:.4g}",
         "xcore vdd vddb 0 ibias xi xo clk posxtal_core",
@@ -28,9 +35,7 @@ def deck(corner, side):
         f"ccp xi xo {pierce.CP:g}",
         "cclk clk 0 100f",
         "iac xo xi dc 0 ac 1",
-        # Without a start near the expected levels, gmin and source stepping fail at ss_hot
-        # and the transient fallback stops with XO at the rail.
-        ".nodeset v(xi)=0.4 v(xo)=0.5",
+        f".nodeset v(xi)={nodeset[0]:g} v(xo)={nodeset[1]:g}",
         # KLU factors the extracted coupling capacitors far faster than the default solver
         ".option reltol=1e-4 klu",
         ".control",
@@ -49,8 +54,13 @@ def main():
     if not pads.is_file():
         raise RuntimeError(f"no pad cell netlist at {pads}")
     for code, side in BANK_SQUARES.items():
-        found = spice.values(spice.run(corner, f"core_zc_{code}", deck(corner, side), includes=[pads]))
-        print(f"neg_re_ohm = {-spice.one(found, 'core_zc_re'):.4g}")
+        for nodeset in NODESETS:
+            text = spice.run(corner, f"core_zc_{code}", deck(corner, side, nodeset), includes=[pads])
+            if FALLBACK not in text:
+                break
+        else:
+            raise RuntimeError(f"code {code}: the operating point did not converge from any start")
+        print(f"neg_re_ohm = {-spice.one(spice.values(text), 'core_zc_re'):.4g}")
     return 0
 
 

@@ -77,11 +77,11 @@ model and the start-up rows are not built yet.
 ![posxtal_core layout](doc/posxtal_core_layout.png)
 
 `make layout` runs layout/posxtal_core.tcl in Magic and writes build/layout/posxtal_core.gds.
-The core is 499 by 219 um. Every transistor sits in its own guard ring, and the NB mirror, the
+The core is 475 by 220 um. Every transistor sits in its own guard ring, and the NB mirror, the
 control and limit devices, the OTA pair and load, the detector and its twin, the PMOS threshold
-mirror and the buffer's input inverter and replica are interdigitated or common-centroid arrays
+mirror and the buffer's current limits are interdigitated or common-centroid arrays
 with dummies. `signoff run signoff/posxtal_core.toml` gives SIGNOFF PASS: zero KLayout DRC
-errors, an LVS match, a capacitance-only extraction (3.8 pF of wiring in all, 38 fF on XI and
+errors, an LVS match, a capacitance-only extraction (3.6 pF of wiring in all, 38 fF on XI and
 45 fF on XO), and the core's start-up row on the extracted netlist (below). `make extract`
 takes signoff's extraction of the core and reduces it with posxtal/reduce.py, which merges
 parallel unit devices and resistor segments and keeps 99.9% of the capacitance, so that the
