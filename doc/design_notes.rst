@@ -341,6 +341,17 @@ below a count from 10 to 15 us (two ss_cold samples with ``signoff sim ... osc -
 --samples 2``, against the clean-clone CI run of the previous change), since the duty cycle
 still creeps up by a few tenths of a percent there.
 
+Core current with the new buffer running
+----------------------------------------
+
+With the short matched limits in the buffer, the centre bench's core current rose from 8.06 to
+8.81 uA at tt and from 8.82 to 10.05 uA at the ss process, 1.2 V and 27 C, just over the limit
+(whole sign-off runs before and after, the clean-clone CI run of this change for the latter).
+The regulation bench, which leaves the buffer's supply off, gives the same figures as before,
+and an .ac of the buffer alone shows its linear input conductance falling from 2.7 to 1.2 uS.
+So the new buffer adds loss at XO while it switches, and the core needs more Gm to make up for
+it. This stays open in signoff/pending.
+
 Operating point of the core with both pad cells
 -----------------------------------------------
 
@@ -363,18 +374,20 @@ drawn with 15 units keeps the trim monotonic at every corner, because the open b
 and switch capacitance still makes code 16 the larger load. The planted circuit fault draws the
 branch with 14 units, which reverses the step from code 15 to 16 at tt and ss_hot.
 
-Open after the second cut
--------------------------
+Open after the third cut
+------------------------
 
 These failures are known and listed in signoff/pending, with their best figures there.
 
 * G falls to 25 at ff_hot (R2 of the design review).
-* osc releases VCTL 2.5 us after the kick, and the regulator then winds the core up to about
-  30 uA at tt and ss_cold, because the kick lands 1 to 2% from the whole circuit's own set
-  point and the crystal's amplitude moves only over milliseconds. The count then sees 180 to
-  200 ohm from the energy balance. Trimming the kick from two short trial runs settles it, at
-  about a minute more a sample.
-* The forced-sine preset still supplies 126 nA into XI at the crossing at tt, so the DC levels
-  of the held benches are not yet the bias resistor's own at full swing.
-* The power-up deck stops on a timestep too small at ff, 85 C and 1.08 V (doc/crossings.rst).
-* The operating point with both pad cells does not converge at ss_hot.
+* osc releases VCTL 2.5 us after the kick, and the regulator then moves the core away from its
+  regulated state, because the kick lands 1 to 2% from the whole circuit's own set point and
+  the crystal's amplitude moves only over milliseconds. The count sees 126 to 171 ohm from the
+  energy balance at tt and ss_cold. In one tt mismatch sample the kick landed 6% high, the
+  regulator cut the core, and its duty cycle of 57.8% alone makes the tt row miss at three
+  sigma.
+* The forced-sine preset still carries 41 to 55 nA into XI at the centre crossing, so the DC
+  levels of the held benches are not yet the bias resistor's own at full swing.
+* The core current at the ss process, 1.2 V and 27 C is 10.05 uA with the new buffer running.
+* The operating point with both pad cells needs more than one start at ss_hot, and the benches
+  that settle DC levels still take the pads as their capacitance.

@@ -79,7 +79,8 @@ the row says so and signoff/pending holds it.
      - ``regulation`` combines one forced-sine run at the centre code with each code's
        two-port network. Long transients take the pads as their measured capacitance. The
        extracted core is reduced by posxtal/reduce.py, every deck uses KLU, and the set point
-       comes from runs with VCTL held. Open at about 260 CPU minutes.
+       comes from runs with VCTL held. Only centre's nominal runs power the buffer, whose clock
+       edges slow a forced-sine run four times. A clean-clone CI run takes 113 CPU minutes.
      - The CPU table in ``doc/cpu.rst`` and the CI log's sign-off time.
    * - 10
      - Gear integration damps the crystal faster than it grows at 200 ohm.
@@ -152,8 +153,10 @@ the row says so and signoff/pending holds it.
    * - 18
      - The buffer's current limits were inactive, both in triode.
      - medium
-     - The input inverter and its replica are limited at the bottom by eight NB units each,
-       0.8 uA, saturated at every corner, and the top limit was removed.
+     - The input inverter and its replica are limited at the bottom by eight short units
+       each, 1.6 uA, fed from four NB units through a PMOS mirror of unit devices, and the top
+       limit was removed. The first limits, eight NB units of 20 um length, sat in the NB array
+       and left 66% duty at ff_hot on the drawn core.
      - ``osc.duty_pct`` with mismatch at every corner.
    * - 19
      - regulation and loop inverted every level with one network, taken at the centre

@@ -34,43 +34,46 @@ from the set-point runs, which hold VCTL with a source and find where its curren
 
 ## Results
 
-The figures below come from one `signoff run signoff/posxtal.toml` in the working tree of this
-commit, on the extracted core, reduced by posxtal/reduce.py, with the banks and pad cells as
-schematic. The regulation row at ff_hot comes from `signoff sim signoff/posxtal.toml regulation
---corner ff_hot` after the fix to its extrapolation, and the last row from `signoff run
-signoff/posxtal_core.toml` on the full extraction. The loop row comes from the clean-clone
-CI run of this commit, where the loop bench takes free levels 2% apart. Rows that are missed stay open in
-`signoff/pending`, with their reasons. The centre-code rows run at 1.2 V and 27 C at each
-corner's process, so the ss_cold and ss_hot columns are the same case there.
+The figures below come from the clean-clone CI run of this commit (`make test`, which runs
+`signoff run signoff/posxtal.toml`), on the extracted core, reduced by posxtal/reduce.py, with
+the banks and pad cells as schematic. The last row comes from `signoff run
+signoff/posxtal_core.toml` on the full extraction in the same run. Rows that are missed stay
+open in `signoff/pending`, with their reasons. The centre-code rows run at 1.2 V and 27 C at
+each corner's process, so the ss_cold and ss_hot columns are the same case there.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -Re(Zc) at start-up, worst code (at least 200 ohm) | 345.2 | 350.9 | 231.4 | 343.1 |
-| Trim range at critical Gm (at least 70 ppm) | 85.8 | 82.3 | 82.2 | 89.5 |
-| Largest trim step (at most 8 ppm) | 5.39 | 5.26 | 5.25 | 5.51 |
+| -Re(Zc) at start-up, worst code (at least 200 ohm) | 345.6 | 351.3 | 231.6 | 343.6 |
+| Trim range at critical Gm (at least 70 ppm) | 85.9 | 82.4 | 82.3 | 89.6 |
+| Largest trim step (at most 8 ppm) | 5.40 | 5.27 | 5.26 | 5.52 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
-| Bias ready after power-up (at most 100 us) | 14.3 | 19.3 | 15.4 | 41.5 |
-| Regulated gate amplitude over codes (150 to 350 mV) | 180.7 to 183.8 | 170.5 to 172.5 | 199.7 to 204.2 | 189.7 to 197.5 |
-| Crystal drive, worst code (at most 8 uW) | 1.84 | 1.91 | 2.62 | 1.71 |
-| Centre-code amplitude at 1.2 V, 27 C (mV) | 182.0 | 189.9 | 189.9 | 174.2 |
-| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 171.5 to 190.9 (sigma 3.2 mV) | | | |
-| Core current at 1.2 V, 27 C (at most 10 uA) | 8.20 | 8.94 | 8.94 | 8.02 |
-| Supply current at 1.2 V, 27 C (at most 40 uA) | 15.9 | 15.8 | 15.8 | 18.6 |
-| Loop phase margin, codes 0, 16, 31 (at least 45 deg) | error | 337, 24.9, 47.6, not trusted | 358.6, 19.3, 43.1, not trusted | error |
+| Bias ready after power-up (at most 100 us) | 14.2 | 19.2 | 15.4 | 41.9 |
+| Regulated gate amplitude over codes (150 to 350 mV) | 180.2 to 183.2 | 170.3 to 172.5 | 199.1 to 203.6 | 190.3 to 197.9 |
+| Crystal drive, worst code (at most 8 uW) | 1.83 | 1.91 | 2.61 | 1.72 |
+| Centre-code amplitude at 1.2 V, 27 C (mV) | 181.6 | 189.3 | 189.3 | 174.2 |
+| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 174.1 to 187.8 (sigma 2.3 mV) | | | |
+| Core current at 1.2 V, 27 C (at most 10 uA) | 8.81 | 10.05, missed | 10.05, missed | 7.83 |
+| Supply current at 1.2 V, 27 C (at most 40 uA) | 17.0 | 17.7 | 17.7 | 18.0 |
+| Loop phase margin, codes 0 to 31 (at least 45 deg) | 52.9 to 59.8 | 64.9 to 69.4 | 81.7 to 82.7 | 80.9 to 81.7 |
 | Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
-| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 45.1 to 50.3 | 42.6 to 46.8, missed | 46.0 to 49.6 | 60.4 to 71.9, missed |
-| Supply pulling, stretch (at most 1 ppm) | 0.0085 | 0.0029 | 0.0045 | 0.0132 |
-| Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 348.4 | 354.8 | 234.7 | 345.6 |
+| Duty cycle, nominal (%) | 50.02 | 51.39 | 51.72 | 50.80 |
+| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 43.6 to 56.3, missed | 47.7 to 54.4 | 48.6 to 53.7 | 47.2 to 53.8 |
+| Supply pulling, stretch (at most 1 ppm) | 0.0095 | 0.0014 | 0.0012 | 0.0044 |
+| Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 348.9 | 355.3 | 235.1 | 346.1 |
 
 The regulator's own figures come from `signoff sim signoff/posxtal.toml regulator` on the gain
-stage and regulator schematics: the threshold current is 0.105 to 0.113 of IBIAS, the set point
-175 mV at tt, and G 91 at tt, 149 at ss_cold, 74 at ss_hot and 25 at ff_hot. The centre and
-regulation benches hold VCTL at each forced level on that static law, measured again on the
-extracted core, and the held source's current at the crossing is below 4 nA, so the free
-regulator would rest there. osc counts 228 cycles at every corner, but at tt and ss_cold the
-regulator winds the core up after VCTL is released, so the count sees 110 to 200 ohm rather than
-a core regulated near Rs. The crossings of the ranges are in doc/crossings.rst. The Verilog-A
-model and the start-up rows are not built yet.
+stage and regulator schematics: the threshold current is 0.105 to 0.113 of IBIAS, and G is 91
+at tt, 149 at ss_cold, 74 at ss_hot and 25 at ff_hot. The centre and regulation benches hold
+VCTL at each forced level on that static law, measured again on the extracted core, and the
+held source's current at the crossing is below 5 nA. Only centre's nominal runs power the
+buffer, since its clock edges make a forced-sine run four times slower. The buffer then costs
+0.75 uA of core current at tt and 1.2 uA at ss through the loss it adds at XO while switching,
+which puts the ss process 0.5% over the core-current limit. The loop bench linearises the
+envelope at each code's regulated point from held forced levels, with the regulator's dynamics
+from a free amplitude step and an .ac. osc counts 228 cycles at every corner. The tt duty cycle
+misses at three sigma through one sample of 20, whose kick landed 6% above its set point, so
+that the regulator cut the core (signoff/pending, osc_state). The crossings of the ranges are
+in doc/crossings.rst. The Verilog-A model and the start-up rows are not built yet.
 
 ## Layout
 
