@@ -1,12 +1,12 @@
 CPU cost of the benches
 =======================
 
-The figures below come from the clean-clone ``time bash .ci/run`` of this commit with an empty
-HOME, on this machine's 8 cores, one ngspice thread a run. It took 17.6 minutes of wall time and
-113.4 minutes of user time, against the 150 CPU minutes that a two-core CI machine allows. A
-run's seconds in the table are read from the file times of its folder in that run, so they
-include waiting on a shared machine (a ``make crossings`` ran beside it), and only their
-shares are meant.
+The figures below come from the clean-clone ``time bash .ci/run`` of this change with an empty
+HOME, on this machine's 8 cores, one ngspice thread a run. It took 19.6 minutes of wall time and
+137 minutes of user time, against the 150 CPU minutes that a two-core CI machine allows. The
+run before it, with the same benches and a ``make crossings`` beside it, took 113 minutes of
+user time, so the figure varies by a fifth between runs on this machine. A run's seconds in the table
+are read from the file times of its folder, and only their shares are meant.
 
 .. list-table::
    :header-rows: 1
@@ -20,31 +20,31 @@ shares are meant.
      - Set point on the extracted core with VCTL held, the centre code's network, then the whole
        circuit with the crystal kicked to the set point, 33 us (13 us in mismatch samples)
      - 4 + 80 samples
-     - 94, and 48 for samples
-     - 60%
+     - 81, and 54 for samples
+     - 57%
    * - centre
      - Set point, then three forced-sine levels at the centre code with VCTL held on the
        regulator's law, the buffer running (its supply off in samples)
      - 4 + 12 samples
-     - 177, and 80 for samples
-     - 24%
+     - 225, and 94 for samples
+     - 25%
    * - loop
      - Set point, three held forced-sine levels, a free amplitude step against a run without it,
        an .ac from VCTL to XI, networks at codes 0, 16 and 31
      - 4
-     - 118
+     - 143
      - 7%
    * - regulation
      - Set point, five held forced-sine levels, then each code's network from code 0 and the one-
        bit codes
      - 4
-     - 113
-     - 6%
+     - 147
+     - 7%
    * - zc
      - Start-up .ac for 32 codes with the pads as capacitance, and each code's network at the
        critical bias
      - 4, and 4 more for the planted trim fault
-     - 35
+     - 40
      - 2%
    * - powerup
      - 10 us ramp of supplies, bias and trim, 2 ms, motional branch left out

@@ -61,3 +61,15 @@ def test_resistance_slope_of_a_lossless_pierce_network():
     y = (1j * w * c1, 0j, 0j, 1j * w * c2)
     gm = 1e-5
     assert loop.resistance_slope(y, gm) == pytest.approx(gm / (w ** 2 * c1 * c2), rel=1e-3)
+
+
+def test_envelope_pole_and_gain():
+    # -Re(Zc) falls 50 ohm per unit of ln A and rises 2000 ohm per volt, VCTL falls 4 V per ln A
+    sigma, gain = loop.envelope(-50.0, 2000.0, -4.0)
+    assert sigma == pytest.approx(50 / (2 * pierce.LM))
+    assert gain / sigma == pytest.approx(2000 * 4 / 50)
+
+
+def test_envelope_refuses_a_resistance_that_rises_with_amplitude():
+    with pytest.raises(RuntimeError):
+        loop.envelope(92.0, 1500.0, -6.0)

@@ -94,6 +94,17 @@ def resistance_slope(y, gm):
     return (-pierce.zc_with_gm(*y, gm * (1 + delta)).real + pierce.zc_with_gm(*y, gm * (1 - delta)).real) / (2 * delta)
 
 
+def envelope(per_log_amplitude, per_control, control_per_log, ratio=1.0):
+    """The envelope's pole sigma and the gain K of the loop K / (s + sigma) before the regulator's
+    dynamics, from the slopes of -Re(Zc) with ln A and with VCTL, VCTL's slope with ln A on the
+    law, and a code's ratio of network slopes. A pole at or below zero means that the levels did
+    not settle."""
+    sigma = -ratio * per_log_amplitude / (2 * pierce.LM)
+    if sigma <= 0:
+        raise RuntimeError(f"-Re(Zc) does not fall with amplitude at a fixed VCTL ({per_log_amplitude:.3g} ohm)")
+    return sigma, ratio * per_control * -control_per_log / (2 * pierce.LM)
+
+
 def phase_margin(omega, loop):
     """Phase margin in degrees where the loop gain falls through unity, and that frequency."""
     above = np.flatnonzero(np.abs(loop) >= 1)
@@ -151,8 +162,7 @@ def main():
     centre = resistance_slope(networks[common.CENTRE], describing.needed_gm(networks[common.CENTRE]))
     for code in CODES:
         ratio = resistance_slope(networks[code], describing.needed_gm(networks[code])) / centre
-        sigma = -ratio * per_log_amplitude / (2 * pierce.LM)
-        gain = ratio * per_control * -control_per_log / (2 * pierce.LM)
+        sigma, gain = envelope(per_log_amplitude, per_control, control_per_log, ratio)
         loop = gain * regulator * bias / (1j * omega + sigma)
         margin, crossover = phase_margin(omega, loop)
         print(f"phase_margin_deg = {margin:.4g}")
