@@ -1,12 +1,12 @@
 CPU cost of the benches
 =======================
 
-The figures below come from the clean-clone ``time bash .ci/run`` of this change with an empty
-HOME, on this machine's 8 cores, one ngspice thread a run. It took 19.6 minutes of wall time and
-137 minutes of user time, against the 150 CPU minutes that a two-core CI machine allows. The
-run before it, with the same benches and a ``make crossings`` beside it, took 113 minutes of
-user time, so the figure varies by a fifth between runs on this machine. A run's seconds in the table
-are read from the file times of its folder, and only their shares are meant.
+The figures below come from a clean-clone ``time bash .ci/run`` of this change with an empty
+HOME, on this machine's 8 cores, one ngspice thread a run. Three such runs of the same benches
+took 113, 137 and 148 minutes of user time, the first with a ``make crossings`` beside it, and
+19.6 to 21.5 minutes of wall time. The budget is 150 CPU minutes, for a two-core CI machine,
+so the last run left only 2 minutes. A run's seconds in the table are read from the file times
+of its folder in the 137-minute run, and only their shares are meant.
 
 .. list-table::
    :header-rows: 1
@@ -77,4 +77,5 @@ The osc mismatch samples are the largest share. Each runs the set point on its o
 because with G near 90 a kick 1% away from the sample's own set point moves the core current
 by a factor near 2.5, and then 13 us of the whole circuit, counting 30 cycles from 10 us. A
 shorter count or a looser tolerance read the duty cycle low, as the design notes record under
-Shorter osc samples.
+Shorter osc samples. The set point takes about a third of each sample, so a cheaper start for
+the samples' set point is the next lever on the budget.

@@ -101,8 +101,8 @@ other. With M4 and M1 at 2 by 0.5 um their offset dominated the spread, and the 
 gave 44.6 to 51.9% at tt over 20 samples.
 
 XO itself is not symmetric. It spends 52.6% of the period above its mean at ss_cold and 48% at
-ff_hot, which the inverting buffer turns into -2.6% and +2% at CLK. When we studied the buffer alone,
-we therefore drove IN with XO's first five harmonics from the whole-circuit runs.
+ff_hot, which the inverting buffer turns into -2.6% and +2% at CLK. When we studied the buffer
+alone, we therefore drove IN with XO's first five harmonics from the whole-circuit runs.
 
 Operating point time
 --------------------
@@ -267,9 +267,10 @@ M1's transconductance. The old levels crossed at about 1.3 uA, where it stayed s
 preset now adds 2 pF times the rate of change of XO's DC level, low-passed twice at 0.3 us, and
 stays on through the windows of the held benches, since after a release XO still drifted by
 50 to 100 mV a microsecond. At tt XO then sits at 0.55 V and the core current at the crossing
-is 8.2 uA, in the whole sign-off run of this change on the extracted core. The preset still supplies 126 nA into XI there, because it pulls XI toward XS while
-the resistor's rectified current at full swing moves its true equilibrium, so the DC levels of
-the forced runs are not yet the resistor's own.
+is 8.2 uA, in the whole sign-off run of this change on the extracted core. The preset still
+supplies 126 nA into XI there, because it pulls XI toward XS while the resistor's rectified
+current at full swing moves its true equilibrium, so the DC levels of the forced runs are not
+yet the resistor's own.
 
 Regulated Gm beyond the levels at ff_hot
 ----------------------------------------

@@ -80,7 +80,7 @@ the row says so and signoff/pending holds it.
        two-port network. Long transients take the pads as their measured capacitance. The
        extracted core is reduced by posxtal/reduce.py, every deck uses KLU, and the set point
        comes from runs with VCTL held. Only centre's nominal runs power the buffer, whose clock
-       edges slow a forced-sine run four times. Clean-clone CI runs take 113 to 137 CPU minutes.
+       edges slow a forced-sine run four times. Clean-clone CI runs take 113 to 148 CPU minutes.
      - The CPU table in ``doc/cpu.rst`` and the CI log's sign-off time.
    * - 10
      - Gear integration damps the crystal faster than it grows at 200 ohm.
