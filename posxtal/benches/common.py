@@ -12,7 +12,7 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
     The trim pins are driven through 1 kohm so that a code change has real edges. Long transients
     pass pad_farads, the pad cell's capacitance measured at this corner, in place of the cells.
     buffer is the value of the buffer's supply VDDB, the corner's supply unless a bench turns it
-    off or switches it."""
+    off."""
     bits = spice.code_bits(code)
     lines = [
         ".param vdd={:.4g} vddio={:.4g} ibias={:.6g}".format(corner.vdd, corner.vddio, ibias),

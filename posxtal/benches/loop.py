@@ -40,12 +40,12 @@ def step_deck(corner, amplitude, control, step):
     return "\n".join([
         *setpoint.circuit(corner, None, gate=gate),
         f"vholdgate holdgate 0 pwl(0 1 {RELEASE:g} 1 {RELEASE + 1e-8:.8g} 0)",
-        f"bhold 0 xcore.vctl i=v(holdgate)*100u*({control:.6g}-v(xcore.vctl))",
+        f"bhold 0 {setpoint.CONTROL} i=v(holdgate)*100u*({control:.6g}-v({setpoint.CONTROL}))",
         ".control",
         "set num_threads=1",
-        "save v(xcore.vctl)",
+        f"save v({setpoint.CONTROL})",
         f"tran 8n {STOP:g} 0 8n",
-        "wrdata step.txt v(xcore.vctl)",
+        f"wrdata step.txt v({setpoint.CONTROL})",
         ".endc",
     ])
 

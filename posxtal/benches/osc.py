@@ -19,7 +19,7 @@ SUSTAINED_BAND = (0.25 * pierce.RS, 4.0 * pierce.RS)
 HOLD = 2.5e-6
 PRESET = 8e-6
 START = 10e-6
-# mismatch samples judge only the duty cycle, over 30 cycles once the DC levels have settled
+# mismatch samples judge only the duty cycle, over 30 cycles from START
 STOP = 13e-6 if os.environ.get("SIGNOFF_SEED") else 33e-6
 
 
@@ -29,9 +29,9 @@ def deck(corner, pad_farads, kick, control_volts):
         common.crystal(kick),
         # VCTL is held at the set point's value while the kick builds the swing, since the
         # regulator would otherwise see no swing and wind the core up to its start-up current
-        f".ic v(xdut.xcore.vctl)={control_volts:.4g}",
+        f".ic v({forced.VCTL})={control_volts:.4g}",
         f"vholdgate holdgate 0 pwl(0 1 {HOLD:g} 1 {HOLD + 1e-7:.8g} 0)",
-        f"bhold 0 xdut.xcore.vctl i=v(holdgate)*20u*({control_volts:.4g}-v(xdut.xcore.vctl))",
+        f"bhold 0 {forced.VCTL} i=v(holdgate)*20u*({control_volts:.4g}-v({forced.VCTL}))",
         f"vpresetgate presetgate 0 pwl(0 1 {PRESET:g} 1 {PRESET + 1e-8:.8g} 0)",
         forced.preset(),
         ".option reltol=1e-4 method=trap",
@@ -39,14 +39,14 @@ def deck(corner, pad_farads, kick, control_volts):
         "set num_threads=1",
         "save v(clk) v(xi) v(xo) v(xdut.xbankxi.b0) v(xdut.xbankxi.b1) v(xdut.xbankxi.b2) v(xdut.xbankxi.b3)"
         " v(xdut.xbankxo.b0) v(xdut.xbankxo.b1) v(xdut.xbankxo.b2) v(xdut.xbankxo.b3) i(vdd) i(vddb) i(vmotional)"
-        " v(xdut.xcore.vctl) v(xdut.xcore.xbuf_trip)",
+        f" v({forced.VCTL}) v(xdut.xcore.xbuf_trip)",
         f"tran 4n {STOP:g} 0 4n",
         "wrdata osc.txt v(clk) v(xi) v(xo) i(vmotional)",
         *[line for bank in ("xi", "xo") for plate in range(4) for line in (
             f"meas tran low min v(xdut.xbank{bank}.b{plate}) from={START:g} to={STOP:g}",
             'echo "open_plate_min_v = $&low"')],
         f"meas tran core_current avg i(vdd) from={STOP - 2e-6:g} to={STOP:g}",
-        *[line for node, name in (("xdut.xcore.vctl", "vctl"), ("xdut.xcore.xbuf_trip", "trip")) for line in (
+        *[line for node, name in ((forced.VCTL, "vctl"), ("xdut.xcore.xbuf_trip", "trip")) for line in (
             f"meas tran {name}_first avg v({node}) from={START:g} to={START + 1e-6:g}",
             f"meas tran {name}_last avg v({node}) from={STOP - 1e-6:g} to={STOP:g}",
             f"let {name}_drift = 1e3 * ({name}_last - {name}_first)",

@@ -27,13 +27,14 @@ ROUNDS = 3
 CONTROL_STEP = 0.04
 SETTLE = 5e-6
 WINDOW = 1e-6
+CONTROL = "xcore.vctl"
 
 
 def circuit(corner, held, core=True, gate=None):
     """The circuit of the set-point runs, with VCTL held at held unless it is None. XI is driven by
     gate, a source line, or by a sine source whose amplitude the held runs alter."""
     if core:
-        lines, control = ["xcore vdd vddb 0 ibias xi xo clk posxtal_core"], "xcore.vctl"
+        lines, control = ["xcore vdd vddb 0 ibias xi xo clk posxtal_core"], CONTROL
     else:
         lines, control = ["xgain vdd 0 ibias vctl xi xo nb posxtal_gain", "xreg vdd 0 nb xi vctl posxtal_reg"], "vctl"
     return [
