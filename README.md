@@ -34,7 +34,7 @@ from the set-point runs, which hold VCTL with a source and find where its curren
 
 ## Results
 
-The figures below come from the clean-clone CI run of this commit (`make test`, which runs
+The figures below come from the clean-clone CI runs of this change (`make test`, which runs
 `signoff run signoff/posxtal.toml`), on the extracted core, reduced by posxtal/reduce.py, with
 the banks and pad cells as schematic. The last row comes from `signoff run
 signoff/posxtal_core.toml` on the full extraction in the same run. Rows that are missed stay
