@@ -375,6 +375,84 @@ drawn with 15 units keeps the trim monotonic at every corner, because the open b
 and switch capacitance still makes code 16 the larger load. The planted circuit fault draws the
 branch with 14 units, which reverses the step from code 15 to 16 at tt and ss_hot.
 
+Bias network latched under the full swing
+-----------------------------------------
+
+With the DC preset released, the forced sine at tt on the schematic core settled with XO at
+1.08 V and XI 500 mV below XS, and the core absorbed energy (a hand-run deck of the regulation
+bench's forced sine, VCTL held at the static law). Each gate of the resistor came from a diode
+stack standing on XS or XI, and XS carried XO's swing. A stack pulls its gate down fast on each
+trough and up at only 62 pA, so the gates sat near the troughs, and after a step of XS the
+gate of the device that had to pull XI up stayed hundreds of millivolts low. We now stand the
+stacks on XF and on XIF, a 5 Mohm and 0.3 pF low pass of XI, which carry no 10 MHz swing, and
+give XS 94% of XI's own swing through CX, so the main devices see almost no difference across
+them and no loss. Two 0.49 pF capacitors carry DC steps of XF and XIF onto the gates, which the
+stacks alone follow at about 1 mV/us.
+
+DC current from the forced sine source
+--------------------------------------
+
+The forced-sine benches drove the motional current with a behavioural source, i = I sin(wt).
+The integrator adds its charge to the nodes by the trapezoidal rule over steps that follow the
+waveform, which leaves a DC part near 1e-4 of the amplitude. A 100 uA sine into 14 pF with
+1 Mohm to ground sat at 11.9 mV (a hand-run deck at 8 ns steps), so the benches pushed about
+24 nA into XI and out of XO at 0.2 mA, against a resistor near 100 Mohm. The source now copies
+the current of a 1 nF capacitor driven by the sine's integral, whose charge the integrator
+keeps exactly, and the same test deck then sat at 0.2 mV.
+
+Bank plates charging after the swing starts
+-------------------------------------------
+
+Even with the forced sine free of DC, about 8 nA flowed from XF into XS at tt, and XI stood
+40 mV above XS. A run with the banks replaced by ideal capacitors showed none of it. The open
+bottom plates rectify the swing through their diode pull-ups and rise by about 0.1 V over
+100 us after the swing ramps up in 20 us (the bank alone at ff_hot, a hand-run deck), and the
+rising plates push their charge into the pin through the MIM capacitors. In the oscillator the
+swing builds over milliseconds and this current is below 1 nA, but the forced-sine benches see
+it for their whole run, so their DC levels and M1's headroom are pessimistic by some tens of
+millivolts. It is not changed.
+
+Follower starved at ff_hot
+--------------------------
+
+With XI near 70 mV at ff_hot and the pad cell's leakage pushing it above XS, the follower's
+output XF sat at 15 to 40 mV. Its sink, one NB unit, then runs at a fraction of its current and
+the follower's VGS fell to 175 mV, so XO's troughs reached 12 to 20 mV. A first attempt halved
+the follower's current and put ROFF, 2.8 Mohm of rppd carrying 50 nA, ahead of it. The
+follower's VGS then fell to 84 mV and nothing was gained. Keeping the follower at one NB unit
+with ROFF ahead of it raised XO's trough to about 30 mV with the real banks and to 120 to
+150 mV with ideal ones (hand-run decks at ff_hot, VCTL held, pad leakage injected). The
+remaining loss is XI standing above XS under the injected currents, which the resistor carries
+only with tens of millivolts at its conductance under swing, about 0.1 uS at tt.
+
+Pad leakage injected with the wrong sign
+----------------------------------------
+
+The first table of the pad cell's leakage took the sweep source's current with the wrong sign,
+so the injected current pulled a negative pin further down. The operating point at ff_hot then
+put XI at -0.82 V and the network's Z11 at 149 ohm, and at ss_cold it did not converge (the
+regulation bench at both corners). The current that ``i(vpad)`` gives is the one that the cell
+drives into the pin, positive at ff_hot and negative at ss_hot above 0.1 V, as a DC run of the
+cell shows.
+
+The regulator's answer to a step of XI
+--------------------------------------
+
+A pull of 2 pC out of XI in 5 us moved the free core current from 8 to 3 uA and then to
+13 uA, and XO swung by 450 mV (bias_recovery at tt, extracted core). XI's step reaches the
+detector through CC, and with G near 90 a shift of a millivolt at DET moves the current by a
+factor near 2. The bench now spreads each 2 pC over 20 us, as a slow leakage or a trim step
+would, and judges the levels 30 us after it.
+
+Floating resistor bodies in the extraction
+------------------------------------------
+
+Magic's extraction of the new core has a floating net for the body of every resistor segment,
+342 in all, each with about 5 fF to the substrate and femtofarads to its neighbours. They made
+the reduced netlist 396 nets, of which 54 are circuit nets. The kit's resistor models carry their
+own body capacitance, so posxtal.reduce now folds each floating net's capacitors to kept nets into
+capacitance to ground and leaves the rest out, 1.65 pF in all.
+
 Open after the third cut
 ------------------------
 

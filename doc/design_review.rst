@@ -6,7 +6,9 @@ arithmetic on concrete cases. A second review of the plan added one case (12). A
 cut, its benches and short probe decks found the cases 13 to 22. The regulator and bias were
 then redesigned, and one reviewer who had no part in the redesign ran it at the four corners with
 its own decks (settled static curves, small-signal runs, 16 mismatch samples at tt, power-up)
-before it was built into the benches. Its findings are R1 to R7. The table keeps each finding,
+before it was built into the benches. Its findings are R1 to R7. A review of the drawn core ran the
+regulation bench's forced sine with the DC preset released and found the cases 24 to 27. The
+table keeps each finding,
 what we changed, and the test or bench figure that covers it. Where a finding is still open,
 the row says so and signoff/pending holds it.
 
@@ -239,3 +241,40 @@ the row says so and signoff/pending holds it.
      - low
      - Any fix for R2 must keep 49 uA or more at ss_hot.
      - ``zc.neg_re_ohm`` at every corner.
+   * - 24
+     - The bias network latched under the full swing. At tt, centre crossing, a pull of 2 pC on
+       XI or a release of VCTL moved XI to about 45 mV and XO to 1.09 V, where the core absorbed
+       energy (-41 ohm), and the levels stayed there. The resistor's gates stood on diode stacks
+       on XS and XI, which carried the swing, and were pumped below the terminals.
+     - high
+     - The stacks stand on XF and on a low-passed XI, XS takes XI's own swing through CX, and
+       two capacitors carry DC steps onto the gates. The latch is gone, but XO returns slowly
+       after a disturbance (pending, see the bench's figures).
+     - ``bias_recovery.dc_error_mv``, ``bias_recovery.neg_re_ratio`` and
+       ``bias_recovery.neg_re_ohm`` at every corner. The planted fault that restores the old
+       gate drive waits for these rows to pass.
+   * - 25
+     - M1 in triode at every crest at ff_hot: XI's DC level 71 mV with 195 mV of swing, XO's
+       trough 23 mV against 4 UT of 124 mV, the follower's sink in triode, and the pad cell
+       leaking 4.0 nA into XI at 70 mV and 10.8 nA at -125 mV.
+     - high
+     - ROFF, 2.8 Mohm of rppd at 50 nA, adds about 140 mV ahead of the follower. The forced
+       benches inject the pad cell's DC leakage at each pin's own voltage. The worst codes at
+       ff_hot still miss.
+     - ``regulation.min_vds_ut`` per code at every corner.
+   * - 26
+     - ``regulation.min_vds_mv`` held the last level's drain minimum for every code whose
+       crossing lay beyond the levels, 23.3 mV where the same run's levels gave 1 to 11 mV.
+     - high
+     - Every code's figure comes from an interpolation between the levels that enclose it, and
+       a code outside them raises an error. The regulated Gm is no longer carried beyond the
+       levels, which now span 0.97 to 1.03 of the set point, and the set point's law of VCTL
+       refuses an amplitude more than one level spacing outside its own levels.
+     - ``tests/test_regulation.py`` and ``tests/test_measure.py`` (points outside refused).
+   * - 27
+     - The README called every mirror interdigitated or common-centroid, while the 1:25 PMOS
+       mirror (MPD and MPL) is not interdigitated and the threshold mirror is four two-finger
+       cells, each in its own ring.
+     - low
+     - The README says what is drawn.
+     - The README's layout section.

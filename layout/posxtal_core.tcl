@@ -483,10 +483,11 @@ set rows [list \
     [list \
         [list mos m1 nmos 5 0.5 {XO VSS XO VSS XO} [repeat 4 XI] VSS] \
         [list mos msw nmos 1 0.13 {XI XF} {SW} VSS] \
-        [list mos ra nmos 0.3 10 {XI mma1 XS mra3 mra2 mra1 GA} [repeat 6 GA] VSS] \
+        [list mos ma nmos 0.3 10 {XI mma1 XS} [repeat 2 GA] VSS] \
+        [list mos replica_a nmos 0.3 10 {XF mra3 mra2 mra1 GA} [repeat 4 GA] VSS] \
         [list mos mni nmos 0.3 0.5 {SW VSS} {OS} VSS] \
         [list mos mf nmos 0.3 10 {XF VDD} {XOF} VSS] \
-        [list mos clp nmos 10 10 {VSS VSS} {XOF} VSS] \
+        [list mos moff nmos 1 20 {XOF mos1 VSS} {NB NB} VSS] \
         [list mos mfs nmos 1 20 {XF VSS VSS} {NB VSS} VSS] \
         [dummy ota_load_left nmos 1 20 VSS] \
         [list mos ota_load nmos 1 20 {MIR VSS VCTL VSS MIR VSS VCTL VSS MIR VSS VCTL} [repeat 10 MIR] VSS] \
@@ -494,7 +495,8 @@ set rows [list \
     ] \
     [list \
         [list mos mpl pmos 2 1 $mpl_contacts [repeat 25 PB] VDD 1] \
-        [list mos rb nmos 0.3 10 {XS mmb1 XI mrb3 mrb2 mrb1 GB} [repeat 6 GB] VSS 1] \
+        [list mos mb nmos 0.3 10 {XS mmb1 XI} [repeat 2 GB] VSS 1] \
+        [list mos replica_b nmos 0.3 10 {XIF mrb3 mrb2 mrb1 GB} [repeat 4 GB] VSS 1] \
         [list mos cpb pmos 10 10 {VDD VDD} {PB} VDD] \
         [list mos mpd pmos 2 1 {PB VDD} {PB} VDD] \
         [dummy mirror_left pmos 2 10 VDD] \
@@ -528,8 +530,11 @@ set rows [list \
         [dummy detector_right nmos 2 8 VSS] \
     ] \
     [list \
-        [list res rlp rhigh 42.25 8 XO XOF] \
-        [list cap cx 18 XO XS] \
+        [list res roff rppd 45 120 XO XOF] \
+        [list cap clp 18 XOF VSS] \
+        [list cap cx 18 XI XS] \
+        [list res rbx rhigh 42.25 40 XI XIF] \
+        [list cap cb 14 XIF VSS] \
         [list cap c2 8 XO sense] \
         [list cap cc 25.8 XI DET] \
         [list res r1 rhigh 42.5 8 trip sense] \
@@ -538,6 +543,9 @@ set rows [list \
         [list res rth rppd 34.5 44 DETP DET] \
         [list cap cos 6.3 OS VSS] \
         [list res rx rhigh 42.25 8 XF XS] \
+        [list cap cf 18 XF VSS] \
+        [list cap cba 18 XF GA] \
+        [list cap cbb 18 XIF GB] \
         [list res rin rppd 19 2 IBIAS NB] \
         [list res rl rhigh 47.5 120 VCTL VR] \
     ] \

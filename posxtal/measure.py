@@ -15,13 +15,15 @@ def _checked(time, value):
     return time, value
 
 
-def fundamental(time, value, frequency, start, stop):
-    """Complex amplitude c of the component Re(c exp(j w t)), over whole periods from start to stop."""
+def fundamental(time, value, frequency, start, stop, periods_of=None):
+    """Complex amplitude c of the component Re(c exp(j w t)), over whole periods from start to stop.
+    The periods are those of frequency, or of periods_of where it is given."""
     time, value = _checked(time, value)
-    periods = np.floor((stop - start) * frequency + 1e-6)
-    if periods < 1 or start < time[0] or start + periods / frequency > time[-1] * (1 + 1e-9):
+    base = periods_of or frequency
+    periods = np.floor((stop - start) * base + 1e-6)
+    if periods < 1 or start < time[0] or start + periods / base > time[-1] * (1 + 1e-9):
         raise ValueError("the window holds no whole period inside the waveform")
-    stop = start + periods / frequency
+    stop = start + periods / base
     grid = np.linspace(start, stop, int(periods * 200) + 1)
     # cubic through the simulator's own points, since a straight line between steps of a
     # tenth of a period reads the amplitude about 1% low
@@ -33,6 +35,12 @@ def fundamental(time, value, frequency, start, stop):
         sampled = np.interp(grid, time, value)
     phase = np.exp(-2j * np.pi * frequency * grid)
     return 2 * np.trapezoid(sampled * phase, grid) / (stop - start)
+
+
+def mean(time, value, frequency, start, stop):
+    """Mean over the whole periods from start, cubic through the simulator's points as in
+    fundamental, so that a large swing leaves no trace of the window's edges in the DC level."""
+    return float(fundamental(time, value, 0.0, start, stop, periods_of=frequency).real / 2)
 
 
 def crossings(time, value, level, rising=True):
@@ -100,6 +108,24 @@ def clean_cycles(time, value, low_rail, high_rail, period, start, tolerance=0.1,
             break
         count += 1
     return count
+
+
+def bounded_interp(x, xs, ys, extend=0.0):
+    """Linear interpolation that refuses a point outside the data, where numpy would hold the end
+    value. xs may run either way. extend carries the line through the two end points on for that
+    fraction of their spacing, and no further."""
+    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
+    if xs.ndim != 1 or xs.shape != ys.shape or len(xs) < 2 or not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise ValueError("interpolation needs two or more finite points")
+    order = np.argsort(xs)
+    xs, ys = xs[order], ys[order]
+    if np.any(np.diff(xs) <= 0):
+        raise ValueError("interpolation points repeat")
+    low, high = xs[0] - extend * (xs[1] - xs[0]), xs[-1] + extend * (xs[-1] - xs[-2])
+    if not np.isfinite(x) or x < low or x > high:
+        raise ValueError(f"{x:.6g} lies outside the data, {low:.6g} to {high:.6g}")
+    k = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    return float(ys[k] + (x - xs[k]) * (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]))
 
 
 def worst(values, largest=True):

@@ -4,7 +4,8 @@ Magic gives every unit device and every resistor segment its own instance, which
 sine run on the extracted core twice as slow as on the schematic. We merge identical parallel
 transistors into one instance with m, join each chain of resistor segments into one resistor of
 the summed length, move the capacitance of the nodes removed to the chain's ends, half to each,
-and add up parallel capacitors."""
+fold the floating nets of the resistor bodies into their neighbours' capacitance to ground, and add
+up parallel capacitors."""
 
 import argparse
 import collections
@@ -195,6 +196,32 @@ def merge_transistors(elements):
     return merged + rest
 
 
+def fold_floating_nets(ports, elements, ground="VSS"):
+    """Removes nets that nothing but capacitors and Magic's floating-node resistors touch, such as
+    the body of each resistor segment. Such a net sits on its capacitance to the substrate, so a
+    capacitor from it to a kept net goes from that net to ground instead, and those between
+    floating nets or to ground are left out."""
+    touching = collections.defaultdict(list)
+    for element in elements:
+        for node in set(element.nodes):
+            touching[node].append(element)
+    floating = {node for node, around in touching.items()
+                if node not in ports and node not in (ground, "0")
+                and all(e.name[0] in "Cc" or e.name.lower().startswith("rfloat") for e in around)}
+    kept = []
+    for element in elements:
+        inside = [node for node in element.nodes if node in floating]
+        if not inside:
+            kept.append(element)
+            continue
+        if element.name[0] not in "Cc":
+            continue
+        outside = [node for node in element.nodes if node not in floating and node not in (ground, "0")]
+        if len(outside) == 1:
+            kept.append(capacitor(element.name, outside[0], ground, element.value))
+    return kept
+
+
 def merge_capacitors(elements):
     """Parallel capacitors added into one, and capacitors between a net and itself left out."""
     totals, order, rest = collections.defaultdict(float), [], []
@@ -213,6 +240,7 @@ def merge_capacitors(elements):
 
 def reduce(name, ports, elements):
     elements = join_resistor_chains(ports, elements)
+    elements = fold_floating_nets(ports, elements)
     elements = merge_transistors(elements)
     elements = merge_capacitors(elements)
     return elements
@@ -231,12 +259,14 @@ def main(argv=None):
     before = total_capacitance(elements)
     reduced = reduce(name, ports, elements)
     after = total_capacitance(reduced)
-    if after < 0.9 * before:
-        raise RuntimeError(f"only {after:.4g} F of the extraction's {before:.4g} F is kept")
+    on_kept = total_capacitance(fold_floating_nets(ports, elements))
+    if after < 0.99 * on_kept:
+        raise RuntimeError(f"only {after:.4g} F of the extraction's {on_kept:.4g} F on kept nets is kept")
     lines = [f"* {name}, Magic's extraction reduced by posxtal.reduce (generated, do not edit)",
              f".subckt {name} {' '.join(ports)}", *[element.line() for element in reduced], f".ends {name}", ""]
     Path(arguments.reduced).write_text("\n".join(lines))
-    print(f"{name}: {len(elements)} elements reduced to {len(reduced)}, {after * 1e15:.1f} of {before * 1e15:.1f} fF kept")
+    print(f"{name}: {len(elements)} elements reduced to {len(reduced)}, {after * 1e15:.1f} of {on_kept * 1e15:.1f} fF on kept "
+          f"nets kept, {(before - on_kept) * 1e15:.1f} fF on floating nets left out")
     return 0
 
 

@@ -131,3 +131,47 @@ def test_fundamental_from_coarse_steps_is_within_a_tenth_of_a_percent():
     time = np.linspace(0, 20 / F, 201)
     c = measure.fundamental(time, 0.2 * np.sin(2 * np.pi * F * time), F, 5 / F, 15 / F)
     assert abs(c) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_mean_of_a_sine_on_a_level_ignores_the_window_edges():
+    f = 10e6
+    time = np.sort(np.concatenate([np.linspace(0, 2e-6, 1501), np.random.default_rng(3).uniform(0, 2e-6, 300)]))
+    value = 0.135 + 0.18 * np.sin(2 * np.pi * f * time + 0.4)
+    assert measure.mean(time, value, f, 0.3e-6, 1.33e-6) == pytest.approx(0.135, abs=2e-5)
+
+
+def test_mean_follows_a_level_of_either_sign():
+    f = 10e6
+    time = np.linspace(0, 1e-6, 801)
+    assert measure.mean(time, -0.05 + 0.2 * np.cos(2 * np.pi * f * time), f, 0.1e-6, 0.9e-6) == pytest.approx(-0.05, abs=2e-5)
+    assert measure.mean(time, 0.05 + 0.2 * np.cos(2 * np.pi * f * time), f, 0.1e-6, 0.9e-6) == pytest.approx(0.05, abs=2e-5)
+
+
+def test_mean_refuses_a_window_outside_the_waveform():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        measure.mean(time, np.zeros_like(time), 10e6, 0.95e-6, 1.2e-6)
+
+
+def test_bounded_interp_inside_in_either_order():
+    assert measure.bounded_interp(1.5, [1, 2, 3], [10, 20, 40]) == pytest.approx(15)
+    assert measure.bounded_interp(2.5, [3, 2, 1], [40, 20, 10]) == pytest.approx(30)
+
+
+@pytest.mark.parametrize("x", [0.99, 3.01])
+def test_bounded_interp_refuses_a_point_outside(x):
+    with pytest.raises(ValueError):
+        measure.bounded_interp(x, [1, 2, 3], [10, 20, 40])
+
+
+def test_bounded_interp_carries_the_end_line_on_only_as_far_as_asked():
+    assert measure.bounded_interp(3.5, [1, 2, 3], [10, 20, 40], extend=0.5) == pytest.approx(50)
+    assert measure.bounded_interp(0.5, [1, 2, 3], [10, 20, 40], extend=0.5) == pytest.approx(5)
+    with pytest.raises(ValueError):
+        measure.bounded_interp(3.6, [1, 2, 3], [10, 20, 40], extend=0.5)
+
+
+@pytest.mark.parametrize("xs, ys", [([1], [2]), ([1, 1], [2, 3]), ([1, np.nan], [2, 3]), ([1, 2], [2])])
+def test_bounded_interp_refuses_garbled_data(xs, ys):
+    with pytest.raises(ValueError):
+        measure.bounded_interp(1.0, xs, ys)

@@ -8,7 +8,7 @@ def test_admittances_by_bits_adds_each_set_bit(monkeypatch):
     # a made-up network whose banks add 0.4 pF at XI and 0.3 pF at XO per unit, with a loss
     w = 2 * np.pi * 10e6
 
-    def made_up(corner, codes, ibias, name="network", pad_farads=None):
+    def made_up(corner, codes, ibias, name="network", pad=None):
         return {code: (1e-6 + 1j * w * (8e-12 + 0.4e-12 * code), -1j * w * 2e-12, 5e-5 - 1j * w * 2e-12,
                        2e-6 * (1 + code / 31) + 1j * w * (8e-12 + 0.3e-12 * code)) for code in codes}
 
@@ -21,7 +21,7 @@ def test_admittances_by_bits_adds_each_set_bit(monkeypatch):
 def test_admittances_by_bits_measures_code_0_and_the_one_bit_codes(monkeypatch):
     asked = []
 
-    def made_up(corner, codes, ibias, name="network", pad_farads=None):
+    def made_up(corner, codes, ibias, name="network", pad=None):
         asked.extend(codes)
         return {code: (1j * code, 0j, 0j, 1j) for code in codes}
 

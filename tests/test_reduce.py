@@ -57,3 +57,32 @@ def test_a_netlist_without_subcircuit_or_with_unknown_lines_fails(tmp_path):
         reduced(tmp_path, "X0 A B VSS rhigh l=1u w=0.5u\n")
     with pytest.raises(ValueError):
         reduced(tmp_path, NETLIST.replace("C3 VSS A 3e-15", "L0 A B 1n"))
+
+
+FLOATING = """* a resistor body left floating
+.subckt cell A B VSS
+X0 A B VSS rhigh l=40u w=0.5u
+C0 body VSS 5e-15
+C1 body A 2e-16
+C2 body other 1e-15
+C3 other VSS 4e-15
+C4 A B 1e-15
+Rfloat0 body 0 1e15
+Rfloat1 other 0 1e15
+.ends cell
+"""
+
+
+def test_floating_nets_fold_into_their_neighbours_capacitance_to_ground(tmp_path):
+    elements, _ = reduced(tmp_path, FLOATING)
+    nets = {node for e in elements for node in e.nodes}
+    assert "body" not in nets and "other" not in nets
+    assert not any(e.name.lower().startswith("rfloat") for e in elements)
+    capacitors = {tuple(sorted(e.nodes)): e.value for e in elements if e.name[0] in "Cc"}
+    assert capacitors == pytest.approx({("A", "VSS"): 2e-16, ("A", "B"): 1e-15})
+
+
+def test_a_net_with_a_device_is_not_floating(tmp_path):
+    elements, _ = reduced(tmp_path, FLOATING.replace("C3 other VSS 4e-15", "X1 other A VSS rhigh l=2u w=0.5u"))
+    nets = {node for e in elements for node in e.nodes}
+    assert "other" in nets

@@ -20,7 +20,6 @@ N1_W, N1_L = "1u", "20u"
 P0_M = 20
 PS_W, PS_L = "1u", "10u"
 R_W, R_L = "0.3u", "10u"
-MAIN_M = 1
 NR, NM = 4, 2
 REPLICA_REASON = "replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold"
 MAIN_REASON = "main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt"
@@ -40,27 +39,30 @@ for side, gate in (("A", "GA"), ("B", "GB")):
         devices.append((f"MP{side}{k+1}", PMOS, PS_W, PS_L, 1,
                         dict(s=nodes[k], g="PG", d=nodes[k + 1], b="VDD"),
                         "62 pA replica current, l 40 um in four" if k == 0 else "source stack"))
-# XS carries XO's swing on a DC level one VGS below XO's, so the resistor holds XO that much
-# above XI. The follower sees only a low-passed XO: fed the swing, it would clip at the troughs.
+
+# XO's DC level, less an rppd drop and one VGS, gives XF, the level at which the resistor holds XI.
+devices.append(("MOS1", NMOS, N1_W, N1_L, 1, dict(d="XOF", g="NB", s="mos1", b="VSS"),
+                "two NB units in series, 50 nA through ROFF"))
+devices.append(("MOS2", NMOS, N1_W, N1_L, 1, dict(d="mos1", g="NB", s="VSS", b="VSS"), "ROFF sink"))
 devices.append(("MF", NMOS, "0.3u", "10u", 1, dict(d="VDD", g="XOF", s="XF", b="VSS"),
-                "follower, VGS 0.3 V ff_hot to 0.45 V ss_cold keeps M1's VDS above 4 UT"))
-devices.append(("MFS", NMOS, "1u", "20u", 1, dict(d="XF", g="NB", s="VSS", b="VSS"),
+                "follower, VGS 0.2 V ff_hot to 0.4 V ss_cold"))
+devices.append(("MFS", NMOS, N1_W, N1_L, 1, dict(d="XF", g="NB", s="VSS", b="VSS"),
                 "one NB unit, 0.1 uA follower bias"))
-devices.append(("CLP", NMOS, "10u", "10u", 1, dict(d="VSS", g="XOF", s="VSS", b="VSS"),
-                "1 pF, 1 us with RLP: 3 mV of ripple on XOF"))
-# replicas: A has its source at XS, B at XI
-def stack(prefix, n, top, bottom, gate, m, first, rest):
+
+# The replicas stand on XF and on a low-passed XI, which carry no 10 MHz swing, so the gates do
+# not follow the swing and are not pumped below the terminals.
+def stack(prefix, n, top, bottom, gate, first, rest):
     nodes = [top] + [f"{prefix.lower()}{k}" for k in range(1, n)] + [bottom]
     for k in range(n):
-        devices.append((f"{prefix}{k+1}", NMOS, R_W, R_L, m,
+        devices.append((f"{prefix}{k+1}", NMOS, R_W, R_L, 1,
                         dict(d=nodes[k], g=gate, s=nodes[k + 1], b="VSS"), first if k == 0 else rest))
 
-for side, gate, src, drn in (("A", "GA", "XS", "XI"), ("B", "GB", "XI", "XS")):
-    stack(f"MR{side}", NR, gate, src, gate, 1, REPLICA_REASON, "replica stack")
-    stack(f"MM{side}", NM, src, drn, gate, MAIN_M, MAIN_REASON, "main stack")
+for side, gate, reference, src, drn in (("A", "GA", "XF", "XS", "XI"), ("B", "GB", "XIF", "XI", "XS")):
+    stack(f"MR{side}", NR, gate, reference, gate, REPLICA_REASON, "replica stack")
+    stack(f"MM{side}", NM, src, drn, gate, MAIN_REASON, "main stack")
 
 # power-up one-shot: a nA source from PG charges COS, and until it passes the inverter's
-# threshold the switch holds XI at XF, the DC level of XS and so the resistor's own equilibrium
+# threshold the switch holds XI at XF, the resistor's own equilibrium
 devices.append(("MPOS", PMOS, "1u", "2u", 1, dict(s="VDD", g="PG", d="OS", b="VDD"),
                 "1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us"))
 devices.append(("MPI", PMOS, "0.3u", "0.5u", 1, dict(s="VDD", g="OS", d="SW", b="VDD"),
@@ -68,20 +70,33 @@ devices.append(("MPI", PMOS, "0.3u", "0.5u", 1, dict(s="VDD", g="OS", d="SW", b=
 devices.append(("MNI", NMOS, "0.3u", "0.5u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
                 "one-shot inverter"))
 devices.append(("MSW", NMOS, "1u", "0.13u", 1, dict(d="XF", g="SW", s="XI", b="VSS"),
-                "power-up switch to the follower, which charges XI far faster than RX"))
+                "power-up switch to the follower, which charges XI far faster than the resistor"))
 
 passives = [
-    ("RLP", "sg13g2_pr/rhigh.sym", "XO", "XOF", "w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1",
-     "1 Mohm low pass into the follower"),
+    ("ROFF", "sg13g2_pr/rppd.sym", "XO", "XOF", "w=0.5e-6 l=5400e-6 model=rppd body=sub! b=0 m=1",
+     "2.8 Mohm, 140 mV at 50 nA, the follower's headroom at ff_hot"),
+    ("CLP", "sg13g2_pr/cap_cmim.sym", "XOF", "VSS", "w=18e-6 l=18e-6 model=cap_cmim m=1",
+     "0.49 pF, 1.4 us with ROFF: 4 mV of ripple on XOF"),
+    ("CF", "sg13g2_pr/cap_cmim.sym", "XF", "VSS", "w=18e-6 l=18e-6 model=cap_cmim m=1",
+     "0.49 pF, holds XF against CX's current through RX"),
     ("RX", "sg13g2_pr/rhigh.sym", "XF", "XS", "w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1",
      "1 Mohm, gives XS the follower's DC level"),
-    ("CX", "sg13g2_pr/cap_cmim.sym", "XO", "XS", "w=18e-6 l=18e-6 model=cap_cmim m=1",
-     "0.49 pF, passes 93% of XO's swing to XS above 320 kHz"),
+    ("CX", "sg13g2_pr/cap_cmim.sym", "XI", "XS", "w=18e-6 l=18e-6 model=cap_cmim m=1",
+     "0.49 pF, 94% of XI's swing on XS, so the main devices see almost none"),
+    ("RB", "sg13g2_pr/rhigh.sym", "XI", "XIF", "w=0.5e-6 l=1690e-6 model=rhigh body=sub! b=0 m=1",
+     "5 Mohm low pass of XI for replica B"),
+    ("CB", "sg13g2_pr/cap_cmim.sym", "XIF", "VSS", "w=14e-6 l=14e-6 model=cap_cmim m=1",
+     "0.3 pF, 1.5 us with RB"),
+    ("CBA", "sg13g2_pr/cap_cmim.sym", "XF", "GA", "w=18e-6 l=18e-6 model=cap_cmim m=1",
+     "0.49 pF, carries XF's DC steps to GA, which the replica moves at 62 pA"),
+    ("CBB", "sg13g2_pr/cap_cmim.sym", "XIF", "GB", "w=18e-6 l=18e-6 model=cap_cmim m=1",
+     "0.49 pF, carries XIF's DC steps to GB"),
     ("COS", "sg13g2_pr/cap_cmim.sym", "OS", "VSS", "w=6.3e-6 l=6.3e-6 model=cap_cmim m=1",
      "60 fF one-shot timing"),
 ]
 
-loads = [("CGA", "GA", "3f"), ("CGB", "GB", "3f"), ("CPG", "PG", "3f"), ("CXI", "XI", "5f"), ("CXO", "XO", "5f"), ("CXS", "XS", "5f"), ("CXF", "XF", "3f"), ("CXOF", "XOF", "3f")]
+loads = [("CGA", "GA", "3f"), ("CGB", "GB", "3f"), ("CPG", "PG", "3f"), ("CXI", "XI", "5f"), ("CXO", "XO", "5f"),
+         ("CXS", "XS", "5f"), ("CXF", "XF", "3f"), ("CXOF", "XOF", "3f"), ("CXIF", "XIF", "3f")]
 
 out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
        "T {posxtal bias resistor, typed out by xschem/posxtal_rbias.py} -400 -400 0 0 0.4 0.4 {}"]

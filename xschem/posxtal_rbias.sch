@@ -88,158 +88,191 @@ C {lab_pin.sym} -20 500 0 0 {name=l50 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 530 0 1 {name=l51 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 20 500 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {source stack} -60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MF l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 500 0 0 {name=l54 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 420 530 0 1 {name=l55 sig_type=std_logic lab=XF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MOS1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l53 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 380 500 0 0 {name=l54 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 530 0 1 {name=l55 sig_type=std_logic lab=mos1}
 C {lab_pin.sym} 420 500 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {follower, VGS 0.3 V ff_hot to 0.45 V ss_cold keeps M1's VDS above 4 UT} 340 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MFS l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 470 0 1 {name=l57 sig_type=std_logic lab=XF}
+T {two NB units in series, 50 nA through ROFF} 340 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MOS2 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l57 sig_type=std_logic lab=mos1}
 C {lab_pin.sym} 780 500 0 0 {name=l58 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 820 530 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 500 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {one NB unit, 0.1 uA follower bias} 740 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=CLP l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=VSS}
+T {ROFF sink} 740 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MF l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 500 0 0 {name=l62 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 1220 530 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 530 0 1 {name=l63 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 1220 500 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {1 pF, 1 us with RLP: 3 mV of ripple on XOF} 1140 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MRA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 470 0 1 {name=l65 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1580 500 0 0 {name=l66 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1620 530 0 1 {name=l67 sig_type=std_logic lab=mra1}
+T {follower, VGS 0.2 V ff_hot to 0.4 V ss_cold} 1140 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MFS l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 1 {name=l65 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 1580 500 0 0 {name=l66 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1620 530 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 1540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MRA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 470 0 1 {name=l69 sig_type=std_logic lab=mra1}
+T {one NB unit, 0.1 uA follower bias} 1540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MRA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 1 {name=l69 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1980 500 0 0 {name=l70 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 2020 530 0 1 {name=l71 sig_type=std_logic lab=mra2}
+C {lab_pin.sym} 2020 530 0 1 {name=l71 sig_type=std_logic lab=mra1}
 C {lab_pin.sym} 2020 500 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {replica stack} 1940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MRA3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l73 sig_type=std_logic lab=mra2}
+T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 1940 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MRA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l73 sig_type=std_logic lab=mra1}
 C {lab_pin.sym} -20 750 0 0 {name=l74 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 20 780 0 1 {name=l75 sig_type=std_logic lab=mra3}
+C {lab_pin.sym} 20 780 0 1 {name=l75 sig_type=std_logic lab=mra2}
 C {lab_pin.sym} 20 750 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {replica stack} -60 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MRA4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 720 0 1 {name=l77 sig_type=std_logic lab=mra3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MRA3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l77 sig_type=std_logic lab=mra2}
 C {lab_pin.sym} 380 750 0 0 {name=l78 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 420 780 0 1 {name=l79 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 420 780 0 1 {name=l79 sig_type=std_logic lab=mra3}
 C {lab_pin.sym} 420 750 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {replica stack} 340 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MMA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 720 0 1 {name=l81 sig_type=std_logic lab=XS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MRA4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 720 0 1 {name=l81 sig_type=std_logic lab=mra3}
 C {lab_pin.sym} 780 750 0 0 {name=l82 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 820 780 0 1 {name=l83 sig_type=std_logic lab=mma1}
+C {lab_pin.sym} 820 780 0 1 {name=l83 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 820 750 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} 740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MMA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 1 {name=l85 sig_type=std_logic lab=mma1}
+T {replica stack} 740 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MMA1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=l85 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 1180 750 0 0 {name=l86 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1220 780 0 1 {name=l87 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 1220 780 0 1 {name=l87 sig_type=std_logic lab=mma1}
 C {lab_pin.sym} 1220 750 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {main stack} 1140 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MRB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 720 0 1 {name=l89 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1580 750 0 0 {name=l90 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1620 780 0 1 {name=l91 sig_type=std_logic lab=mrb1}
+T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} 1140 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MMA2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 720 0 1 {name=l89 sig_type=std_logic lab=mma1}
+C {lab_pin.sym} 1580 750 0 0 {name=l90 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1620 780 0 1 {name=l91 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 1620 750 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 1540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MRB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 720 0 1 {name=l93 sig_type=std_logic lab=mrb1}
+T {main stack} 1540 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MRB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 720 0 1 {name=l93 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1980 750 0 0 {name=l94 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 2020 780 0 1 {name=l95 sig_type=std_logic lab=mrb2}
+C {lab_pin.sym} 2020 780 0 1 {name=l95 sig_type=std_logic lab=mrb1}
 C {lab_pin.sym} 2020 750 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {replica stack} 1940 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRB3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l97 sig_type=std_logic lab=mrb2}
+T {replica, 8 nA per square: VGS 23 mV ff_hot to 270 mV ss_cold} 1940 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MRB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l97 sig_type=std_logic lab=mrb1}
 C {lab_pin.sym} -20 1000 0 0 {name=l98 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 20 1030 0 1 {name=l99 sig_type=std_logic lab=mrb3}
+C {lab_pin.sym} 20 1030 0 1 {name=l99 sig_type=std_logic lab=mrb2}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {replica stack} -60 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MRB4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l101 sig_type=std_logic lab=mrb3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MRB3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l101 sig_type=std_logic lab=mrb2}
 C {lab_pin.sym} 380 1000 0 0 {name=l102 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 420 1030 0 1 {name=l103 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 420 1030 0 1 {name=l103 sig_type=std_logic lab=mrb3}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {replica stack} 340 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MMB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l105 sig_type=std_logic lab=XI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MRB4 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l105 sig_type=std_logic lab=mrb3}
 C {lab_pin.sym} 780 1000 0 0 {name=l106 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 820 1030 0 1 {name=l107 sig_type=std_logic lab=mmb1}
+C {lab_pin.sym} 820 1030 0 1 {name=l107 sig_type=std_logic lab=XIF}
 C {lab_pin.sym} 820 1000 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} 740 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MMB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l109 sig_type=std_logic lab=mmb1}
+T {replica stack} 740 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MMB1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l109 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 1180 1000 0 0 {name=l110 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 1220 1030 0 1 {name=l111 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 1220 1030 0 1 {name=l111 sig_type=std_logic lab=mmb1}
 C {lab_pin.sym} 1220 1000 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {main stack} 1140 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MPOS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 1000 0 0 {name=l114 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1620 1030 0 1 {name=l115 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 1620 1000 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us} 1540 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {main, twice the replica W/L: g = 4 I0 / UT, 110 Mohm tt} 1140 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MMB2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l113 sig_type=std_logic lab=mmb1}
+C {lab_pin.sym} 1580 1000 0 0 {name=l114 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1620 1030 0 1 {name=l115 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 1620 1000 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {main stack} 1540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPOS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1980 1000 0 0 {name=l118 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 2020 1030 0 1 {name=l119 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 1980 1000 0 0 {name=l118 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2020 1030 0 1 {name=l119 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 2020 1000 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {one-shot inverter} 1940 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MNI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 1 {name=l121 sig_type=std_logic lab=SW}
+T {1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us} 1940 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MPI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1250 0 0 {name=l122 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 20 1280 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1250 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1280 0 1 {name=l123 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 20 1250 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {one-shot inverter} -60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1220 0 1 {name=l125 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 380 1250 0 0 {name=l126 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 420 1280 0 1 {name=l127 sig_type=std_logic lab=XI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MNI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 1 {name=l125 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 380 1250 0 0 {name=l126 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 420 1280 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1250 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {power-up switch to the follower, which charges XI far faster than RX} 340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 1700 0 0 {name=RLP w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1670 0 1 {name=l129 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 0 1730 0 1 {name=l130 sig_type=std_logic lab=XOF}
-T {1 Mohm low pass into the follower} -60 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 1700 0 0 {name=RX w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1670 0 1 {name=l131 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 400 1730 0 1 {name=l132 sig_type=std_logic lab=XS}
-T {1 Mohm, gives XS the follower's DC level} 340 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CX w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 1 {name=l133 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 800 1730 0 1 {name=l134 sig_type=std_logic lab=XS}
-T {0.49 pF, passes 93% of XO's swing to XS above 320 kHz} 740 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=COS w=6.3e-6 l=6.3e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1670 0 1 {name=l135 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 1200 1730 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {60 fF one-shot timing} 1140 1750 0 0 0.2 0.2 {}
+T {one-shot inverter} 340 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1220 0 1 {name=l129 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 780 1250 0 0 {name=l130 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 820 1280 0 1 {name=l131 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 820 1250 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {power-up switch to the follower, which charges XI far faster than the resistor} 740 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=ROFF w=0.5e-6 l=5400e-6 model=rppd body=sub! b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1670 0 1 {name=l133 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 0 1730 0 1 {name=l134 sig_type=std_logic lab=XOF}
+T {2.8 Mohm, 140 mV at 50 nA, the follower's headroom at ff_hot} -60 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1700 0 0 {name=CLP w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1670 0 1 {name=l135 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 400 1730 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {0.49 pF, 1.4 us with ROFF: 4 mV of ripple on XOF} 340 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CF w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1670 0 1 {name=l137 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 800 1730 0 1 {name=l138 sig_type=std_logic lab=VSS}
+T {0.49 pF, holds XF against CX's current through RX} 740 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1700 0 0 {name=RX w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1670 0 1 {name=l139 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 1200 1730 0 1 {name=l140 sig_type=std_logic lab=XS}
+T {1 Mohm, gives XS the follower's DC level} 1140 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1700 0 0 {name=CX w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1670 0 1 {name=l141 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 1600 1730 0 1 {name=l142 sig_type=std_logic lab=XS}
+T {0.49 pF, 94% of XI's swing on XS, so the main devices see almost none} 1540 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 1700 0 0 {name=RB w=0.5e-6 l=1690e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1670 0 1 {name=l143 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 2000 1730 0 1 {name=l144 sig_type=std_logic lab=XIF}
+T {5 Mohm low pass of XI for replica B} 1940 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1700 0 0 {name=CB w=14e-6 l=14e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1670 0 1 {name=l145 sig_type=std_logic lab=XIF}
+C {lab_pin.sym} 2400 1730 0 1 {name=l146 sig_type=std_logic lab=VSS}
+T {0.3 pF, 1.5 us with RB} 2340 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 1700 0 0 {name=CBA w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1670 0 1 {name=l147 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 2800 1730 0 1 {name=l148 sig_type=std_logic lab=GA}
+T {0.49 pF, carries XF's DC steps to GA, which the replica moves at 62 pA} 2740 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1700 0 0 {name=CBB w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 1670 0 1 {name=l149 sig_type=std_logic lab=XIF}
+C {lab_pin.sym} 3200 1730 0 1 {name=l150 sig_type=std_logic lab=GB}
+T {0.49 pF, carries XIF's DC steps to GB} 3140 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1700 0 0 {name=COS w=6.3e-6 l=6.3e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1670 0 1 {name=l151 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 3600 1730 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {60 fF one-shot timing} 3540 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CGA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l137 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 0 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 1270 0 1 {name=l153 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 0 1330 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 150 1300 0 0 {name=CGB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 150 1270 0 1 {name=l139 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 150 1330 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 150 1270 0 1 {name=l155 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 150 1330 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CPG model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 1 {name=l141 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 300 1330 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 1270 0 1 {name=l157 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 300 1330 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=CXI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 1270 0 1 {name=l143 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 450 1330 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 1270 0 1 {name=l159 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 450 1330 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=CXO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 1 {name=l145 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 600 1330 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1270 0 1 {name=l161 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 600 1330 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 750 1300 0 0 {name=CXS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 750 1270 0 1 {name=l147 sig_type=std_logic lab=XS}
-C {lab_pin.sym} 750 1330 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 1270 0 1 {name=l163 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 750 1330 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=CXF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 1270 0 1 {name=l149 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 900 1330 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1270 0 1 {name=l165 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 900 1330 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1050 1300 0 0 {name=CXOF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1050 1270 0 1 {name=l151 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 1050 1330 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 1270 0 1 {name=l167 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 1050 1330 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=CXIF model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 1 {name=l169 sig_type=std_logic lab=XIF}
+C {lab_pin.sym} 1200 1330 0 1 {name=l170 sig_type=std_logic lab=VSS}
 T {estimated wire loads} -60 1350 0 0 0.2 0.2 {}

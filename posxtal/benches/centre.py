@@ -23,7 +23,7 @@ def main():
     parser.add_argument("--code", type=int, default=common.CENTRE)
     code = parser.parse_args().code
     corner = spice.Corner()
-    pad = common.pad_capacitance(corner)
+    pad = common.pad_cell(corner)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     factors = SAMPLE_FACTORS if sample else LEVEL_FACTORS
     _, currents, controls = forced.levels_around(corner, pad, factors, code=code)

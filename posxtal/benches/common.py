@@ -1,18 +1,38 @@
 """The bench's circuit around posxtal: supplies, pins, bias source, trim drivers and load."""
 
+import dataclasses
+
+import numpy as np
+
 from .. import pierce, spice
 
 CODES = range(32)
 CENTRE = 16
 
 
-def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad_farads=None, buffer="{vdd}"):
+@dataclasses.dataclass
+class Pad:
+    """One crystal pin's pad cell and bond pad as measured at a corner: the capacitance at 10 MHz
+    and the DC current that the cell drives into its pin against the pin's voltage."""
+
+    farads: float
+    volts: tuple
+    amperes: tuple
+
+    def leakage_source(self, name, node):
+        """A current into node that follows the cell's DC curve at the node's own voltage."""
+        table = ", ".join(f"{v:.4g}, {i:.5g}" for v, i in zip(self.volts, self.amperes))
+        return f"b{name} 0 {node} i=pwl(v({node}), {table})"
+
+
+def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad=None, buffer="{vdd}"):
     """posxtal with its pads, a 1 uA bias source with 100 Mohm beside it, static trim and CLK's load.
 
     The trim pins are driven through 1 kohm so that a code change has real edges. Long transients
-    pass pad_farads, the pad cell's capacitance measured at this corner, in place of the cells.
-    buffer is the value of the buffer's supply VDDB, the corner's supply unless a bench turns it
-    off."""
+    pass pad, the pad cell measured at this corner, in place of the cells: its capacitance, and its
+    leakage as a current that follows the cell's DC curve at each pin's voltage, since the cells
+    themselves stop transients at their protection diodes. buffer is the value of the buffer's
+    supply VDDB, the corner's supply unless a bench turns it off."""
     bits = spice.code_bits(code)
     lines = [
         ".param vdd={:.4g} vddio={:.4g} ibias={:.6g}".format(corner.vdd, corner.vddio, ibias),
@@ -28,13 +48,14 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
         # gives the same solution ten times faster.
         ".option noopiter klu",
     ]
-    if pad_farads is None:
+    if pad is None:
         lines += ["xpinxi xi 0 vdd vddio pin", "xpinxo xo 0 vdd vddio pin"]
     else:
         # The bank's open plates and the bias resistor's nodes carry femtoamps to picoamps, and
         # gmin at its default of 1e-12 S doubles the operating point's time. The pad cells'
         # diodes need the default to converge, so only decks without them lower it.
-        lines += [f"cpadxi xi 0 {pad_farads:.4g}", f"cpadxo xo 0 {pad_farads:.4g}", ".option gmin=1e-15"]
+        lines += [f"cpadxi xi 0 {pad.farads:.4g}", f"cpadxo xo 0 {pad.farads:.4g}", ".option gmin=1e-15",
+                  pad.leakage_source("padxi", "xi"), pad.leakage_source("padxo", "xo")]
     for bit, value in zip((4, 3, 2, 1, 0), bits):
         lines += [f"vt{bit} ts{bit} 0 dc {{{value}*vdd}}", f"rt{bit} ts{bit} t{bit} 1k"]
     if crystal_cp:
@@ -60,9 +81,15 @@ def rbias_probe():
     ])
 
 
-def pad_capacitance(corner):
-    """Capacitance of one crystal pin (pad cell and bond pad) at 10 MHz, biased at 0.4 V."""
-    body = "\n".join([
+# the pad cell's DC curve, from below the swing's deepest trough to above the highest crest
+LEAKAGE_VOLTS = (-0.4, 1.4, 0.025)
+
+
+def pad_deck(corner):
+    """The pad cell alone: its capacitance at 10 MHz, biased at 0.4 V, and its current into the pin
+    over a DC sweep of the pin's voltage."""
+    start, stop, step = LEAKAGE_VOLTS
+    return "\n".join([
         f".param vdd={corner.vdd:.4g} vddio={corner.vddio:.4g}",
         "vdd vdd 0 {vdd}",
         "vddio vddio 0 {vddio}",
@@ -72,13 +99,25 @@ def pad_capacitance(corner):
         "set num_threads=1",
         "ac lin 1 10meg 10meg",
         "let cpad = -imag(i(vpad)) / (2 * pi * 10meg)",
-        'echo "pad_farads = $&cpad"',
+        'echo "pad = $&cpad"',
+        f"dc vpad {start:g} {stop:g} {step:g}",
+        "wrdata pad_leakage.txt i(vpad)",
         ".endc",
     ])
-    farads = spice.one(spice.values(spice.run(corner, "pad", body)), "pad_farads")
+
+
+def pad_cell(corner):
+    """The pad cell measured at this corner (see Pad)."""
+    farads = spice.one(spice.values(spice.run(corner, "pad", pad_deck(corner))), "pad")
     if not 0.05e-12 < farads < 5e-12:
         raise RuntimeError(f"pad capacitance {farads:.3g} F is not plausible")
-    return farads
+    data = spice.table(corner.folder / "pad_leakage.txt")
+    start, stop, step = LEAKAGE_VOLTS
+    expected = int(round((stop - start) / step)) + 1
+    if len(data) != expected:
+        raise RuntimeError(f"pad leakage sweep gave {len(data)} points, expected {expected}")
+    # i(vpad) is the current that the cell drives into the pin and on through the source to ground
+    return Pad(farads, tuple(float(v) for v in data[:, 0]), tuple(float(i) for i in data[:, 1]))
 
 
 def crystal(kick_amperes, start="xi", end="xo"):

@@ -78,6 +78,23 @@ def preset():
     ])
 
 
+def motional_source():
+    """The sine current from XO to XI with the envelope's amplitude.
+
+    A behavioural current source of a sine adds charge to its nodes by the trapezoidal rule over
+    steps that follow the waveform, which left about 1e-4 of its amplitude as a DC current into XI
+    (24 nA at 0.2 mA) and moved the DC levels against the bias resistor. The source therefore
+    copies the current of a capacitor driven by the sine's integral, which the integrator itself
+    keeps free of DC."""
+    w = 2 * np.pi * pierce.FS
+    return "\n".join([
+        f"bmotionaldrive motionaldrive 0 v=-v(envelope)*cos({w:.10g}*time)/({w:.10g}*1n)",
+        "cmotional motionaldrive motionalsense 1n",
+        "vmotionalsense motionalsense 0 0",
+        "fmotional xo xi vmotionalsense 1",
+    ])
+
+
 def window_steps(ends, step=WINDOW_STEP):
     """A source whose PWL corners fall every step inside each measuring window. ngspice stops at
     each corner, so the windows are integrated at that step while the rest runs at 8 ns."""
@@ -98,16 +115,16 @@ def control_hold(ends, controls):
     return f"vcontrol {VCTL} 0 pwl({' '.join(f'{t:.8g} {v:.5g}' for t, v in points)})"
 
 
-def deck(corner, pad_farads, currents, first_hold, hold, controls, code=common.CENTRE, buffer=True):
+def deck(corner, pad, currents, first_hold, hold, controls, code=common.CENTRE, buffer=True):
     points, ends = schedule(currents, first_hold, hold)
     pwl = " ".join(f"{t:.6g} {i:.6g}" for t, i in points)
     vectors = "v(xi) v(xo) i(vdd) i(vddb) v(envelope) i(vcontrol) v(presetcurrent)"
     return "\n".join([
-        common.fixture(corner, code=code, pad_farads=pad_farads, buffer="{vdd}" if buffer else "0"),
+        common.fixture(corner, code=code, pad=pad, buffer="{vdd}" if buffer else "0"),
         f"venvelope envelope 0 pwl({pwl})",
         "vpresetgate presetgate 0 dc 1",
         preset(),
-        f"bmotional xo xi i=v(envelope)*sin(2*pi*{pierce.FS:.7g}*time)",
+        motional_source(),
         window_steps(ends),
         control_hold(ends, controls),
         ".option reltol=1e-4 method=trap",
@@ -157,10 +174,10 @@ def crossing(found, rs=pierce.RS):
     raise RuntimeError(f"-Re(Zc) does not fall through {rs} ohm over the levels ({table})")
 
 
-def levels_around(corner, pad_farads, factors, code=common.CENTRE):
+def levels_around(corner, pad, factors, code=common.CENTRE):
     """Levels placed around this corner's set point: their gate amplitudes, the motional
     currents that give them, and VCTL at each from the set-point run."""
     centre, _, control_at = setpoint.predict(corner)
     gates = [centre * factor for factor in factors]
-    currents = network.motional_for_gate(corner, pad_farads, gates, code=code)
+    currents = network.motional_for_gate(corner, pad, gates, code=code)
     return gates, currents, [control_at(volts) for volts in gates]

@@ -50,10 +50,10 @@ def step_deck(corner, amplitude, control, step):
     ])
 
 
-def bias_deck(corner, pad_farads, control):
+def bias_deck(corner, pad, control):
     """XI's DC level against a small VCTL signal, with VCTL held at control and no swing."""
     return "\n".join([
-        common.fixture(corner, pad_farads=pad_farads),
+        common.fixture(corner, pad=pad),
         f"vcontrol {forced.VCTL} 0 dc {control:.6g} ac 1",
         ".control",
         "set num_threads=1",
@@ -117,7 +117,7 @@ def phase_margin(omega, loop):
 
 def main():
     corner = spice.Corner()
-    pad = common.pad_capacitance(corner)
+    pad = common.pad_cell(corner)
 
     # static law
     amplitude, _, near, controls, sweep = setpoint.solve(corner)
@@ -158,7 +158,7 @@ def main():
 
     # loop per code
     scale = (low.core_amperes + high.core_amperes) / 2 / network.startup_current(corner, pad)
-    networks = network.admittances(corner, list(CODES), 1e-6 * scale, pad_farads=pad)
+    networks = network.admittances(corner, list(CODES), 1e-6 * scale, pad=pad)
     centre = resistance_slope(networks[common.CENTRE], describing.needed_gm(networks[common.CENTRE]))
     for code in CODES:
         ratio = resistance_slope(networks[code], describing.needed_gm(networks[code])) / centre

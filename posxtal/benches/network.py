@@ -6,7 +6,7 @@ from .. import describing, spice
 from . import common
 
 
-def deck(corner, codes, ibias, pad_farads=None):
+def deck(corner, codes, ibias, pad=None):
     control = ["set num_threads=1"]
     for code in codes:
         control += common.trim_alters(corner, code)
@@ -22,14 +22,14 @@ def deck(corner, codes, ibias, pad_farads=None):
                 "let zi2 = imag(v(xo))",
                 'echo "z_re1 = $&zr1"', 'echo "z_im1 = $&zi1"', 'echo "z_re2 = $&zr2"', 'echo "z_im2 = $&zi2"',
             ]
-    return "\n".join([common.fixture(corner, ibias=ibias, pad_farads=pad_farads),
+    return "\n".join([common.fixture(corner, ibias=ibias, pad=pad),
                       "iinxi 0 xi dc 0 ac 1", "iinxo 0 xo dc 0 ac 0",
                       ".option reltol=1e-4", ".control", *control, ".endc"])
 
 
-def admittances(corner, codes, ibias, name="network", pad_farads=None):
+def admittances(corner, codes, ibias, name="network", pad=None):
     """{code: (y11, y12, y21, y22)} at 10 MHz."""
-    found = spice.values(spice.run(corner, name, deck(corner, codes, ibias, pad_farads)))
+    found = spice.values(spice.run(corner, name, deck(corner, codes, ibias, pad)))
     z1 = np.array(found["z_re1"]) + 1j * np.array(found["z_im1"])
     z2 = np.array(found["z_re2"]) + 1j * np.array(found["z_im2"])
     if len(z1) != 2 * len(codes):
@@ -43,13 +43,13 @@ def admittances(corner, codes, ibias, name="network", pad_farads=None):
     return result
 
 
-def admittances_by_bits(corner, codes, ibias, name="network", pad_farads=None):
+def admittances_by_bits(corner, codes, ibias, name="network", pad=None):
     """{code: (y11, y12, y21, y22)} at 10 MHz from code 0 and the five one-bit codes.
 
     The banks are shunt admittances at the pins, and each branch's switch and plate hold depend
     on its own bit alone, so a code's network is code 0's plus each set bit's change from it."""
     bits = [1 << bit for bit in range(5)]
-    measured = admittances(corner, [0, *bits], ibias, name=name, pad_farads=pad_farads)
+    measured = admittances(corner, [0, *bits], ibias, name=name, pad=pad)
     base = np.array(measured[0])
     result = {}
     for code in codes:
@@ -58,17 +58,17 @@ def admittances_by_bits(corner, codes, ibias, name="network", pad_farads=None):
     return result
 
 
-def startup_current(corner, pad_farads):
+def startup_current(corner, pad):
     """Core supply current at 1 uA of IBIAS with no swing."""
-    body = "\n".join([common.fixture(corner, pad_farads=pad_farads), ".control", "set num_threads=1", "op",
+    body = "\n".join([common.fixture(corner, pad=pad), ".control", "set num_threads=1", "op",
                       "let idd = -i(vdd)", 'echo "startup_idd = $&idd"', ".endc"])
     return spice.one(spice.values(spice.run(corner, "startup_op", body)), "startup_idd")
 
 
-def motional_for_gate(corner, pad_farads, gate_volts, code=common.CENTRE, name="motional_network"):
+def motional_for_gate(corner, pad, gate_volts, code=common.CENTRE, name="motional_network"):
     """Motional current amplitudes that give these gate amplitudes at a code, from the network at
     about the regulated bias with the gain device's Gm at the crossing."""
-    y = admittances(corner, [code], 0.15e-6, name=name, pad_farads=pad_farads)[code]
+    y = admittances(corner, [code], 0.15e-6, name=name, pad=pad)[code]
     needed = describing.needed_gm(y)
     z = np.linalg.inv(np.array([[y[0], y[1]], [y[1] + needed, y[3]]]))
     return [volts / abs(z[0, 0] - z[0, 1]) for volts in gate_volts]

@@ -23,9 +23,9 @@ START = 10e-6
 STOP = 13e-6 if os.environ.get("SIGNOFF_SEED") else 33e-6
 
 
-def deck(corner, pad_farads, kick, control_volts):
+def deck(corner, pad, kick, control_volts):
     return "\n".join([
-        common.fixture(corner, crystal_cp=False, pad_farads=pad_farads),
+        common.fixture(corner, crystal_cp=False, pad=pad),
         common.crystal(kick),
         # VCTL is held at the set point's value while the kick builds the swing, since the
         # regulator would otherwise see no swing and wind the core up to its start-up current
@@ -57,7 +57,7 @@ def deck(corner, pad_farads, kick, control_volts):
 
 def main():
     corner = spice.Corner()
-    pad = common.pad_capacitance(corner)
+    pad = common.pad_cell(corner)
     gate_volts, control_volts, _ = setpoint.predict(corner, free=False)
     kick = network.motional_for_gate(corner, pad, [gate_volts])[0]
     found = spice.values(spice.run(corner, "osc", deck(corner, pad, kick, control_volts)))
@@ -79,7 +79,7 @@ def main():
     amplitude = abs(measure.fundamental(time, gate, pierce.FS, STOP - 1e-6, STOP))
     print(f"gate_amplitude_mv = {amplitude * 1e3:.4g}")
     print(f"open_plate_min_mv = {measure.worst(found['open_plate_min_v'], largest=False) * 1e3:.4g}")
-    print(f"pad_pf = {pad * 1e12:.4g}")
+    print(f"pad_pf = {pad.farads * 1e12:.4g}")
     print(f"predicted_gate_mv = {gate_volts * 1e3:.4g}")
     print(f"vctl_drift_mv = {spice.one(found, 'vctl_drift_mv'):.4g}")
     print(f"trip_drift_mv = {spice.one(found, 'trip_drift_mv'):.4g}")

@@ -10,12 +10,13 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from .. import describing, pierce, spice
+from .. import describing, measure, pierce, spice
 from . import common, forced, network
 
-# levels relative to the set point, as in the centre bench
-LEVEL_FACTORS = (0.98, 0.99, 1.0, 1.01, 1.02)
-EXTRAPOLATED = 4
+# Levels relative to the set point. The codes' crossings spread over ln(I31/I0)/G of amplitude,
+# near 4% at ff_hot where G is lowest, and every crossing must lie inside the levels.
+LEVEL_FACTORS = (0.97, 0.98, 0.99, 1.0, 1.01, 1.02, 1.03)
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 def effective_gm(y, zc):
@@ -37,18 +38,14 @@ def effective_gm(y, zc):
 
 
 def regulated_gm(networks, found):
-    """Amplitudes and effective Gm of the levels up to the first one past the crossing.
-
-    Levels further out hold -Re(Zc) near the network's loss, where the Gm that matches it is
-    ill-defined, so they are left out."""
+    """Amplitudes and effective Gm of the levels, from the lowest up to the last whose Gm is defined
+    and still falling. Further out -Re(Zc) lies near the network's own loss, where no Gm matches."""
     pairs = []
     for level in found:
         gm = effective_gm(networks[common.CENTRE], level.zc)
         if gm is None or (pairs and gm >= pairs[-1][1]):
             break
         pairs.append((level.gate_volts, gm))
-        if -level.zc.real < pierce.RS:
-            break
     if len(pairs) < 2:
         raise RuntimeError(f"fewer than two levels give a falling regulated Gm: {pairs}")
     amplitudes, gm = (np.array(v) for v in zip(*pairs))
@@ -56,28 +53,26 @@ def regulated_gm(networks, found):
 
 
 def gm_curve(amplitudes, gm):
-    """The regulated Gm as a function of amplitude, and the range to search it over.
-
-    The codes' crossings spread over ln(I31/I0)/G of amplitude, near 4% at ff_hot where G is
-    near 30, more than the levels 1% apart around the set point cover. The log of Gm is carried
-    on in a straight line for up to EXTRAPOLATED level spacings beyond them."""
-    spacing = float(np.max(np.diff(amplitudes)))
+    """The regulated Gm as a function of amplitude, interpolated in its logarithm between the
+    levels and refused outside them, and the range to search it over."""
+    amplitudes, gm = np.asarray(amplitudes, dtype=float), np.asarray(gm, dtype=float)
+    if len(amplitudes) < 2:
+        raise ValueError("the regulated Gm needs two levels or more")
+    logs = np.log(gm)
 
     def gm_of_amplitude(volts):
-        if volts < amplitudes[0]:
-            slope = np.log(gm[1] / gm[0]) / (amplitudes[1] - amplitudes[0])
-            return float(gm[0] * np.exp(slope * (volts - amplitudes[0])))
-        if volts > amplitudes[-1]:
-            slope = np.log(gm[-1] / gm[-2]) / (amplitudes[-1] - amplitudes[-2])
-            return float(gm[-1] * np.exp(slope * (volts - amplitudes[-1])))
-        return float(np.exp(np.interp(volts, amplitudes, np.log(gm))))
+        return float(np.exp(measure.bounded_interp(volts, amplitudes, logs)))
 
-    return gm_of_amplitude, amplitudes[0] - EXTRAPOLATED * spacing, amplitudes[-1] + EXTRAPOLATED * spacing
+    return gm_of_amplitude, float(np.min(amplitudes)), float(np.max(amplitudes))
+
+
+def thermal_voltage(temp_celsius):
+    return BOLTZMANN_OVER_CHARGE * (temp_celsius + 273.15)
 
 
 def main():
     corner = spice.Corner()
-    pad = common.pad_capacitance(corner)
+    pad = common.pad_cell(corner)
     _, currents, controls = forced.levels_around(corner, pad, LEVEL_FACTORS)
     text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=14e-6, controls=controls, buffer=False)
     spice.run(corner, "regulation_forced", text)
@@ -85,14 +80,15 @@ def main():
     centre = forced.crossing(found)
 
     scale = centre["core_amperes"] / network.startup_current(corner, pad)
-    networks = network.admittances_by_bits(corner, list(common.CODES), 1e-6 * scale, pad_farads=pad)
+    networks = network.admittances_by_bits(corner, list(common.CODES), 1e-6 * scale, pad=pad)
 
     amplitudes, gm = regulated_gm(networks, found)
 
     gm_of_amplitude, low, high = gm_curve(amplitudes, gm)
 
-    drains = np.interp(amplitudes, [level.gate_volts for level in found], [level.min_drain_volts for level in found])
-    worst_drain = np.inf
+    level_amplitudes = [level.gate_volts for level in found]
+    level_drains = [level.min_drain_volts for level in found]
+    ut = thermal_voltage(corner.temp)
     for code in common.CODES:
         y = networks[code]
         needed = describing.needed_gm(y)
@@ -100,14 +96,15 @@ def main():
         y11, y12, _, y22 = y
         z = np.linalg.inv(np.array([[y11, y12], [y12 + needed, y22]]))
         motional = volts / abs(z[0, 0] - z[0, 1])
+        drain = measure.bounded_interp(volts, level_amplitudes, level_drains)
         print(f"amplitude_mv = {volts * 1e3:.4g}")
         print(f"drive_uw = {pierce.drive_power(motional) * 1e6:.4g}")
-        worst_drain = min(worst_drain, float(np.interp(volts, amplitudes, drains)))
-    print(f"min_vds_mv = {worst_drain * 1e3:.4g}")
+        print(f"min_vds_mv = {drain * 1e3:.4g}")
+        print(f"min_vds_ut = {drain / ut:.4g}")
     print(f"centre_core_current_ua = {centre['core_amperes'] * 1e6:.4g}")
 
     probe = spice.values(spice.run(corner, "rbias_regulated", "\n".join([
-        common.fixture(corner, pad_farads=pad), common.rbias_probe(), ".control", "set num_threads=1",
+        common.fixture(corner, pad=pad), common.rbias_probe(), ".control", "set num_threads=1",
         f"alter vxa dc = {centre['gate_dc_volts']:.4g}", f"alter vxb dc = {centre['drain_dc_volts']:.4g}",
         "ac lin 1 1 1", "let rb = 1m / abs(i(vxa)) / 1e6", 'echo "rbias_regulated_mohm = $&rb"', ".endc"])))
     print(f"rbias_regulated_mohm = {spice.one(probe, 'rbias_regulated_mohm'):.4g}")

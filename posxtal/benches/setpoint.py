@@ -14,7 +14,7 @@ gain stage and regulator schematics, whose device names it probes."""
 
 import numpy as np
 
-from .. import pierce, spice
+from .. import measure, pierce, spice
 
 BUDGET_AMPERES = 8e-6
 GATE_DC = 0.38
@@ -186,4 +186,6 @@ def predict(corner, free=True):
     amplitude, control, levels, controls, _ = solve(corner, free=free)
     if not free:
         return amplitude, control, None
-    return amplitude, control, lambda volts: float(np.interp(volts, levels, controls))
+    # The forced benches place their levels around the set point, which lies inside these levels,
+    # and the outer ones may fall up to one spacing beyond them.
+    return amplitude, control, lambda volts: measure.bounded_interp(volts, levels, controls, extend=1.0)

@@ -10,7 +10,7 @@ SUPPLIES = (1.08, 1.32)
 
 
 def pulling_at(corner, name):
-    _, zc_critical = zc.critical(corner, [common.CENTRE], common.pad_capacitance(corner), name)[common.CENTRE]
+    _, zc_critical = zc.critical(corner, [common.CENTRE], common.pad_cell(corner), name)[common.CENTRE]
     return pierce.pulling_ppm(zc_critical.imag)
 
 

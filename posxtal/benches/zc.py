@@ -25,7 +25,7 @@ def ac_lines(tag):
     ]
 
 
-def startup_deck(corner, pad_farads):
+def startup_deck(corner, pad):
     control = ["set num_threads=1"]
     for code in common.CODES:
         control += common.trim_alters(corner, code) + ac_lines("startup")
@@ -39,17 +39,17 @@ def startup_deck(corner, pad_farads):
         "let rb = 1m / abs(i(vxa)) / 1e6",
         'echo "rbias_startup_mohm = $&rb"',
     ]
-    return "\n".join([common.fixture(corner, pad_farads=pad_farads), "iac xo xi dc 0 ac 1", common.rbias_probe(),
+    return "\n".join([common.fixture(corner, pad=pad), "iac xo xi dc 0 ac 1", common.rbias_probe(),
                       ".option reltol=1e-4", ".control", *control, ".endc"])
 
 
-def critical(corner, codes, pad_farads, name="zc_network"):
+def critical(corner, codes, pad, name="zc_network"):
     """Per code, the transconductance that makes -Re(Zc) equal Rs and Zc there.
 
     We take each code's two-port network at a bias near the regulated one and replace the gain
     device's small-signal gm by the Gm that the crossing needs. Scaling IBIAS down to the
     critical bias instead fails at ff_hot, where leakage keeps the core above it at code 0."""
-    networks = network.admittances(corner, codes, NETWORK_SCALE * 1e-6, name=name, pad_farads=pad_farads)
+    networks = network.admittances(corner, codes, NETWORK_SCALE * 1e-6, name=name, pad=pad)
     result = {}
     for code in codes:
         needed = describing.needed_gm(networks[code])
@@ -59,7 +59,7 @@ def critical(corner, codes, pad_farads, name="zc_network"):
 
 def main():
     corner = spice.Corner()
-    pad = common.pad_capacitance(corner)
+    pad = common.pad_cell(corner)
     found = spice.values(spice.run(corner, "zc_startup", startup_deck(corner, pad)))
     startup = np.array(found["startup_re"]) + 1j * np.array(found["startup_im"])
     if len(startup) != 32:
