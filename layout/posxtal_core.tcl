@@ -482,7 +482,7 @@ set rows [list \
     ] \
     [list \
         [list mos m1 nmos 5 0.5 {XO VSS XO VSS XO} [repeat 4 XI] VSS] \
-        [list mos msw nmos 1 0.13 {XI XF} {SW} VSS] \
+        [list mos msw nmos 0.3 0.13 {XI XF} {SW} VSS] \
         [list mos ma nmos 0.3 10 {XI mma1 XS} [repeat 2 GA] VSS] \
         [list mos replica_a nmos 0.3 10 {XF mra3 mra2 mra1 GA} [repeat 4 GA] VSS] \
         [list mos mni nmos 0.3 0.5 {SW VSS} {OS} VSS] \

@@ -69,8 +69,8 @@ devices.append(("MPI", PMOS, "0.3u", "0.5u", 1, dict(s="VDD", g="OS", d="SW", b=
                 "one-shot inverter"))
 devices.append(("MNI", NMOS, "0.3u", "0.5u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
                 "one-shot inverter"))
-devices.append(("MSW", NMOS, "1u", "0.13u", 1, dict(d="XF", g="SW", s="XI", b="VSS"),
-                "power-up switch to the follower, which charges XI far faster than the resistor"))
+devices.append(("MSW", NMOS, "0.3u", "0.13u", 1, dict(d="XF", g="SW", s="XI", b="VSS"),
+                "power-up switch, narrow because XI's troughs give it VGS > 0 when open"))
 
 passives = [
     ("ROFF", "sg13g2_pr/rppd.sym", "XO", "XOF", "w=0.5e-6 l=5400e-6 model=rppd body=sub! b=0 m=1",

@@ -202,12 +202,12 @@ C {lab_pin.sym} 380 1250 0 0 {name=l126 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 420 1280 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1250 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {one-shot inverter} 340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MSW l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1220 0 1 {name=l129 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 780 1250 0 0 {name=l130 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 820 1280 0 1 {name=l131 sig_type=std_logic lab=XI}
 C {lab_pin.sym} 820 1250 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {power-up switch to the follower, which charges XI far faster than the resistor} 740 1300 0 0 0.2 0.2 {}
+T {power-up switch, narrow because XI's troughs give it VGS > 0 when open} 740 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=ROFF w=0.5e-6 l=5400e-6 model=rppd body=sub! b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 1 {name=l133 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 0 1730 0 1 {name=l134 sig_type=std_logic lab=XOF}

@@ -53,8 +53,9 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
     else:
         # The bank's open plates and the bias resistor's nodes carry femtoamps to picoamps, and
         # gmin at its default of 1e-12 S doubles the operating point's time. The pad cells'
-        # diodes need the default to converge, so only decks without them lower it.
-        lines += [f"cpadxi xi 0 {pad.farads:.4g}", f"cpadxo xo 0 {pad.farads:.4g}", ".option gmin=1e-15",
+        # diodes need the default to converge, so only decks without them lower it, and with the
+        # cells' leakage table 1e-15 failed at ss_cold and ff_hot, where 1e-13 converges.
+        lines += [f"cpadxi xi 0 {pad.farads:.4g}", f"cpadxo xo 0 {pad.farads:.4g}", ".option gmin=1e-13",
                   pad.leakage_source("padxi", "xi"), pad.leakage_source("padxo", "xo")]
     for bit, value in zip((4, 3, 2, 1, 0), bits):
         lines += [f"vt{bit} ts{bit} 0 dc {{{value}*vdd}}", f"rt{bit} ts{bit} t{bit} 1k"]
@@ -81,8 +82,10 @@ def rbias_probe():
     ])
 
 
-# the pad cell's DC curve, from below the swing's deepest trough to above the highest crest
-LEAKAGE_VOLTS = (-0.4, 1.4, 0.025)
+# The pad cell's DC curve from below the swing's deepest trough to above the highest crest. Below
+# -0.3 V the cell's diodes carry microamps, which no pin reaches, and their steep table stopped
+# operating points from converging.
+LEAKAGE_VOLTS = (-0.3, 1.4, 0.025)
 
 
 def pad_deck(corner):

@@ -20,6 +20,18 @@ gives the clock.
   pad + crystal                                      pad + crystal
 ```
 
+## The bias resistor
+
+The bias resistor holds XI at XF, a copy of XO's DC level shifted down by about 140 mV across
+ROFF (2.8 Mohm of rppd at 50 nA) and one VGS of a follower, so that M1's drain stays above its
+gate's crest. Two weak-inversion devices join XI to XS, which takes XF's level through 1 Mohm
+and 94% of XI's own swing through 0.49 pF, so the devices see almost no 10 MHz difference and
+add almost no loss. Each device's gate stands one replica VGS above a node with no swing: XF
+for one, a 5 Mohm and 0.3 pF low pass of XI for the other. The current therefore grows with the
+DC difference either way, about 90 Mohm at small signal at tt. Two 0.49 pF capacitors carry
+DC steps of XF and of the low-passed XI onto the gates, which the replicas alone would follow
+at about 1 mV/us. A one-shot from IBIAS ties XI to XF for about 30 us after power-up.
+
 ## The regulator
 
 The regulator compares the detector's rectified shift with a threshold of 85 mV made by a tenth
