@@ -453,20 +453,50 @@ the reduced netlist 396 nets, of which 54 are circuit nets. The kit's resistor m
 own body capacitance, so posxtal.reduce now folds each floating net's capacitors to kept nets into
 capacitance to ground and leaves the rest out, 1.65 pF in all.
 
-Open after the third cut
-------------------------
+Recovery of the bias network, three attempts
+--------------------------------------------
+
+The bias_recovery bench compares a run disturbed by a pull and a push of 2 pC on XI and a ramp
+of the amplitude to 5% over and back with an undisturbed one, both at tt on the extracted core.
+
+1. The new cell without the gate capacitors, the pulses 2 pC in 5 us, the levels compared 25 us
+   later: XI returned within 15 mV, XO stayed 452 mV high after the pull, because the gate of
+   the device that had to pull XI up rose at about 1 mV/us.
+2. With the gate capacitors: XO stayed 317 mV high after the pull and 302 mV low after the
+   push. The regulator's answer to XI's step, a core current from 3 to 14 uA, now set the
+   recovery.
+3. With each 2 pC spread over 20 us and the levels compared as 5 us means 30 us later: XI within
+   6 to 43 mV, XO within 14 to 477 mV, -Re(Zc) at 0.56 to 1.2 of the undisturbed run's, and at
+   ss_cold -21 ohm after the push (the bench at all four corners). A longer hand-run pair at
+   tt returned within 1 mV on XI and 17 mV on XO 40 us after a pull, but the undisturbed run's
+   XO itself wanders by about 20 mV over periods near 45 us.
+
+No state like the old latch is left, but the rows stay open with these figures.
+
+M1's headroom at ff_hot, three attempts
+---------------------------------------
+
+1. The follower alone with the new cell: XO's trough 12 to 20 mV (hand-run decks, VCTL held at
+   the law, pad leakage injected).
+2. ROFF ahead of a follower at half its current: no gain, the follower's VGS fell to 84 mV.
+3. ROFF ahead of the follower at one NB unit, and the power-up switch narrowed: the regulation
+   bench gives XO's trough at 1.5 to 6.8 UT over the codes at ff_hot (the first clean-clone CI
+   run of this change), 12 UT or more at the other corners.
+
+Open after the bias resistor's redesign
+---------------------------------------
 
 These failures are known and listed in signoff/pending, with their best figures there.
 
 * G falls to 25 at ff_hot (R2 of the design review).
-* osc releases VCTL 2.5 us after the kick, and the regulator then moves the core away from its
-  regulated state, because the kick lands 1 to 2% from the whole circuit's own set point and
-  the crystal's amplitude moves only over milliseconds. The count sees 126 to 171 ohm from the
-  energy balance at tt and ss_cold. In one tt mismatch sample the kick landed 6% high, the
-  regulator cut the core, and its duty cycle of 57.8% alone makes the tt row miss at three
-  sigma.
-* The forced-sine preset still carries 41 to 55 nA into XI at the centre crossing, so the DC
-  levels of the held benches are not yet the bias resistor's own at full swing.
-* The core current at the ss process, 1.2 V and 27 C is 10.05 uA with the new buffer running.
-* The operating point with both pad cells needs more than one start at ss_hot, and the benches
-  that settle DC levels still take the pads as their capacitance.
+* At ff_hot, XO's trough falls to 1.5 UT at the worst code, and the loop bench there finds
+  -Re(Zc) rising with amplitude at a fixed VCTL, so its phase margin is not measured.
+* After a disturbance of XI the free regulator moves the core current by a factor of two or
+  more, and XO is still far from the undisturbed run 30 us later (bias_recovery).
+* osc releases VCTL 2.5 us after the kick, and the free regulator then moves the core away from
+  its regulated state. At ss_cold the count reached 94 cycles in one CI run and 203 in the next.
+* The mismatch duty cycle misses at ss_cold and ff_hot, and 5 of 80 samples stop with a
+  simulator error.
+* The forced-sine preset still carries 6 to 14 nA into XI at the centre crossing.
+* The new cell's loss at 10 MHz (B3) left the worst start-up -Re(Zc) at 207.9 ohm, and the
+  core current at the ss process at the 10 uA limit.

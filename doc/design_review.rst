@@ -7,8 +7,12 @@ cut, its benches and short probe decks found the cases 13 to 22. The regulator a
 then redesigned, and one reviewer who had no part in the redesign ran it at the four corners with
 its own decks (settled static curves, small-signal runs, 16 mismatch samples at tt, power-up)
 before it was built into the benches. Its findings are R1 to R7. A review of the drawn core ran the
-regulation bench's forced sine with the DC preset released and found the cases 24 to 27. The
-table keeps each finding,
+regulation bench's forced sine with the DC preset released and found the cases 24 to 27. The bias
+resistor was then redesigned, and one reviewer who had no part in it ran the new cell alone and
+with the gain stage and regulator at the four corners, with its own decks and hand arithmetic.
+Its findings are B1 to B4. It found that power-up, the direction of the restoring current and a
+cut of the core current held, and that the gates take 1 to 2 ms to reach their replica levels
+after power-up without a requirement failing. The table keeps each finding,
 what we changed, and the test or bench figure that covers it. Where a finding is still open,
 the row says so and signoff/pending holds it.
 
@@ -278,3 +282,31 @@ the row says so and signoff/pending holds it.
      - low
      - The README says what is drawn.
      - The README's layout section.
+   * - B1
+     - At ff_hot, 190 mV of swing and 4.7 nA of pad leakage, the resistor holds XI at 68 mV
+       for XO at 0.26 V, so XO's trough is about 80 mV against 123 mV. XF bottoms out at 3 to
+       35 mV with its sinks in triode, and the power-up switch, whose source is XI, conducts
+       6 to 14 nA into XI on the troughs.
+     - high
+     - The switch is now 0.3 um wide, a third of its leakage. An offset that holds with XF near
+       0 V is still open.
+     - ``regulation.min_vds_ut`` per code, signoff/pending row ``m1_headroom``.
+   * - B2
+     - At ss_cold, 1.08 V, no swing, XI is 0.39 V and XO 0.99 V, which leaves the PMOS load
+       90 mV. Its output conductance of 184 uS takes about 18% of the start-up -Re(Zc).
+     - medium
+     - None yet. The offset's spread over the corners is the cause shared with B1.
+     - ``zc.neg_re_ohm`` at ss_cold.
+   * - B3
+     - The cell loads XI with 1.1 to 1.7 uS and XO with 0.4 uS at 10 MHz (RX to the quiet XF,
+       ROFF and RB), about 3 to 4 ohm at the crystal with 8.7 pF on each pin, over the 2 ohm
+       budget below about 13 to 16 pF.
+     - medium
+     - None yet. A larger RX, ROFF and RB would lower it.
+     - ``zc.neg_re_ohm`` at code 0, ``centre.core_current_ua``.
+   * - B4
+     - The resistance is 26 to 39 Mohm at ff_hot, because the replica stacks' VGS of 12 to
+       23 mV leaves them out of saturation.
+     - low
+     - None yet.
+     - ``regulation.rbias_regulated_mohm`` and ``zc.rbias_startup_mohm`` at ff_hot.

@@ -46,63 +46,79 @@ from the set-point runs, which hold VCTL with a source and find where its curren
 
 ## Results
 
-The figures below come from the clean-clone CI runs of this change (`make test`, which runs
+The figures below come from the clean-clone CI run of this change (`make test`, which runs
 `signoff run signoff/posxtal.toml`), on the extracted core, reduced by posxtal/reduce.py, with
-the banks and pad cells as schematic. The last row comes from `signoff run
-signoff/posxtal_core.toml` on the full extraction in the same run. Rows that are missed stay
-open in `signoff/pending`, with their reasons. The centre-code rows run at 1.2 V and 27 C at
-each corner's process, so the ss_cold and ss_hot columns are the same case there.
+the banks and pad cells as schematic. The benches that settle DC levels take each pad as its
+capacitance and inject the pad cell's DC leakage at the pin's own voltage. The last row comes
+from `signoff run signoff/posxtal_core.toml` on the full extraction in the same run. Rows that
+are missed stay open in `signoff/pending`, with their reasons. The centre-code rows run at
+1.2 V and 27 C at each corner's process, so the ss_cold and ss_hot columns are the same case
+there.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -Re(Zc) at start-up, worst code (at least 200 ohm) | 345.6 | 351.3 | 231.6 | 343.6 |
-| Trim range at critical Gm (at least 70 ppm) | 85.9 | 82.4 | 82.3 | 89.6 |
-| Largest trim step (at most 8 ppm) | 5.40 | 5.27 | 5.26 | 5.52 |
+| -Re(Zc) at start-up, worst code (at least 200 ohm) | 338.8 | 236.7 | 207.9 | 338.1 |
+| Trim range at critical Gm (at least 70 ppm) | 83.7 | 80.4 | 80.3 | 87.1 |
+| Largest trim step (at most 8 ppm) | 5.22 | 5.10 | 5.10 | 5.33 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
-| Bias ready after power-up (at most 100 us) | 14.2 | 19.2 | 15.4 | 41.9 |
-| Regulated gate amplitude over codes (150 to 350 mV) | 180.2 to 183.2 | 170.3 to 172.5 | 199.1 to 203.6 | 190.3 to 197.9 |
-| Crystal drive, worst code (at most 8 uW) | 1.83 | 1.91 | 2.61 | 1.72 |
-| Centre-code amplitude at 1.2 V, 27 C (mV) | 181.6 | 189.3 | 189.3 | 174.2 |
-| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 174.1 to 187.8 (sigma 2.3 mV) | | | |
-| Core current at 1.2 V, 27 C (at most 10 uA) | 8.81 | 10.05, missed | 10.05, missed | 7.83 |
-| Supply current at 1.2 V, 27 C (at most 40 uA) | 17.0 | 17.7 | 17.7 | 18.0 |
-| Loop phase margin, codes 0 to 31 (at least 45 deg) | 52.9 to 59.8 | 64.9 to 69.4 | 81.7 to 82.7 | 80.9 to 81.7 |
-| Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
-| Duty cycle, nominal (%) | 50.02 | 51.39 | 51.72 | 50.80 |
-| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 43.6 to 56.3, missed | 47.7 to 54.4 | 48.6 to 53.7 | 47.2 to 53.8 |
-| Supply pulling, stretch (at most 1 ppm) | 0.0095 | 0.0014 | 0.0012 | 0.0044 |
-| Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 348.9 | 355.3 | 235.1 | 346.1 |
+| Bias ready after power-up (at most 100 us) | 14.5 | 30.1 | 20.7 | 42.5 |
+| Regulated gate amplitude over codes (150 to 350 mV) | 182.0 to 184.7 | 171.7 to 173.7 | 200.9 to 205.3 | 192.6 to 201.4 |
+| M1's least VDS over codes (at least 4 UT) | 14.4 UT | 30.5 UT | 12.3 UT | 1.52 UT, missed |
+| Crystal drive, worst code (at most 8 uW) | 1.89 | 1.96 | 2.69 | 1.79 |
+| Centre-code amplitude at 1.2 V, 27 C (mV) | 183.4 | 191.0 | 191.0 | 176.1 |
+| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 174.1 to 191.7 | | | |
+| Core current at 1.2 V, 27 C (at most 10 uA) | 8.89 | 10.0 | 10.0 | 8.04 |
+| Supply current at 1.2 V, 27 C (at most 40 uA) | 18.0 | 17.8 | 17.8 | 18.4 |
+| Loop phase margin, codes 0, 16 and 31 (at least 45 deg) | 73.1 to 75.9 | 65.6 to 70.0 | 85.2 to 85.3 | error, missed |
+| Clean CLK cycles (at least 200) | 228 | 203 | 228 | 228 |
+| Duty cycle, nominal (%) | 49.83 | 50.76 | 51.66 | 50.92 |
+| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 46.1 to 54.0 | 46.3 to 55.6, missed | 48.3 to 55.0 | 46.9 to 55.6, missed |
+| Bias recovery, worst DC error after a disturbance (at most 10 mV) | 345, missed | 445, missed | 213, missed | 83, missed |
+| Supply pulling, stretch (at most 1 ppm) | 0.0046 | 0.0006 | 0.0021 | 0.0098 |
+| Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 344.8 | 239.2 | 213.0 | 344.0 |
+
+The core current at the ss process prints as 10.0 uA, which meets its row only at the limit.
+The mismatch duty cycle at ss_cold and ff_hot is taken over the 18 and 17 samples that ran, since
+two and three samples stopped with a simulator error (signoff/pending). The worst start-up
+-Re(Zc) fell from 231.6 to 207.9 ohm at ss_hot with the new bias resistor, which loads XI and XO
+with about 1.5 uS at 10 MHz (B3 in doc/design_review.rst).
+
+The bias_recovery bench runs the forced sine at the centre code's set point with the preset
+released and VCTL free, and compares a run disturbed by a pull and a push of 2 pC on XI and a
+5% ramp of the amplitude with an undisturbed one. XI returns, and no latched state is left, but
+30 us after each disturbance XO is still far from the undisturbed run, because the regulator
+answers XI's step through its detector's coupling capacitor. The same bench prints, for the
+start-up model, XI's DC shift under the swing at the regulated current (-76 to -103 mV) and the
+time constant of XI's return after the pull (5.3 us at tt, 24.7 us at ss_cold and 8.9 us at
+ss_hot, not resolved within the recovery at ff_hot).
 
 The regulator's own figures come from `signoff sim signoff/posxtal.toml regulator` on the gain
 stage and regulator schematics: the threshold current is 0.105 to 0.113 of IBIAS, and G is 91
-at tt, 149 at ss_cold, 74 at ss_hot and 25 at ff_hot. The centre and regulation benches hold
-VCTL at each forced level on that static law, measured again on the extracted core, and the
-held source's current at the crossing is below 5 nA. Only centre's nominal runs power the
-buffer, since its clock edges make a forced-sine run four times slower. The buffer then costs
-0.75 uA of core current at tt and 1.2 uA at ss through the loss it adds at XO while switching,
-which puts the ss process 0.5% over the core-current limit. The loop bench linearises the
-envelope at each code's regulated point from held forced levels, with the regulator's dynamics
-from a free amplitude step and an .ac. osc counts 228 cycles at every corner. The tt duty cycle
-misses at three sigma through one sample of 20, whose kick landed 6% above its set point, so
-that the regulator cut the core (signoff/pending, osc_state). The crossings of the ranges are
-in doc/crossings.rst. The Verilog-A model and the start-up rows are not built yet.
+at tt, 149 at ss_cold, 74 at ss_hot and 25 at ff_hot (runs before the bias resistor's redesign,
+which does not touch the regulator). The centre and regulation benches hold VCTL at each forced
+level on that static law, and the held source's current at the crossing is below 5 nA. Only
+centre's nominal runs power the buffer, since its clock edges make a forced-sine run four times
+slower. The Verilog-A model and the start-up rows are not built yet.
 
 ## Layout
 
 ![posxtal_core layout](doc/posxtal_core_layout.png)
 
 `make layout` runs layout/posxtal_core.tcl in Magic and writes build/layout/posxtal_core.gds.
-The core is 475 by 220 um. Every transistor sits in its own guard ring, and the NB mirror, the
-control and limit devices, the OTA pair and load, the detector and its twin, the PMOS threshold
-mirror and the buffer's current limits are interdigitated or common-centroid arrays
-with dummies. `signoff run signoff/posxtal_core.toml` gives SIGNOFF PASS: zero KLayout DRC
-errors, an LVS match, a capacitance-only extraction (3.6 pF of wiring in all, 38 fF on XI and
-45 fF on XO), and the core's start-up row on the extracted netlist (below). `make extract`
-takes signoff's extraction of the core and reduces it with posxtal/reduce.py, which merges
-parallel unit devices and resistor segments and keeps 99.9% of the capacitance, so that the
-benches of signoff/posxtal.toml run on the drawn core in the schematic's time. Our own script
-(`make rules`, posxtal/rules.py) measures LU.b and the wide-line spacing rules on the same GDS:
-the farthest N+ point lies 5.4 um from a tie.
+The core is 605 by 219 um. Every transistor sits in its own guard ring. The NB mirror, the
+control and limit devices, the OTA pair and load, the detector and its twin, and the buffer's
+current limits are interdigitated or common-centroid arrays with dummies. The PMOS threshold
+mirror is four two-finger cells in a row between dummies, each in its own ring, and the 1:25
+PMOS mirror MPD and MPL is drawn as two separate devices, so neither is interdigitated.
+`signoff run signoff/posxtal_core.toml` gives SIGNOFF PASS: zero KLayout DRC errors, an LVS
+match, a capacitance-only extraction, and the core's start-up row on the extracted netlist
+(above). `make extract` takes signoff's extraction of the core and reduces it with
+posxtal/reduce.py, which merges parallel unit devices and resistor segments and folds the
+floating bodies of the resistor segments, whose capacitance the kit's resistor models already
+carry, into their neighbours' capacitance to ground. It keeps 99.9% of the capacitance on the
+circuit's nets, so that the benches of signoff/posxtal.toml run on the drawn core in the
+schematic's time. Our own script (`make rules`, posxtal/rules.py) measures LU.b and the
+wide-line spacing rules on the same GDS: the farthest N+ point lies 2.1 um from a tie.
 
 ## Running it
 
