@@ -80,8 +80,8 @@ there.
 The core current at the ss process prints as 10.0 uA, which meets its row only at the limit.
 The mismatch duty cycle at ss_cold and ff_hot is taken over the 18 and 17 samples that ran, since
 two and three samples stopped with a simulator error (signoff/pending). The worst start-up
--Re(Zc) fell from 231.6 to 207.9 ohm at ss_hot with the new bias resistor, which loads XI and XO
-with about 1.5 uS at 10 MHz (B3 in doc/design_review.rst).
+-Re(Zc) fell from 231.6 to 207.9 ohm at ss_hot with the new bias resistor, which loads XI with
+about 1.5 uS and XO with 0.4 uS at 10 MHz (B3 in doc/design_review.rst).
 
 The bias_recovery bench runs the forced sine at the centre code's set point with the preset
 released and VCTL free, and compares a run disturbed by a pull and a push of 2 pC on XI and a
