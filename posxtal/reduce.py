@@ -78,15 +78,21 @@ def read(path):
     return name, ports, elements
 
 
+def elements_at_nodes(elements):
+    """Each node with the elements that touch it."""
+    touching = collections.defaultdict(list)
+    for element in elements:
+        for node in set(element.nodes):
+            touching[node].append(element)
+    return touching
+
+
 def join_resistor_chains(ports, elements):
     """Joins resistor segments in series through nodes that nothing else uses but capacitors and
     Magic's floating-node resistors. A capacitor on a node removed goes half to each end of its
     chain, and one between two nodes of the same chain lands partly across the joined resistor's
     own ends or on a single net, where it is left out."""
-    touching = collections.defaultdict(list)
-    for element in elements:
-        for node in set(element.nodes):
-            touching[node].append(element)
+    touching = elements_at_nodes(elements)
 
     def inner(node):
         if node in ports or node == "0":
@@ -201,10 +207,7 @@ def fold_floating_nets(ports, elements, ground="VSS"):
     the body of each resistor segment. Such a net sits on its capacitance to the substrate, so a
     capacitor from it to a kept net goes from that net to ground instead, and those between
     floating nets or to ground are left out."""
-    touching = collections.defaultdict(list)
-    for element in elements:
-        for node in set(element.nodes):
-            touching[node].append(element)
+    touching = elements_at_nodes(elements)
     floating = {node for node, around in touching.items()
                 if node not in ports and node not in (ground, "0")
                 and all(e.name[0] in "Cc" or e.name.lower().startswith("rfloat") for e in around)}
