@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := posxtal_gain posxtal_rbias posxtal_reg posxtal_bank posxtal_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-BENCHES := regulator zc regulation centre osc powerup loop supply_pull
+BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull
 
 .PHONY: all netlist test rules typical crossings clean
 

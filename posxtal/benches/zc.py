@@ -71,12 +71,20 @@ def main():
 
     for code in common.CODES:
         print(f"neg_re_ohm = {-startup[code].real:.4g}")
-    trim = pierce.trim_figures(pierce.pulling_ppm(critical_zc.imag))
+    # pulling per code at the critical bias, and at the centre code its move from start-up
+    pulling = pierce.pulling_ppm(critical_zc.imag)
+    startup_pulling = pierce.pulling_ppm(startup.imag)
+    for code in common.CODES:
+        print(f"pulling_ppm = {pulling[code]:.5g}")
+    print(f"centre_pulling_ppm = {pulling[common.CENTRE]:.5g}")
+    print(f"centre_startup_shift_ppm = {startup_pulling[common.CENTRE] - pulling[common.CENTRE]:.4g}")
+
+    trim = pierce.trim_figures(pulling)
     print(f"trim_range_ppm = {trim['range']:.4g}")
     print(f"trim_max_step_ppm = {trim['max_step']:.4g}")
     print(f"trim_monotonic = {trim['monotonic']}")
 
-    startup_trim = pierce.trim_figures(pierce.pulling_ppm(startup.imag))
+    startup_trim = pierce.trim_figures(startup_pulling)
     print(f"startup_trim_range_ppm = {startup_trim['range']:.4g}")
     print(f"startup_trim_max_step_ppm = {startup_trim['max_step']:.4g}")
     print(f"critical_gm_us = {min(needed) * 1e6:.4g}")
