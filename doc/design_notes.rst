@@ -483,6 +483,31 @@ M1's headroom at ff_hot, three attempts
    bench gives XO's trough at 1.5 to 6.8 UT over the codes at ff_hot (the first clean-clone CI
    run of this change), 12 UT or more at the other corners.
 
+The earlier gate drive passes bias_recovery
+-------------------------------------------
+
+To plant the earlier gate drive as a fault, we put it back into the present cell: the replica
+stacks on XS and XI, CX from XO to XS, and no gate capacitors. Run through bias_recovery at all
+four corners, it gave DC errors of 6 to 432 mV and -Re(Zc) at 0.56 to 1.5 of the undisturbed
+run's, no worse than the cell itself, and -Re(Zc) stayed positive wherever it does for the cell.
+Two causes were found. The latch seen before came with a follower fed through 1 Mohm of rhigh,
+and with the forced sine's own DC current of about 24 nA (above), and neither is in the cell
+now. The recovery rows also fail on the cell itself, so they cannot show a fault. The fault is
+caught instead by the bias resistor alone at the regulated swing (rbias_swing): the cell's gates
+move by 1.2 to 7.3 mV against rest, the earlier drive pumps them down by 121 to 171 mV.
+
+osc with the regulator free
+---------------------------
+
+osc released VCTL 2.5 us after the kick. At -40 C the kick left the gate 4% under the set point,
+and the free regulator, with G near 150, raised VCTL by 84 mV within the run, so -Re(Zc) reached
+220 to 270 ohm and no cycle counted as sustained (make crossings, three cold crossings). The
+crystal's envelope cannot follow in 33 us, so this is not the state the oscillator settles in.
+osc now holds VCTL at the set point through the run and prints the hold's current, which was
+7 to 16 nA at the crossings. At ff_hot and 1.08 V the transient stopped at its first step,
+40 ps in, both with the old .ic on VCTL and without it. A 1 ns print step, which makes the
+first step smaller, lets it start.
+
 Open after the bias resistor's redesign
 ---------------------------------------
 
@@ -493,8 +518,6 @@ These failures are known and listed in signoff/pending, with their best figures 
   -Re(Zc) rising with amplitude at a fixed VCTL, so its phase margin is not measured.
 * After a disturbance of XI the free regulator moves the core current by a factor of two or
   more, and XO is still far from the undisturbed run 30 us later (bias_recovery).
-* osc releases VCTL 2.5 us after the kick, and the free regulator then moves the core away from
-  its regulated state. At ss_cold the count reached 94 cycles in one CI run and 203 in the next.
 * The mismatch duty cycle misses at ss_cold and ff_hot, and 5 of 80 samples stop with a
   simulator error.
 * The forced-sine preset still carries 6 to 14 nA into XI at the centre crossing.

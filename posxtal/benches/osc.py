@@ -1,6 +1,11 @@
 """The whole oscillator with the bench crystal, its motional current built up to the regulator's
-set point at this corner with VCTL preset there, then a few hundred cycles of CLK checked for
+set point at this corner with VCTL held there, then a few hundred cycles of CLK checked for
 clean rail-to-rail edges and duty cycle.
+
+VCTL stays held through the run. The crystal's envelope moves over milliseconds, so in a run of
+33 us a free regulator with its gain near 100 answers a kick that misses the set point by 4%
+with a core current several times the regulated one, which is not the state the oscillator
+settles in. The regulator's own response is judged by the loop and bias_recovery benches.
 
 The DC levels are preset as in the forced-sine benches, by a current into XI toward XS that
 stops 3 us before the first counted cycle. A pre-charged crystal rings for milliseconds with a
@@ -16,7 +21,7 @@ from .. import measure, pierce, spice
 from . import common, forced, network, setpoint
 
 SUSTAINED_BAND = (0.25 * pierce.RS, 4.0 * pierce.RS)
-HOLD = 2.5e-6
+HOLD_SIEMENS = 20e-6
 PRESET = 8e-6
 START = 10e-6
 # mismatch samples judge only the duty cycle, over 30 cycles from START
@@ -27,11 +32,9 @@ def deck(corner, pad, kick, control_volts):
     return "\n".join([
         common.fixture(corner, crystal_cp=False, pad=pad),
         common.crystal(kick),
-        # VCTL is held at the set point's value while the kick builds the swing, since the
-        # regulator would otherwise see no swing and wind the core up to its start-up current
-        f".ic v({forced.VCTL})={control_volts:.4g}",
-        f"vholdgate holdgate 0 pwl(0 1 {HOLD:g} 1 {HOLD + 1e-7:.8g} 0)",
-        f"bhold 0 {forced.VCTL} i=v(holdgate)*20u*({control_volts:.4g}-v({forced.VCTL}))",
+        # The hold also sets VCTL in the operating point: an .ic there stopped the transient's
+        # first step at ff_hot and 1.08 V.
+        f"bhold 0 {forced.VCTL} i={HOLD_SIEMENS:g}*({control_volts:.4g}-v({forced.VCTL}))",
         f"vpresetgate presetgate 0 pwl(0 1 {PRESET:g} 1 {PRESET + 1e-8:.8g} 0)",
         forced.preset(),
         ".option reltol=1e-4 method=trap",
@@ -40,17 +43,20 @@ def deck(corner, pad, kick, control_volts):
         "save v(clk) v(xi) v(xo) v(xdut.xbankxi.b0) v(xdut.xbankxi.b1) v(xdut.xbankxi.b2) v(xdut.xbankxi.b3)"
         " v(xdut.xbankxo.b0) v(xdut.xbankxo.b1) v(xdut.xbankxo.b2) v(xdut.xbankxo.b3) i(vdd) i(vddb) i(vmotional)"
         f" v({forced.VCTL}) v(xdut.xcore.xbuf_trip)",
-        f"tran 4n {STOP:g} 0 4n",
+        # a 1 ns print step makes the first step smaller: with 4 ns it stopped at 40 ps at ff_hot and 1.08 V
+        f"tran 1n {STOP:g} 0 4n",
         "wrdata osc.txt v(clk) v(xi) v(xo) i(vmotional)",
         *[line for bank in ("xi", "xo") for plate in range(4) for line in (
             f"meas tran low min v(xdut.xbank{bank}.b{plate}) from={START:g} to={STOP:g}",
             'echo "open_plate_min_v = $&low"')],
         f"meas tran core_current avg i(vdd) from={STOP - 2e-6:g} to={STOP:g}",
-        *[line for node, name in ((forced.VCTL, "vctl"), ("xdut.xcore.xbuf_trip", "trip")) for line in (
-            f"meas tran {name}_first avg v({node}) from={START:g} to={START + 1e-6:g}",
-            f"meas tran {name}_last avg v({node}) from={STOP - 1e-6:g} to={STOP:g}",
-            f"let {name}_drift = 1e3 * ({name}_last - {name}_first)",
-            f'echo "{name}_drift_mv = $&{name}_drift"')],
+        f"meas tran trip_first avg v(xdut.xcore.xbuf_trip) from={START:g} to={START + 1e-6:g}",
+        f"meas tran trip_last avg v(xdut.xcore.xbuf_trip) from={STOP - 1e-6:g} to={STOP:g}",
+        "let trip_drift = 1e3 * (trip_last - trip_first)",
+        'echo "trip_drift_mv = $&trip_drift"',
+        f"meas tran vctl_last avg v({forced.VCTL}) from={STOP - 1e-6:g} to={STOP:g}",
+        f"let held = 1e9 * {HOLD_SIEMENS:g} * ({control_volts:.4g} - vctl_last)",
+        'echo "vctl_held_na = $&held"',
         ".endc",
     ])
 
@@ -81,7 +87,7 @@ def main():
     print(f"open_plate_min_mv = {measure.worst(found['open_plate_min_v'], largest=False) * 1e3:.4g}")
     print(f"pad_pf = {pad.farads * 1e12:.4g}")
     print(f"predicted_gate_mv = {gate_volts * 1e3:.4g}")
-    print(f"vctl_drift_mv = {spice.one(found, 'vctl_drift_mv'):.4g}")
+    print(f"vctl_held_na = {spice.one(found, 'vctl_held_na'):.4g}")
     print(f"trip_drift_mv = {spice.one(found, 'trip_drift_mv'):.4g}")
     return 0
 
