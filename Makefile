@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull
 
-.PHONY: all netlist test rules typical crossings clean
+.PHONY: all netlist test rules typical crossings budget clean
 
 all: typical
 
@@ -44,6 +44,11 @@ typical: netlist layout extract
 # each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
 crossings: netlist layout extract
 	$(PYTHON) -m posxtal.crossings
+
+# the frequency error budget from the last whole sign-off run of signoff/posxtal.toml
+BUDGET_RUN ?= the last sign-off run of signoff/posxtal.toml (signoff run signoff/posxtal.toml)
+budget:
+	$(PYTHON) -m posxtal.budget build/signoff/posxtal/spec --run "$(BUDGET_RUN)"
 
 clean:
 	rm -rf build

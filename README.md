@@ -100,6 +100,17 @@ level on that static law, and the held source's current at the crossing is below
 centre's nominal runs power the buffer, since its clock edges make a forced-sine run four times
 slower. The Verilog-A model and the start-up rows are not built yet.
 
+## Frequency error budget
+
+posxtal/budget.py turns the zc and supply_pull figures of every corner into the frequency error
+at the centre code, as a table of contributions that each name their bench and corner, and
+writes it to doc/budget.rst (`make budget`, after `signoff run signoff/posxtal.toml`). In the zc
+and supply_pull runs named there, the untrimmed error is 16.1 ppm as a worst-case sum and
+11.4 ppm as a root-sum-square, mostly the corner spread of the centre pulling (8.7 ppm) and its
+move between the critical and the start-up bias (7.3 ppm). After trim, 10.1 and 7.8 ppm are
+left. The bank's cap_cmim mismatch adds 0.02 ppm at 3 sigma. The crystal's own tolerance lies
+outside the IP and comes on top.
+
 ## Layout
 
 ![posxtal_core layout](doc/posxtal_core_layout.png)
@@ -130,6 +141,7 @@ python3 -m pip install -r requirements.txt
 make            # netlists, then every bench at the typical corner and the results table
 make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
+make budget     # the frequency error budget from the last sign-off run, into doc/budget.rst
 ```
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
