@@ -2,9 +2,10 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from posxtal import budget
+from posxtal import budget, pierce
 
 CASES = Path(__file__).parent / "cases"
 MODELS = CASES / "budget_models"
@@ -20,10 +21,14 @@ SUPPLY = {"tt": 0.004, "ss_cold": 0.001, "ss_hot": 0.002, "ff_hot": 0.009}
 MISMATCH_3SIGMA = 3 * 1.0 * math.sqrt(2) * math.sqrt(47e-6)
 
 
-def write_run(folder, centre=CENTRE, shift=SHIFT, step=STEP, supply=SUPPLY, slope=2.0, skip=()):
-    """A spec folder of zc and supply_pull logs, with pulling falling by slope ppm a code."""
+def write_run(folder, centre=CENTRE, shift=SHIFT, step=STEP, supply=SUPPLY, slope=2.0, skip=(), curve=None):
+    """A spec folder of zc and supply_pull logs, with pulling falling by slope ppm a code, or
+    following curve, the same at every corner, where it is given."""
     for corner in budget.CORNERS:
         pulling = [centre[corner] + slope * (budget.CENTRE - code) for code in range(budget.CODES)]
+        if curve is not None:
+            pulling = list(curve)
+            centre = {name: curve[budget.CENTRE] for name in budget.CORNERS}
         zc = [f"pulling_ppm = {value:.6g}" for value in pulling]
         zc += [f"centre_pulling_ppm = {centre[corner]:.6g}",
                f"centre_startup_shift_ppm = {shift[corner]:.6g}",
@@ -183,6 +188,20 @@ def test_mismatch_of_the_synthetic_bank():
     sigma, unit = budget.bank_sigma_units(budget.bank_caps(BANK), relative_um, area_farads, edge_farads)
     assert sigma == pytest.approx(math.sqrt(47e-6), rel=1e-9)
     assert unit == pytest.approx(100e-15)
+
+
+def test_mismatch_agrees_with_the_closed_form_of_both_banks(tmp_path):
+    # units of 100 fF from 8 pF, as the synthetic bank gives them
+    unit, c3 = 100e-15, 2.05e-12
+    loads = [8e-12 + code * unit for code in range(budget.CODES)]
+    curve = [pierce.load_pulling_ppm(c, c, c3) for c in loads]
+    found = rows_of(write_run(tmp_path, curve=curve))["Bank capacitor mismatch, 3 sigma"].untrimmed
+
+    c, dc = loads[budget.CENTRE], 1e-18
+    one_bank = (pierce.load_pulling_ppm(c + dc, c, c3) - pierce.load_pulling_ppm(c - dc, c, c3)) / (2 * dc)
+    other_bank = (pierce.load_pulling_ppm(c, c + dc, c3) - pierce.load_pulling_ppm(c, c - dc, c3)) / (2 * dc)
+    sigma = math.sqrt(47e-6) * unit
+    assert found == pytest.approx(3 * sigma * np.hypot(one_bank, other_bank), rel=0.01)
 
 
 def test_bank_without_its_widest_branch_raises(tmp_path):
