@@ -179,8 +179,9 @@ def corner_spread(figures):
     centre = per_corner(figures, "zc", "centre_pulling_ppm")
     offsets = {corner: centre[corner] - centre[REFERENCE] for corner in CORNERS if corner != REFERENCE}
     corner, offset = largest(offsets)
+    spread = max(centre.values()) - min(centre.values())
     return Contribution("Process and temperature", f"zc, {corner} against {REFERENCE}", abs(offset), "trimmed out",
-                        f"centre pulling {offset:+.3g} ppm from {REFERENCE}")
+                        f"centre pulling {offset:+.3g} ppm from {REFERENCE}, {spread:.3g} ppm from end to end")
 
 
 def temperature(figures):

@@ -133,6 +133,7 @@ def test_known_budget(tmp_path):
     rows = rows_of(write_run(tmp_path))
     spread = rows["Process and temperature"]
     assert spread.untrimmed == pytest.approx(7.0) and "ff_hot" in spread.source and "+7 ppm" in spread.note
+    assert "13.5 ppm from end to end" in spread.note
     drift = rows["Temperature"]
     assert drift.trimmed == pytest.approx(0.5) and "-0.5 ppm" in drift.note
     assert rows["Supply, 1.08 to 1.32 V"].trimmed == pytest.approx(0.009)
