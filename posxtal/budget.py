@@ -252,7 +252,7 @@ def shown(value):
 
 
 def text_table(rows):
-    header = ("Contribution", "Source", "Untrimmed ppm", "After trim ppm", "Figure")
+    header = ("Contribution", "Bench and corner", "Untrimmed ppm", "After trim ppm", "Figure")
     body = [(row.name, row.source, shown(row.untrimmed), shown(row.trimmed), row.note) for row in rows]
     for label, index in (("Worst-case sum", 0), ("Root-sum-square", 1)):
         body.append((label, "", f"{totals(rows, 'untrimmed')[index]:.3g}", f"{totals(rows, 'trimmed')[index]:.3g}", ""))

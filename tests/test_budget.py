@@ -16,19 +16,20 @@ SHIFT = {"tt": 5.0, "ss_cold": -7.5, "ss_hot": 3.0, "ff_hot": 6.0}
 STEP = {"tt": 5.2, "ss_cold": 5.1, "ss_hot": 5.1, "ff_hot": 5.4}
 SUPPLY = {"tt": 0.004, "ss_cold": 0.001, "ss_hot": 0.002, "ff_hot": 0.009}
 
-# 10 um units of 1% um: 1e-3 a unit, so one bank holds 16 + 15 units and a fixed plate of 16
-# units at 2.5e-4, 47e-6 units^2 in all; 1 ppm a unit on one bank, two banks, 3 sigma
+# Units of 10 um square at 1% um have a sigma of 1e-3 each. A bank holds 16 + 15 units and a
+# fixed plate of 16 units at 2.5e-4, 47e-6 units^2 in all, and moves the pulling by 1 ppm a unit.
 MISMATCH_3SIGMA = 3 * 1.0 * math.sqrt(2) * math.sqrt(47e-6)
 
 
 def write_run(folder, centre=CENTRE, shift=SHIFT, step=STEP, supply=SUPPLY, slope=2.0, skip=(), curve=None):
     """A spec folder of zc and supply_pull logs, with pulling falling by slope ppm a code, or
     following curve, the same at every corner, where it is given."""
+    if curve is not None:
+        centre = {corner: curve[budget.CENTRE] for corner in budget.CORNERS}
     for corner in budget.CORNERS:
         pulling = [centre[corner] + slope * (budget.CENTRE - code) for code in range(budget.CODES)]
         if curve is not None:
             pulling = list(curve)
-            centre = {name: curve[budget.CENTRE] for name in budget.CORNERS}
         zc = [f"pulling_ppm = {value:.6g}" for value in pulling]
         zc += [f"centre_pulling_ppm = {centre[corner]:.6g}",
                f"centre_startup_shift_ppm = {shift[corner]:.6g}",

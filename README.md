@@ -154,8 +154,8 @@ signed off. While rows stay open in `signoff/pending`, the verdict is `SIGNOFF O
 | xschem/ | Leaf cells as xschem schematics, and the scripts that type out the two regular ones |
 | spice/ | posxtal_core and posxtal, hand-written SPICE |
 | benches/ | ngspice decks and the bench crystal pins |
-| posxtal/ | Python: Pierce equations, describing function, waveform measurements, command benches |
+| posxtal/ | Python: Pierce equations, describing function, waveform measurements, command benches, frequency error budget |
 | signoff/ | The locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest cases and their decks |
 | layout/ | The Magic Tcl script of the core and its make rules |
-| doc/ | Design review, design notes, CPU cost, layout plot |
+| doc/ | Design review, design notes, CPU cost, layout plot, frequency error budget |
