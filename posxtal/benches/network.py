@@ -22,11 +22,9 @@ def deck(corner, codes, ibias, pad=None):
                 "let zi2 = imag(v(xo))",
                 'echo "z_re1 = $&zr1"', 'echo "z_im1 = $&zi1"', 'echo "z_re2 = $&zr2"', 'echo "z_im2 = $&zi2"',
             ]
-    # 1e12 ohm from every node to ground lets the operating point converge in ss_cold mismatch
-    # samples, where a resistor's inner node went singular; it is 1e-4 of the bias resistor.
     return "\n".join([common.fixture(corner, ibias=ibias, pad=pad),
                       "iinxi 0 xi dc 0 ac 1", "iinxo 0 xo dc 0 ac 0",
-                      ".option reltol=1e-4 rshunt=1e12", ".control", *control, ".endc"])
+                      ".option reltol=1e-4", ".control", *control, ".endc"])
 
 
 def admittances(corner, codes, ibias, name="network", pad=None):
