@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull
 
-.PHONY: all netlist test rules typical crossings clean
+.PHONY: all netlist test rules typical crossings plots plots-startup clean
 
 all: typical
 
@@ -44,6 +44,17 @@ typical: netlist layout extract
 # each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
 crossings: netlist layout extract
 	$(PYTHON) -m posxtal.crossings
+
+# the datasheet's plots from a whole sign-off run, or from the spec folders given in PLOT_RUNS
+PLOT_RUNS ?= build/signoff/posxtal/spec
+
+plots: layout-image
+	$(PYTHON) -m posxtal.plots $(PLOT_RUNS)
+	$(MAKE) plots-startup
+
+# Only the model's startup bench writes the envelopes, so this fails until its runs are in PLOT_RUNS.
+plots-startup:
+	$(PYTHON) -m posxtal.plots --startup $(PLOT_RUNS)
 
 clean:
 	rm -rf build
