@@ -1,0 +1,562 @@
+posxtal datasheet
+=================
+
+posxtal is a 10 MHz Pierce crystal oscillator with amplitude regulation, made for the reference
+of a low-power radio transceiver on IHP SG13G2 with sg13_lv devices. One NMOS gain device (M1)
+sees the crystal between its gate XI and its drain XO. It starts with a large bias current, so
+that the circuit's negative resistance is at least four times the crystal's motional resistance,
+and a regulator then pulls the bias back until the core runs just above the critical
+transconductance. The regulated core draws under 10 uA. Two binary banks of cap_cmim trim the
+load on each pin from 8 to 20 pF, and a squaring buffer on its own supply gives a CMOS clock.
+
+The drawn part is the core (posxtal_core), which holds the gain stage, the bias resistor, the
+regulator and the buffer. The top level (posxtal) adds the two trim banks, which stay schematic
+cells placed next to the core. The crystal and the pad cells on XI and XO belong to the chip.
+
+Block diagram
+-------------
+
+::
+
+               VDD                                          VDD
+                |                                            |
+     IBIAS ---> [posxtal_gain: M1, mirror] <--VCTL-- [posxtal_reg] <--- XI, AC-coupled
+                |  M1 gate XI, drain XO                      (rppd threshold from IBIAS)
+     XI o-------+-----[posxtal_rbias, about 100 Mohm]--------+-------o XO
+        |                                                    |
+     [posxtal_bank] TRIM[4:0]                    [posxtal_bank] TRIM[4:0]
+        |                                                    +--> [posxtal_buf, VDDB] --> CLK
+     pad + crystal                                      pad + crystal
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cell
+     - Ports
+     - Function
+   * - Gain stage
+     - posxtal_gain
+     - VDD VSS IBIAS VCTL XI XO NB
+     - M1 with a PMOS current source at XO. IBIAS sets NB, and VCTL sets the core current through
+       a 1:25 PMOS mirror.
+   * - Bias resistor
+     - posxtal_rbias
+     - VDD VSS NB XI XO
+     - About 90 Mohm between XI and a copy of XO's DC level shifted down by about 140 mV, so that
+       M1's drain stays above its gate's crest. It conducts both ways and sees almost no 10 MHz
+       swing. A one-shot ties XI to its level for about 30 us after power-up.
+   * - Regulator
+     - posxtal_reg
+     - VDD VSS NB XI VCTL
+     - A diode detector on XI against a twin without swing, compared with a threshold of 85 mV
+       made from a tenth of IBIAS through an rppd resistor. Proportional, with one pole at VCTL.
+   * - Trim bank
+     - posxtal_bank
+     - VDD VSS X T[4:0]
+     - A fixed cap_cmim and five binary branches of 1, 2, 4, 8 and 16 units, each switched to
+       VSS by its bit. One bank sits on XI and one on XO.
+   * - Buffer
+     - posxtal_buf
+     - VDDB VSS NB IN OUT
+     - XO coupled into a self-biased inverter with its trip point from a matched copy, then
+       inverters that drive 100 fF.
+   * - Core
+     - posxtal_core
+     - VDD VDDB VSS IBIAS XI XO CLK
+     - Gain stage, bias resistor, regulator and buffer, drawn.
+   * - Top
+     - posxtal
+     - VDD VDDB VSS IBIAS XI XO TRIM[4:0] CLK
+     - Core and both banks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - Supply
+     - Core and the banks' bit inverters, 1.08 to 1.32 V.
+   * - VDDB
+     - Supply
+     - Clock buffer, 1.08 to 1.32 V. It is kept apart from VDD so that the buffer's edges stay
+       off the core's supply.
+   * - VSS
+     - Ground
+     - Common ground of the core, the banks and the buffer.
+   * - IBIAS
+     - Analog input
+     - Bias current of 1 uA, sunk by the IP from a current source on the chip. The benches feed
+       it with 100 Mohm in parallel, and it is counted in no supply figure below.
+   * - XI
+     - Analog
+     - M1's gate and the crystal's first terminal, with the first trim bank. Connect it to the
+       pad node of the kit's sg13g2_IOPadAnalog, not to padres, whose 520 ohm would sit in series
+       with the load.
+   * - XO
+     - Analog
+     - M1's drain and the crystal's second terminal, with the second trim bank. Connect through
+       sg13g2_IOPadAnalog as for XI.
+   * - TRIM[4:0]
+     - Digital input
+     - Trim code, static CMOS at VDD level, TRIM4 the most significant bit. A higher code adds
+       load and lowers the frequency. The register that drives TRIM should reset to 10000, the
+       centre code 16, which is the untrimmed state.
+   * - CLK
+     - Digital output
+     - Clock at the crystal's frequency, rail to rail on VDDB, for a load of 100 fF.
+
+The core's ports are Metal4 trunks labelled at the edges of the cell: XI, XO and CLK at the left,
+the supplies and IBIAS at the right.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - VDD and VDDB
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - IBIAS
+     -
+     - 1
+     -
+     - uA
+   * - CLK load
+     -
+     - 100
+     -
+     - fF
+   * - Load on XI and XO, each, including pad and switch parasitics
+     - 8
+     -
+     - 20
+     - pF
+
+The results below hold for the crystal of the benches, a series RLC with Rs = 50 ohm,
+Cs = 2 fF and L = 126.7 mH, and Cp = 2 pF across it (fs = 9.998 MHz, Q = 1.6e5). Each pin
+also carries the pad cell, fed from a pad supply of 3.0 to 3.6 V, and 0.2 pF of bond-pad metal.
+A crystal with a larger Rs or Cp leaves less margin in the start-up row.
+
+We sign off at four corners, each a process corner with the supply and temperature that make it
+hardest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - VDD and VDDB
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -40 C
+   * - ss_hot
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - ff_hot
+     - ff
+     - bcs
+     - 1.32 V
+     - 85 C
+
+Normal operation
+----------------
+
+Power-up
+~~~~~~~~
+
+The supplies, IBIAS and TRIM may ramp together, as they do in 10 us in the power-up bench. A
+one-shot timed from IBIAS ties XI to the bias resistor's level for about 30 us, and M1's bias
+current is within 10% of its start-up value after 14.5 to 42.5 us over the corners.
+
+Start-up
+~~~~~~~~
+
+With no swing the regulator leaves VCTL at its start-up level, and the core draws 50 to 55 uA.
+The circuit's impedance at 10 MHz then has a negative real part of at least 207.9 ohm at every
+code and corner, against the crystal's 50 ohm, so the oscillation grows from noise. The growth
+slows as M1 compresses and the regulator takes the current back. The start-up time and the
+absence of squegging are judged on the model, as described under Start-up time and
+squegging below.
+
+Regulation
+~~~~~~~~~~
+
+The detector rectifies XI's swing, and once its shift passes the threshold, the regulator lowers
+VCTL and with it the core current. The loop settles where the core's fundamental negative
+resistance equals Rs. The threshold is a fixed fraction of IBIAS (0.105 to 0.113 at every
+corner) through an rppd resistor rather than a multiple of the thermal voltage, so the regulated
+gate amplitude stays between 171.7 and 205.3 mV peak over every code and corner. The DC loop
+gain G, the relative change of core current per relative change of amplitude, is 91 at tt, 149
+at ss_cold, 74 at ss_hot and 25 at ff_hot (regulator bench on the gain stage and regulator
+schematics). At the regulated point the core draws 8.0 to 10.0 uA at the centre code, 1.2 V
+and 27 C, and the crystal dissipates at most 2.69 uW.
+
+Trim
+~~~~
+
+Each TRIM bit switches its binary branch of both banks, so the load on XI and on XO rises
+together from about 8 pF at code 0 to 20 pF at code 31. Every code step lowers the frequency.
+Over the 32 codes the pulling above the crystal's fs falls from 157 to 178 ppm at code 0 to 77 to
+91 ppm at code 31, which is a trim range of 80.3 to 87.1 ppm in steps of at most 5.33 ppm. At
+the centre code the pulling is 102.3 to 118.7 ppm, so the untrimmed clock runs near
+9.9992 MHz at tt. The trim figures are taken at the critical bias, where the regulated core
+runs. At the start-up bias the pulling is a few ppm higher (2.9 to 7.3 ppm at the centre code),
+which matters only until the amplitude has settled.
+
+Clock output
+~~~~~~~~~~~~
+
+The buffer takes XO through a small coupling capacitor, so it needs no DC level from the core.
+CLK follows XO's crossings by 10 to 11 ns on both edges, and its duty cycle is within 49.8 to
+51.7% at the centre code without mismatch. With mismatch the three-sigma spread reaches 46.1 to
+55.6%, which misses the 45 to 55% row at ss_cold and ff_hot (see the results). The whole IP
+draws 17.8 to 18.4 uA from VDD and VDDB at 1.2 V and 27 C with CLK driving 100 fF.
+
+Results
+-------
+
+Every row of the specification is listed at every corner, with the view it was judged on. Two
+runs give the figures.
+
+* The CI run is the clean-clone CI run of the redesigned bias resistor (``bash .ci/run``,
+  which runs ``signoff run`` on signoff/posxtal.toml and signoff/posxtal_core.toml).
+* The sim runs are ``signoff sim signoff/posxtal.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot``
+  for the benches zc, regulation, rbias_swing and bias_recovery on the tree of commit 38053ad.
+  They reproduce the CI run's figures for zc and regulation, and the plots come from them.
+
+"Extracted core" means the drawn core as extracted by signoff, reduced by posxtal/reduce.py,
+with the banks and pad cells as schematic. The centre-code rows run at 1.2 V and 27 C with each
+corner's process, so ss_cold and ss_hot are the same case there. A row that is open stands in
+signoff/pending with its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it
+is closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - View, run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Status
+   * - -Re(Zc) at start-up bias, worst code (at least 200 ohm)
+     - extracted core, sim
+     - 338.8
+     - 236.7
+     - 207.9
+     - 338.1
+     - met
+   * - Core alone, -Re(Zc) at start-up bias with code 0 and 31 loads (at least 200 ohm)
+     - extracted core, full extraction, CI
+     - 344.8
+     - 239.2
+     - 213.0
+     - 344.0
+     - met
+   * - Start-up time from 1 mV to 90% (at most 15 ms)
+     - model
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - open
+   * - Squegging (0)
+     - model
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - open
+   * - Bias ready after power-up (at most 100 us)
+     - extracted core, CI
+     - 14.5
+     - 30.1
+     - 20.7
+     - 42.5
+     - met
+   * - Regulated gate amplitude over codes (150 to 350 mV)
+     - extracted core, sim
+     - 182.0 to 184.7
+     - 171.7 to 173.7
+     - 200.9 to 205.3
+     - 192.6 to 201.4
+     - met
+   * - Centre amplitude with mismatch at tt, 12 samples, 3 sigma (150 to 350 mV)
+     - extracted core, CI
+     - 174.1 to 191.7
+     -
+     -
+     -
+     - met
+   * - Loop phase margin at codes 0, 16 and 31 (at least 45 deg)
+     - extracted core, CI
+     - 73.1 to 75.9
+     - 65.6 to 70.0
+     - 85.2 to 85.3
+     - error
+     - open, missed at ff_hot
+   * - Crystal drive, worst code (at most 8 uW)
+     - extracted core, sim
+     - 1.89
+     - 1.96
+     - 2.69
+     - 1.79
+     - met
+   * - Supply current at 1.2 V, 27 C, centre code (at most 40 uA)
+     - extracted core, CI
+     - 18.0
+     - 17.8
+     - 17.8
+     - 18.4
+     - met
+   * - Core current at 1.2 V, 27 C, centre code (at most 10 uA)
+     - extracted core, CI
+     - 8.89
+     - 10.0
+     - 10.0
+     - 8.04
+     - met
+   * - Trim range at the critical bias (at least 70 ppm)
+     - extracted core, sim
+     - 83.7
+     - 80.4
+     - 80.3
+     - 87.1
+     - met
+   * - Trim monotonic (1)
+     - extracted core, sim
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+   * - Largest trim step (at most 8 ppm)
+     - extracted core, sim
+     - 5.22
+     - 5.10
+     - 5.10
+     - 5.33
+     - met
+   * - Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%)
+     - extracted core, CI
+     - 46.1 to 54.0
+     - 46.3 to 55.6
+     - 48.3 to 55.0
+     - 46.9 to 55.6
+     - open, missed at ss_cold and ff_hot
+   * - Clean CLK cycles at tt (at least 200)
+     - extracted core, CI
+     - 228
+     -
+     -
+     -
+     - met
+   * - Clean CLK cycles, every corner (at least 200)
+     - extracted core, CI
+     - 228
+     - 203
+     - 228
+     - 228
+     - met
+   * - Model's regulated amplitude against the transistors at tt (at most 10%)
+     - model
+     - not measured
+     -
+     -
+     -
+     - open
+   * - Supply pulling over 1.08 to 1.32 V, stretch (at most 1 ppm)
+     - extracted core, CI
+     - 0.0046
+     - 0.0006
+     - 0.0021
+     - 0.0098
+     - met
+
+The core current at the ss process prints as 10.0 uA, which meets its row only at the limit. The
+mismatch duty cycle at ss_cold and ff_hot is taken over the 18 and 17 samples that ran, because
+two and three samples stopped with a simulator error. The loop bench refuses the envelope's pole
+at ff_hot, where -Re(Zc) rises with amplitude at a fixed VCTL while M1 sits at the edge of triode
+on XO's troughs.
+
+The sign-off configuration adds rows of its own for the bias resistor and M1's headroom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - View, run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Status
+   * - M1's least VDS over codes (at least 4 UT)
+     - extracted core, sim
+     - 14.4
+     - 30.5
+     - 12.3
+     - 1.52
+     - open, missed at ff_hot
+   * - Bias resistor's gate shift under the full swing (at most 20 mV)
+     - schematic, sim
+     - 6.30
+     - 7.31
+     - 5.32
+     - 4.59
+     - met
+   * - Worst DC error of XI and XO after a disturbance (at most 10 mV)
+     - extracted core, sim
+     - 345
+     - 445
+     - 213
+     - 83
+     - open, missed
+   * - -Re(Zc) after a disturbance over the undisturbed run's (0.8 to 1.2)
+     - extracted core, sim
+     - 0.57 to 1.19
+     - -0.75 to 0.20
+     - 0.59 to 1.00
+     - 0.69 to 1.16
+     - open, missed
+   * - -Re(Zc) of the undisturbed run and after each disturbance (at least 0 ohm)
+     - extracted core, sim
+     - 15.8 to 31.0
+     - -20.1 to 19.7
+     - 4.6 to 7.1
+     - 25.9 to 43.5
+     - open, missed at ss_cold
+
+At ff_hot 12 of the 32 codes leave M1's drain trough under 4 UT (47 mV at the worst code). After
+a disturbance no latched state is left, but 30 us later XO is still far from the undisturbed
+run, because the regulator answers XI's step through its detector's coupling capacitor.
+
+Frequency error budget
+----------------------
+
+The clock's frequency is the crystal's fs raised by the pulling of the load that the IP puts
+across it, so every change of that load is a frequency error. The table below adds up these
+contributions. It is written by posxtal/budget.py from the benches' figures.
+
+.. include:: budget.rst
+
+Start-up time and squegging
+---------------------------
+
+A free-running transient of the transistors cannot show the start-up, because the envelope's
+time constant is near 5 ms at a Q of 1.6e5 and ngspice has no periodic steady state. We judge
+the start-up on a Verilog-A model of the oscillator instead, described under Model. The startup
+bench runs the model for 20 ms at each corner, from a crystal state equal to 1 mV of gate swing,
+and writes the gate envelope. It prints two figures.
+
+* t90_ms is the time at which the gate envelope first reaches 90% of its final value. The row
+  asks for at most 15 ms, at every corner and so at the corner of least negative resistance.
+* squegging is 1 when the envelope squegs and 0 otherwise. The envelope squegs when, after first
+  reaching 90% of its final value, it falls below 50% of that value again, or when its
+  peak-to-peak ripple over the last 5 ms of the run exceeds 10% of the final value. The final
+  value is the envelope's mean over the last 2 ms. The row asks for 0.
+
+Squegging in a self-biased Pierce oscillator comes from the bias's own time constant working
+against the envelope's. The model therefore carries XI's DC level as a state of its own, with
+its shift under the swing and its time constant taken from the bias_recovery bench. On the
+extracted core that bench finds XI's DC level 76 to 103 mV lower under the regulated swing, and
+a return time constant after a pull of 5.3 us at tt, 24.7 us at ss_cold and 8.9 us at ss_hot,
+not resolved within the recovery at ff_hot (sim run of bias_recovery).
+
+The model and its startup bench are not built yet, so the start-up time and squegging are not
+yet measured. From the Pierce equations with M1's compression we expect 10 to 11.5 ms from
+1 mV to 90% at -Re(Zc) = 200 ohm, which is an estimate and not a result.
+
+Layout
+------
+
+.. image:: posxtal_core_layout.png
+   :width: 100%
+
+The core is 605 by 219 um. It is drawn by layout/posxtal_core.tcl in Magic, which ``make layout``
+runs into build/layout/posxtal_core.gds. Every transistor sits in its own guard ring. The NB
+mirror, the control and limit devices, the regulator's pair and load, the detector and its twin,
+and the buffer's current limits are interdigitated or common-centroid arrays with dummies.
+Under signoff/posxtal_core.toml the core has zero DRC errors in the kit's KLayout deck and an
+LVS match against build/layout/posxtal_core.spice, and its start-up row holds on the full
+extraction (CI run). Our own script (``make rules``) measures the latch-up tie distance and the
+wide-line spacing rules on the same GDS, and the farthest N+ point lies 2.1 um from a tie.
+
+The banks are not part of the drawn core and are simulated as schematic with their switch
+parasitics. Their wiring to the core and the pads is in no bench, so it should be short and wide,
+because its resistance adds to the loss that the start-up margin must cover.
+
+Model
+-----
+
+model/posxtal.va is a Verilog-A model of the oscillator at its crystal pins, for runs of
+milliseconds that the transistors cannot afford, such as the start-up. It carries the core's
+fundamental transconductance against amplitude and bias, the regulator's static law and its
+pole, and the bias resistor's real current against voltage, with XI's DC level as a state of its
+own. Its parameters come from block simulations at the same corner, so a model run belongs to
+one corner.
+
+``make model`` compiles it with OpenVAF into build/model/posxtal.osdi. ngspice loads the file
+with ``pre_osdi build/model/posxtal.osdi`` in its .spiceinit, or a signoff configuration lists it
+under ``[spice] osdi``, and a deck then instantiates the model with the crystal across XI and XO.
+The model's regulated amplitude must agree with the transistors' within 10% at typical. That row
+and the start-up rows are open until the model is built.
+
+Plots
+-----
+
+The plots are drawn by posxtal/plots.py from the logs of a sign-off run. ``make plots`` runs it
+on build/signoff/posxtal/spec and also draws the layout plot, and ``make plots PLOT_RUNS="..."``
+takes other spec folders. Each plot shows every corner of the sign-off, and a missing corner,
+figure or line stops it. The three plots below come from the sim runs of zc and regulation on
+the extracted core with the banks as schematic.
+
+.. figure:: posxtal_neg_re.png
+
+   -Re(Zc) at 10 MHz at the start-up bias against the trim code, with the 200 ohm limit.
+   Extracted core, banks as schematic, sim run of zc.
+
+.. figure:: posxtal_pulling.png
+
+   Pulling above the crystal's fs at the critical bias against the trim code. Extracted core,
+   banks as schematic, sim run of zc. The ss_cold and ss_hot curves lie on top of each other,
+   because both use the wcs capacitors.
+
+.. figure:: posxtal_amplitude.png
+
+   Regulated gate amplitude against the trim code, with the 150 and 350 mV limits. Extracted
+   core, banks as schematic, sim run of regulation.
+
+The start-up envelope plot (``make plots-startup``) reads the envelopes that the startup bench
+writes. That bench is not built yet, so the target fails and the plot is not drawn.

@@ -6,7 +6,8 @@ low-power radio, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V
 rectifying detector on XI and a proportional regulator pull the gain device's bias back once the
 swing builds, so the core settles just above the critical transconductance. Two binary banks of
 cap_cmim trim the load from 8 to 20 pF on each pin, and a squaring buffer on its own supply
-gives the clock.
+gives the clock. The [datasheet](doc/datasheet.rst) gives the pins, operating conditions and
+results for putting posxtal on a chip.
 
 ```
             VDD                                          VDD
@@ -130,6 +131,7 @@ python3 -m pip install -r requirements.txt
 make            # netlists, then every bench at the typical corner and the results table
 make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
+make plots      # the datasheet's plots from the last signoff run, and the layout plot
 ```
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -146,4 +148,4 @@ signed off. While rows stay open in `signoff/pending`, the verdict is `SIGNOFF O
 | signoff/ | The locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest cases and their decks |
 | layout/ | The Magic Tcl script of the core and its make rules |
-| doc/ | Design review, design notes, CPU cost, layout plot |
+| doc/ | Datasheet and its plots, design review, design notes, CPU cost, layout plot |
