@@ -11,7 +11,8 @@ load on each pin from 8 to 20 pF, and a squaring buffer on its own supply gives 
 
 The drawn part is the core (posxtal_core), which holds the gain stage, the bias resistor, the
 regulator and the buffer. The top level (posxtal) adds the two trim banks, which stay schematic
-cells placed next to the core. The crystal and the pad cells on XI and XO belong to the chip.
+cells placed next to the core. The pad cells on XI and XO belong to the chip, and the crystal
+sits off the chip.
 
 Block diagram
 -------------
@@ -477,8 +478,9 @@ Start-up time and squegging
 A free-running transient of the transistors cannot show the start-up, because the envelope's
 time constant is near 5 ms at a Q of 1.6e5 and ngspice has no periodic steady state. We judge
 the start-up on a Verilog-A model of the oscillator instead, described under Model. The startup
-bench runs the model for 20 ms at each corner, from a crystal state equal to 1 mV of gate swing,
-and writes the gate envelope. It prints two figures.
+bench runs the model for 20 ms at each corner, from a crystal state equal to 1 mV of gate swing.
+It writes the gate envelope into envelope.txt in its run folder, as two columns of seconds and
+gate volts, and prints two figures.
 
 * t90_ms is the time at which the gate envelope first reaches 90% of its final value. The row
   asks for at most 15 ms, at every corner and so at the corner of least negative resistance.
@@ -501,16 +503,17 @@ yet measured. From the Pierce equations with M1's compression we expect 10 to 11
 Layout
 ------
 
-.. image:: posxtal_core_layout.png
+.. figure:: posxtal_core_layout.png
    :width: 100%
+
+   The drawn core, 605 by 219 um, from build/layout/posxtal_core.gds by ``make layout-image``.
 
 The core is 605 by 219 um. It is drawn by layout/posxtal_core.tcl in Magic, which ``make layout``
 runs into build/layout/posxtal_core.gds. Every transistor sits in its own guard ring. The NB
 mirror, the control and limit devices, the regulator's pair and load, the detector and its twin,
 and the buffer's current limits are interdigitated or common-centroid arrays with dummies.
-Under signoff/posxtal_core.toml the core has zero DRC errors in the kit's KLayout deck and an
-LVS match against build/layout/posxtal_core.spice, and its start-up row holds on the full
-extraction (CI run). Our own script (``make rules``) measures the latch-up tie distance and the
+Under signoff/posxtal_core.toml the core has zero DRC errors in KLayout and an LVS match against
+build/layout/posxtal_core.spice, and its start-up row holds on the full extraction (CI run). Our own script (``make rules``) measures the latch-up tie distance and the
 wide-line spacing rules on the same GDS, and the farthest N+ point lies 2.1 um from a tie.
 
 The banks are not part of the drawn core and are simulated as schematic with their switch
