@@ -1,7 +1,7 @@
 """Datasheet plots from the bench logs of a sign-off run.
 
 Each plot takes one bench's figures at every corner of signoff/posxtal.limits.toml, per trim code
-where the bench prints one line a code, and draws them against the specification's limits. A run
+where the bench prints one line for each code, and draws them against the specification's limits. A run
 folder that lacks a corner, a figure or a well-formed line stops the plot with an error, so a
 plot in doc/ always shows the whole run."""
 
@@ -31,6 +31,7 @@ EXTRACTED = re.compile(r"^\* posxtal_core, extracted", re.M)
 # about 600 by 400 pixels
 SIZE = (6, 4)
 DPI = 100
+
 # open markers of their own, since corners of one cap corner lie on top of each other
 MARKERS = ("o", "s", "^", "v", "D", "x")
 

@@ -53,6 +53,14 @@ def spec(tmp_path):
     return folder
 
 
+def test_corners_and_limits_come_from_the_specification():
+    corners, rows = plots.specification()
+    assert corners == CORNERS
+    assert rows["neg_resistance"]["min"] == 200
+    assert (rows["regulated_amplitude"]["min"], rows["regulated_amplitude"]["max"]) == (150, 350)
+    assert rows["startup_time"]["max"] == 15
+
+
 def test_zc_takes_each_corners_codes_in_order(spec):
     data, seen = plots.zc_data([spec], CORNERS)
     assert list(data) == CORNERS
