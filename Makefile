@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull
 
-.PHONY: all netlist test rules typical crossings budget clean
+.PHONY: all netlist test rules typical crossings budget plots plots-startup clean
 
 all: typical
 
@@ -49,6 +49,17 @@ crossings: netlist layout extract
 BUDGET_RUN ?= the last sign-off run of signoff/posxtal.toml (signoff run signoff/posxtal.toml)
 budget:
 	$(PYTHON) -m posxtal.budget build/signoff/posxtal/spec --run "$(BUDGET_RUN)"
+
+# the datasheet's plots from a whole sign-off run, or from the spec folders given in PLOT_RUNS
+PLOT_RUNS ?= build/signoff/posxtal/spec
+
+plots: layout-image
+	$(PYTHON) -m posxtal.plots $(PLOT_RUNS)
+	$(MAKE) plots-startup
+
+# Only the model's startup bench writes the envelopes, so this fails until its runs are in PLOT_RUNS.
+plots-startup:
+	$(PYTHON) -m posxtal.plots --startup $(PLOT_RUNS)
 
 clean:
 	rm -rf build
