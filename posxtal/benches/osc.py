@@ -3,12 +3,12 @@ set point at this corner with VCTL held there, then a few hundred cycles of CLK 
 clean rail-to-rail edges and duty cycle.
 
 VCTL stays held through the run. The crystal's envelope moves over milliseconds, so in a run of
-33 us a free regulator with its gain near 100 answers a kick that misses the set point by 4%
+30 us a free regulator with its gain near 100 answers a kick that misses the set point by 4%
 with a core current several times the regulated one, which is not the state the oscillator
 settles in. The regulator's own response is judged by the loop and bias_recovery benches.
 
 The DC levels are preset as in the forced-sine benches, by a current into XI toward XS that
-stops 3 us before the first counted cycle. A pre-charged crystal rings for milliseconds with a
+stops 2 us before the first counted cycle. A pre-charged crystal rings for milliseconds with a
 dead core, so a cycle counts as clean only while the core also sustains the crystal: the
 resistance that the core presents to the motional branch over that cycle, from the energy
 balance, must lie between a quarter of Rs and four times Rs. A dead core absorbs energy (a
@@ -22,10 +22,10 @@ from . import common, forced, network, setpoint
 
 SUSTAINED_BAND = (0.25 * pierce.RS, 4.0 * pierce.RS)
 HOLD_SIEMENS = 20e-6
-PRESET = 8e-6
-START = 10e-6
+PRESET = 5e-6
+START = 7e-6
 # mismatch samples judge only the duty cycle, over 30 cycles from START
-STOP = 13e-6 if os.environ.get("SIGNOFF_SEED") else 33e-6
+STOP = 10e-6 if os.environ.get("SIGNOFF_SEED") else 30e-6
 
 
 def deck(corner, pad, kick, control_volts):
