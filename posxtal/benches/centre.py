@@ -21,14 +21,17 @@ SAMPLE_FACTORS = (0.98, 1.0, 1.02)
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=int, default=common.CENTRE)
-    code = parser.parse_args().code
+    parser.add_argument("--amplitude-only", action="store_true",
+                        help="judge the amplitude alone, with the buffer's supply off, as in samples")
+    arguments = parser.parse_args()
+    code = arguments.code
     corner = spice.Corner()
     pad = common.pad_cell(corner)
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
-    factors = SAMPLE_FACTORS if sample else LEVEL_FACTORS
+    amplitude_only = bool(os.environ.get("SIGNOFF_SEED")) or arguments.amplitude_only
+    factors = SAMPLE_FACTORS if amplitude_only else LEVEL_FACTORS
     _, currents, controls = forced.levels_around(corner, pad, factors, code=code)
     text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=14e-6, controls=controls, code=code,
-                             buffer=not sample)
+                             buffer=not amplitude_only)
     spice.run(corner, "centre", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     for level in found:
@@ -39,7 +42,7 @@ def main():
     point = forced.crossing(found)
     print(f"amplitude_mv = {point['gate_volts'] * 1e3:.4g}")
     print(f"core_current_ua = {point['core_amperes'] * 1e6:.4g}")
-    if not sample:
+    if not amplitude_only:
         print(f"supply_current_ua = {point['supply_amperes'] * 1e6:.4g}")
     print(f"min_vds_mv = {point['min_drain_volts'] * 1e3:.4g}")
     print(f"gate_dc_mv = {point['gate_dc_volts'] * 1e3:.4g}")
