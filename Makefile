@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 BENCHES := regulator zc regulation centre osc powerup loop supply_pull
 
-.PHONY: all netlist test rules typical crossings clean
+.PHONY: all netlist model test rules typical crossings clean
 
 all: typical
 
@@ -22,12 +22,19 @@ build/netlist/%.spice: xschem/%.sch
 
 include layout/layout.mk
 
+# the start-up envelope model
+model: build/model/posxtal.osdi
+
+build/model/posxtal.osdi: model/posxtal.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # the kit rules that we measure ourselves on the drawn core
 rules: build/layout/posxtal_core.gds
 	$(PYTHON) -m posxtal.rules $<
 
 # pytest and our rule script, then the whole sign-off of both configurations, then what stays open
-test: netlist layout extract
+test: netlist layout extract model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
 	status=0; \

@@ -1,0 +1,167 @@
+import dataclasses
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from posxtal import describing, model, pierce
+
+ROOT = Path(__file__).resolve().parent.parent
+W = 2 * np.pi * pierce.FS
+C1, C2, C3 = 12e-12, 16e-12, 2.2e-12
+
+
+def lossless_y(gm, c1=C1, c2=C2, c3=C3, drain_conductance=0.0):
+    s = 1j * W
+    return (s * (c1 + c3), -s * c3, gm - s * c3, s * (c2 + c3) + drain_conductance)
+
+
+def parameters(**changes):
+    values = dict(c1=C1, c2=C2, c3=C3, loss_start=0.0, loss_set=0.0, current_start=40e-6, current_set=7e-6,
+                  slope_start=0.04, slope_set=0.04, amplitude_set=0.17, regulator_gain=60, regulator_tau=10e-6,
+                  gate_current_slope=0.04, gate_shift_factor=0.8, gate_tau=1e-3)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+# fits on synthetic block data
+
+def test_slope_from_compression_recovers_n_ut():
+    n_ut, current, amplitude = 0.045, 8e-6, 0.16
+    small = current / n_ut
+    large = describing.weak_inversion_gm(amplitude, current, 1.5, n_ut / 1.5)
+    assert model.slope_from_compression(small, large, amplitude) == pytest.approx(n_ut, rel=1e-6)
+    # a Gm that grows with the swing, as swapped inputs would give, is refused
+    with pytest.raises(ValueError):
+        model.slope_from_compression(large, small, amplitude)
+
+
+def test_capacitances_of_an_unequal_network():
+    c1, c2, c3 = model.capacitances(lossless_y(300e-6))
+    assert (c1, c2, c3) == pytest.approx((C1, C2, C3), rel=1e-9)
+    with pytest.raises(ValueError):
+        model.capacitances((1j * W * 1e-12, 1j * W * 2e-12, 0, 1j * W * 10e-12))
+
+
+def test_loss_fit_is_zero_without_loss_and_reproduces_a_lossy_network():
+    gm = np.geomspace(50e-6, 200e-6, 9)
+    assert model.loss_fit(lossless_y(0), C1, C2, C3, gm) == pytest.approx(0, abs=1e-6)
+    lossy = lossless_y(0, drain_conductance=20e-6)
+    loss = model.loss_fit(lossy, C1, C2, C3, gm)
+    assert loss > 5
+    exact = np.array([-pierce.zc_with_gm(*lossy, g).real for g in gm])
+    assert np.max(np.abs(model.network_neg_re(gm, C1, C2, C3, loss) - exact)) < 0.05 * loss
+
+
+def test_network_fit_keeps_each_bias_loss():
+    start, regulated = lossless_y(800e-6, drain_conductance=40e-6), lossless_y(200e-6, drain_conductance=10e-6)
+    c1, c2, c3, loss_start, loss_set = model.network_fit(start, regulated, 400e-6, 800e-6)
+    assert (c1, c2, c3) == pytest.approx((C1, C2, C3), rel=1e-9)
+    assert loss_start > 2 * loss_set > 0
+
+
+def test_gate_dc_fit_recovers_both_terms():
+    slope_start, slope_set, current_start, current_set = 0.06, 0.035, 50e-6, 7e-6
+    factor, current_slope = 0.8, 0.045
+    a_start, a_set = 0.1, 0.17
+    shift_start = -factor * slope_start * model.log_bessel_i0(a_start / slope_start)
+    shift_set = current_slope * np.log(current_set / current_start) - factor * slope_set * model.log_bessel_i0(a_set / slope_set)
+    fitted = model.gate_dc_fit((a_start, shift_start), (a_set, shift_set), slope_start, slope_set, current_start, current_set)
+    assert fitted == pytest.approx((current_slope, factor), rel=1e-9)
+
+
+def test_regulator_gain_moves_to_the_gain_device():
+    assert model.regulator_gain_of_gain_device(90, 8e-6, 7.2e-6) == pytest.approx(100)
+    with pytest.raises(ValueError):
+        model.regulator_gain_of_gain_device(90, 8e-6, 9e-6)
+
+
+def test_time_constant_of_an_exponential():
+    time = np.linspace(0, 60e-6, 601)
+    value = 0.3 + 0.01 * np.exp(-time / 12e-6)
+    assert model.time_constant(time, value, 0.3) == pytest.approx(12e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.time_constant(time, np.full_like(time, 0.31), 0.3)
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(ValueError):
+        parameters(slope_set=float("nan"))
+    with pytest.raises(ValueError):
+        parameters(c3=-1e-12)
+    with pytest.raises(ValueError):
+        parameters(current_set=50e-6)
+
+
+def test_bessel_series_of_the_module_holds_over_its_range():
+    x = np.linspace(0, 40, 81)
+    term, i0, i1 = np.ones_like(x), np.ones_like(x), np.ones_like(x)
+    for k in range(1, 60):
+        term = term * (x / 2) ** 2 / k ** 2
+        i0, i1 = i0 + term, i1 + term / (k + 1)
+    assert np.max(np.abs(i1 / i0 / model.bessel_ratio(x) - 1)) < 1e-9
+    assert np.max(np.abs(np.log(i0) - model.log_bessel_i0(x))) < 1e-9
+
+
+# measures
+
+def envelope(time, rate=1200.0, final=0.17, start=1e-3):
+    """A logistic start-up, A' = rate A (1 - A / final)."""
+    return final / (1 + (final / start - 1) * np.exp(-rate * time))
+
+
+def test_t90_of_a_logistic_start():
+    time = np.linspace(0, 20e-3, 4001)
+    expected = (np.log(0.17 / 1e-3 - 1) - np.log(1 / 0.9 - 1)) / 1200
+    assert model.t90(time, envelope(time), 0.17) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.t90(time, envelope(time) * 0.5, 0.17)
+
+
+def test_squegging_flags_a_dip_and_a_late_wander():
+    time = np.linspace(0, 20e-3, 4001)
+    clean = envelope(time)
+    assert model.squegging(time, clean, 0.17) == 0
+    dip = clean * np.where((time > 8e-3) & (time < 9e-3), 0.3, 1.0)
+    assert model.squegging(time, dip, 0.17) == 1
+    wander = clean * (1 + 0.1 * np.sin(2 * np.pi * 500 * time) * (time > 10e-3))
+    assert model.squegging(time, wander, 0.17) == 1
+    assert model.squegging(time, clean * 0.5, 0.17) == 1
+
+
+# steady state against the describing function
+
+def crossing_of(p):
+    needed = describing.needed_gm(lossless_y(0, p.c1, p.c2, p.c3))
+
+    def gm(amplitude):
+        return describing.weak_inversion_gm(amplitude, model.regulated_current(p, amplitude), 1.0, p.slope_set)
+
+    return describing.crossing(gm, needed, 0.05, 0.4)
+
+
+def test_steady_amplitude_is_the_describing_function_crossing():
+    p = parameters()
+    assert model.steady_amplitude(p) == pytest.approx(crossing_of(p), rel=1e-5)
+
+
+def test_the_compiled_model_settles_at_the_crossing(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    osdi = tmp_path / "posxtal.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "posxtal.va"), "-o", str(osdi)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    p = parameters()
+    time, amplitude, control, gate = model.run_model(p, tmp_path, osdi=osdi, run=30e-3)
+    assert amplitude[-1] == pytest.approx(crossing_of(p), rel=1e-3)
+    assert model.squegging(time, amplitude, crossing_of(p)) == 0
+    # XI's DC level and the regulator end at their targets
+    current = p.current_start * np.exp(control[-1])
+    assert current == pytest.approx(model.regulated_current(p, amplitude[-1]), rel=1e-3)
+    assert gate[-1] == pytest.approx(model.gate_target(p, amplitude[-1], current), abs=1e-4)
+    # a lossier network at the start-up bias starts more slowly
+    slower = model.run_model(dataclasses.replace(p, loss_start=100.0), tmp_path, osdi=osdi)
+    assert model.t90(*slower[:2], crossing_of(p)) > model.t90(time, amplitude, crossing_of(p))
