@@ -168,13 +168,25 @@ def loss_fit(y, c1, c2, c3, gm_values):
     return float(np.mean(lossless - exact))
 
 
+def network_error(y, c1, c2, c3, loss, gm_values):
+    """Largest difference between the Pierce form and the two-port's -Re(Zc) over gm_values."""
+    gm_values = np.asarray(gm_values, dtype=float)
+    exact = np.array([-pierce.zc_with_gm(*y, gm).real for gm in gm_values])
+    return float(np.max(np.abs(network_neg_re(gm_values, c1, c2, c3, loss) - exact)))
+
+
+def set_range(y_set):
+    """Half to twice the Gm that Rs needs from the two-port at the regulated bias."""
+    needed = describing.needed_gm(y_set)
+    return np.geomspace(needed / 2, 2 * needed, 9)
+
+
 def network_fit(y_start, y_set, gm_low, gm_high):
     """C1, C2, C3 from the two-port at the regulated bias, and the loss at each bias: at the
     start-up bias over Gm from gm_low to gm_high, the range that the start-up level and M1's
     small-signal gm span, and at the regulated bias over half to twice the Gm that Rs needs."""
     c1, c2, c3 = capacitances(y_set)
-    needed = describing.needed_gm(y_set)
-    loss_set = loss_fit(y_set, c1, c2, c3, np.geomspace(needed / 2, 2 * needed, 9))
+    loss_set = loss_fit(y_set, c1, c2, c3, set_range(y_set))
     loss_start = loss_fit(y_start, c1, c2, c3, np.geomspace(gm_low, gm_high, 9))
     return c1, c2, c3, loss_start, loss_set
 
@@ -201,20 +213,22 @@ def regulator_gain_of_gain_device(core_gain, core_current, gain_current):
     return core_gain * core_current / gain_current
 
 
-def time_constant(time, value, final):
-    """Time for value to close 1 - 1/e of its gap to final, linear between samples."""
+def exponential_fit(time, value):
+    """Final value and time constant of value = final + step exp(-t / tau), least squares. A time
+    constant beyond the span of the data is refused, since its final value is then a guess."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if len(time) < 3 or time.shape != value.shape or not np.all(np.isfinite(value)):
-        raise ValueError("a time constant needs three samples or more")
-    gap = np.abs(value - final)
-    if gap[0] <= 0:
-        raise ValueError("no gap to close")
-    below = np.flatnonzero(gap <= gap[0] / np.e)
-    if len(below) == 0:
-        raise ValueError("the value does not close 1 - 1/e of its gap")
-    k = below[0]
-    fraction = (gap[k - 1] - gap[0] / np.e) / (gap[k - 1] - gap[k])
-    return float(time[k - 1] + fraction * (time[k] - time[k - 1]) - time[0])
+    if len(time) < 5 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise ValueError("an exponential fit needs five samples or more")
+    span = time[-1] - time[0]
+
+    def curve(t, final, step, tau):
+        return final + step * np.exp(-(t - time[0]) / tau)
+
+    guess = (value[-1], value[0] - value[-1], span / 3)
+    (final, step, tau), _ = optimize.curve_fit(curve, time, value, p0=guess, maxfev=2000)
+    if not 0 < tau < span or step == 0:
+        raise ValueError(f"time constant {tau:.3g} s does not lie inside the {span:.3g} s of data")
+    return float(final), float(tau)
 
 
 # run and measures

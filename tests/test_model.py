@@ -78,12 +78,13 @@ def test_regulator_gain_moves_to_the_gain_device():
         model.regulator_gain_of_gain_device(90, 8e-6, 9e-6)
 
 
-def test_time_constant_of_an_exponential():
-    time = np.linspace(0, 60e-6, 601)
-    value = 0.3 + 0.01 * np.exp(-time / 12e-6)
-    assert model.time_constant(time, value, 0.3) == pytest.approx(12e-6, rel=1e-3)
+def test_exponential_fit_of_a_slow_approach():
+    time = np.linspace(0, 60e-6, 301)
+    value = 0.16 + 0.045 * np.exp(-time / 21e-6)
+    final, tau = model.exponential_fit(time, value)
+    assert (final, tau) == pytest.approx((0.16, 21e-6), rel=1e-4)
     with pytest.raises(ValueError):
-        model.time_constant(time, np.full_like(time, 0.31), 0.3)
+        model.exponential_fit(time, 0.16 + 1e-3 * time)
 
 
 def test_garbled_parameters_fail():

@@ -21,13 +21,14 @@ from . import common, forced, loop, network, regulation, setpoint
 # well into compression and far from triode
 START_LEVEL = 0.6
 RELEASE = 5e-6
-RELEASE_STOP = 45e-6
+RELEASE_STOP = 65e-6
 RELEASE_OFFSET = 0.01
 # the first guess of n UT, in thermal voltages, places the start-up level's motional current
 SLOPE_GUESS = 1.5
 # Code 31, the largest load, gives the least -Re(Zc) at every corner. The model runs there too, with
 # its own network and the centre code's gain device and regulator.
 CODES = (31,)
+LONG_RUN = 100e-3
 
 
 @dataclasses.dataclass
@@ -78,8 +79,7 @@ def regulator_tau(corner, amplitude, control):
     spice.run(corner, "startup_release", release_deck(corner, amplitude, control))
     data = spice.table(corner.folder / "release.txt")
     time, value = loop.cycle_mean(data[:, 0], data[:, 1], RELEASE, RELEASE_STOP)
-    final = float(np.mean(value[time > RELEASE_STOP - 5e-6]))
-    return model.time_constant(time, value, final)
+    return model.exponential_fit(time, value)
 
 
 def bias_resistance(corner, pad, gate_dc, drain_dc):
@@ -147,7 +147,7 @@ def fit(corner, pad, law_factors=(1.0,)):
     resistance = bias_resistance(corner, pad, set_level.gate_dc_volts, set_level.drain_dc_volts)
     gate_tau = resistance * y_set[0].imag / (2 * np.pi * pierce.FS)
 
-    tau = regulator_tau(corner, amplitude_set, control_at(amplitude_set))
+    control_free, tau = regulator_tau(corner, amplitude_set, control_at(amplitude_set))
 
     parameters = model.Parameters(c1=c1, c2=c2, c3=c3, loss_start=loss_start, loss_set=loss_set, current_start=current_start,
                                   current_set=current_set, slope_start=slope_start, slope_set=slope_set,
@@ -156,11 +156,16 @@ def fit(corner, pad, law_factors=(1.0,)):
                                   gate_tau=gate_tau)
     figures = {
         "core_gain": core_gain,
+        "control_law_mv": control_at(amplitude_set) * 1e3,
+        "control_free_mv": control_free * 1e3,
         "startup_core_ua": start_idd * 1e6,
         "overhead_set_ua": (setpoint.BUDGET_AMPERES - current_set) * 1e6,
         "overhead_start_ua": (start_idd - current_start) * 1e6,
         "gm_start_us": gm_start * 1e6,
         "gm_set_us": gm_set * 1e6,
+        "network_error_start_ohm": model.network_error(y_start, c1, c2, c3, loss_start,
+                                                       np.geomspace(gm_start_level, gm_start, 9)),
+        "network_error_set_ohm": model.network_error(y_set, c1, c2, c3, loss_set, model.set_range(y_set)),
         "network_neg_re_start_ohm": -pierce.zc_with_gm(*y_start, gm_start).real,
         "model_neg_re_start_ohm": float(model.network_neg_re(gm_start, c1, c2, c3, loss_start)),
         "bias_resistance_mohm": resistance / 1e6,
@@ -211,6 +216,11 @@ def start(parameters, folder, name):
     final = model.steady_amplitude(parameters)
     time, amplitude, _, _ = model.run_model(parameters, folder)
     np.savetxt(folder / name, np.column_stack([time, amplitude]), fmt="%.8g")
+    # A start slower than the run is rerun for longer, so that its t90 is printed as a figure
+    # over the limit rather than lost in an error.
+    if np.max(amplitude) < 0.9 * final:
+        time, amplitude, _, _ = model.run_model(parameters, folder, run=LONG_RUN)
+    print(f"run_ms = {time[-1] * 1e3:.5g}")
     print(f"steady_amplitude_mv = {final * 1e3:.5g}")
     print(f"end_amplitude_mv = {amplitude[-1] * 1e3:.5g}")
     print(f"peak_amplitude_mv = {np.max(amplitude) * 1e3:.5g}")
