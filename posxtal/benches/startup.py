@@ -212,19 +212,20 @@ def print_parameters(result):
 
 
 def start(parameters, folder, name):
-    """Runs the model from 1 mV, writes its envelope to name and prints its figures."""
+    """Runs the model from 1 mV, writes its first 20 ms to name and prints its figures.
+
+    Squegging is judged on a run of LONG_RUN, so that a slow but clean start has settled by the
+    end of it, and t90 comes from that run too where the first one ends short of it."""
     final = model.steady_amplitude(parameters)
     time, amplitude, _, _ = model.run_model(parameters, folder)
     np.savetxt(folder / name, np.column_stack([time, amplitude]), fmt="%.8g")
-    # A start slower than the run is rerun for longer, so that its t90 is printed as a figure
-    # over the limit rather than lost in an error.
+    long_time, long_amplitude, _, _ = model.run_model(parameters, folder, run=LONG_RUN)
     if np.max(amplitude) < 0.9 * final:
-        time, amplitude, _, _ = model.run_model(parameters, folder, run=LONG_RUN)
-    print(f"run_ms = {time[-1] * 1e3:.5g}")
+        time, amplitude = long_time, long_amplitude
     print(f"steady_amplitude_mv = {final * 1e3:.5g}")
-    print(f"end_amplitude_mv = {amplitude[-1] * 1e3:.5g}")
-    print(f"peak_amplitude_mv = {np.max(amplitude) * 1e3:.5g}")
-    print(f"squegging = {model.squegging(time, amplitude, final)}")
+    print(f"end_amplitude_mv = {long_amplitude[-1] * 1e3:.5g}")
+    print(f"peak_amplitude_mv = {np.max(long_amplitude) * 1e3:.5g}")
+    print(f"squegging = {model.squegging(long_time, long_amplitude, final)}")
     print(f"t90_ms = {model.t90(time, amplitude, final) * 1e3:.5g}")
 
 
