@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := posxtal_gain posxtal_rbias posxtal_reg posxtal_bank posxtal_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-BENCHES := regulator zc regulation centre osc powerup loop supply_pull
+BENCHES := regulator zc regulation centre osc powerup loop supply_pull startup model_match
 
 .PHONY: all netlist model test rules typical crossings clean
 
@@ -43,7 +43,7 @@ test: netlist layout extract model
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the benches at the typical corner without mismatch, and their figures as one table
-typical: netlist layout extract
+typical: netlist layout extract model
 	@for bench in $(BENCHES); do signoff sim signoff/posxtal.toml $$bench --corner tt --samples 0 || exit 1; done
 	@head -n 2 build/signoff/posxtal.sim.zc/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/posxtal.sim.$$bench/spec/table.md; done

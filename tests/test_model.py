@@ -166,3 +166,6 @@ def test_the_compiled_model_settles_at_the_crossing(tmp_path):
     # a lossier network at the start-up bias starts more slowly
     slower = model.run_model(dataclasses.replace(p, loss_start=100.0), tmp_path, osdi=osdi)
     assert model.t90(*slower[:2], crossing_of(p)) > model.t90(time, amplitude, crossing_of(p))
+    # a regulator pole slower than XI's DC level lets the envelope squeg
+    slow = model.run_model(dataclasses.replace(p, regulator_tau=3e-3, gate_tau=1e-3), tmp_path, osdi=osdi, run=100e-3)
+    assert model.squegging(*slow[:2], crossing_of(p)) == 1
