@@ -63,11 +63,26 @@ faults and of posxtal_core's own sign-off take the rest.
      - 4
      - 4
      - 0.2%
+   * - startup
+     - Set point, the centre code's and code 31's networks at two biases, two held forced-sine
+       levels, VCTL released on the set-point circuit, the bias resistor's .ac, then the model
+     - 4, and 4 more for the planted start-up fault
+     - 72 to 94
+     - not in that run
+   * - model_match
+     - As startup at tt, with three forced levels around the set point
+     - 1
+     - 113
+     - not in that run
    * - core_zc (posxtal_core)
      - Extracted core with the pad cells and two cap_cmim loads, one .ac each
      - 4
      - about 10
      - in the core's run
+
+The startup and model_match benches came after that run. Their seconds are the wall times of
+`signoff sim` runs on this machine with two benches at a time, one ngspice thread each, and
+the model itself takes well under a second of them.
 
 Most of the time goes into transients of the whole circuit at 10 MHz. The forced-sine benches
 (centre, regulation, loop) hold VCTL on the regulator's static law, so each level settles in a

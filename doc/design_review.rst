@@ -45,8 +45,8 @@ the row says so and signoff/pending holds it.
      - high
      - A one-shot timed from IBIAS closes a switch between XI and the follower's output XF,
        the DC level at which the resistor holds XI, for about 30 us after power-up.
-     - ``powerup.bias_ready_us`` at every corner. The start-up on the model is not built yet
-       and is listed in signoff/pending.
+     - ``powerup.bias_ready_us`` at every corner, and ``startup.t90_ms`` and
+       ``startup.squegging`` on the model at every corner.
    * - 4
      - An integrating regulator gives a phase margin of -13 to +25 degrees at the planned
        crossover and winds up at start-up.

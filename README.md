@@ -44,6 +44,68 @@ from the set-point runs, which hold VCTL with a source and find where its curren
 (`signoff sim signoff/posxtal.toml regulator`, schematic). At start-up the core draws 50 to
 55 uA, limited by 24 NB units.
 
+## The start-up model
+
+Start-up is judged on a Verilog-A model (model/posxtal.va, compiled by OpenVAF with `make model`),
+because the crystal's envelope time constant is near 5 ms and a carrier-level run of 20 ms would
+be 200,000 cycles of 10 MHz. The model integrates three slow states instead, each a node in
+ngspice, so a 20 ms transient takes a few hundred steps. The carrier enters only through the gain
+device's fundamental Gm and the network's -Re(Zc) at 10 MHz. Its equations, which
+posxtal/model.py repeats in Python for the steady state, are:
+
+- the envelope, dA/dt = A (-Re(Zc) - Rs) / (2 Lm), with the bench crystal's Rs and Lm;
+- the lossy Pierce form, -Re(Zc) = Gm C1 C2 / ((Gm C3)^2 + w^2 (C1 C2 + C3 (C1 + C2))^2) - Rloss;
+- M1 as an exponential device, Gm = (I_M1 / nUT) 2 I1(x) / (x I0(x)) with x = A / nUT, the Bessel
+  functions as their power series;
+- the regulator's static law, ln I = ln I_set - G (A / A_set - 1), held below ln I_start by a soft
+  minimum, behind one pole;
+- XI's DC level, which follows its target m ln(I / I_start) - k nUT ln I0(x) with its own time
+  constant. Below its target M1 carries I exp((V_XI - target) / nUT), so a bias that lags a
+  rising target starves the gain device.
+
+nUT and the loss go linearly with ln I between their start-up and regulated values. The
+`startup` bench fits every parameter from its own block simulations at the corner, on the
+extracted core with the banks as schematic, and runs the model from 1 mV of gate swing.
+
+| Parameter | Fitted from |
+|---|---|
+| C1, C2, C3 | The centre code's two-port at the budget current (.ac) |
+| Rloss at start-up and regulation | The Pierce form against each two-port's -Re(Zc) with Gm replaced, over the Gm range used there |
+| nUT and I_M1 at start-up and regulation | M1's small-signal gm from each two-port, and its Gm at a forced-sine level (0.6 of the set amplitude at the start-up VCTL, the set amplitude on the law) |
+| A_set and G | The set-point runs (VCTL held), with G moved from the core's current to M1's |
+| Regulator pole | VCTL released 10 mV above the law on the set-point circuit, an exponential fit over 60 us |
+| m and k | XI's DC level at both forced levels against the operating point with no swing |
+| XI's time constant | The bias resistor's small-signal value at the regulated DC levels times the capacitance at XI |
+
+Code 31, the largest load and the least -Re(Zc) at every corner, runs with its own two-ports and the
+centre code's other parameters. The envelope squegs (figure 1) when, after first reaching 90% of
+the model's steady amplitude, it falls below half of it, or when over the last 5 ms of a 100 ms
+run it leaves a band of 5% around it. t90 is the first time the envelope reaches 90% of the
+steady amplitude.
+
+| Corner | t90, code 16 (ms) | t90, code 31 (ms) | Squegging | A_set (mV) | G | Regulator pole (us) | XI's time constant (ms) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.61 | 4.86 | 0 | 183.7 | 98.5 | 17.5 | 1.40 |
+| ss_cold | 4.18 | 8.09 | 0 | 173.2 | 166.6 | 21.1 | 0.98 |
+| ss_hot | 4.39 | 8.85 | 0 | 204.4 | 80.6 | 10.4 | 1.68 |
+| ff_hot | 2.65 | 4.84 | 0 | 197.5 | 27.4 | 4.8 | 0.39 |
+
+The `model_match` bench fits the same parameters at tt with forced levels at 0.99, 1.00 and 1.01 of
+the set amplitude on the law, and compares the model's settled amplitude with the transistors'
+crossing of Rs there. The model settles at 183.36 mV against 183.40 mV on the transistors, an
+error of 0.02%. Both share the set point, so this mainly checks the Gm and network forms near the
+crossing.
+
+A few limits of the model should be known. nUT and the start-up current are those of an
+exponential device that matches M1's small-signal gm and its compression at the start-up level.
+M1 is in moderate inversion there, so at ss_hot that current reads 65 uA while the core draws
+48 uA. The regulator's law is the held law of the set-point runs, and VCTL released on the
+set-point circuit settles 5 to 55 mV below it (the held_law row of signoff/pending). XI's time
+constant is the slow one, with XO taken as fast. The bias_recovery bench finds XI returning
+within 5 to 25 us after a pull, with XO moving too, so the model's value is the pessimistic one
+for squegging. With a regulator pole of 3 ms against XI's 1 ms the model does squeg, which a
+test in tests/test_model.py keeps.
+
 ## Results
 
 The figures below come from the clean-clone CI run of this change (`make test`, which runs
@@ -98,7 +160,7 @@ at tt, 149 at ss_cold, 74 at ss_hot and 25 at ff_hot (runs before the bias resis
 which does not touch the regulator). The centre and regulation benches hold VCTL at each forced
 level on that static law, and the held source's current at the crossing is below 5 nA. Only
 centre's nominal runs power the buffer, since its clock edges make a forced-sine run four times
-slower. The Verilog-A model and the start-up rows are not built yet.
+slower.
 
 ## Layout
 
@@ -122,12 +184,13 @@ wide-line spacing rules on the same GDS: the farthest N+ point lies 2.1 um from 
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, and the sign-off
-command `signoff`. Python 3.11 takes its packages from `requirements.txt`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, OpenVAF, and the
+sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt`.
 
 ```
 python3 -m pip install -r requirements.txt
 make            # netlists, then every bench at the typical corner and the results table
+make model      # the start-up model, build/model/posxtal.osdi
 make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 ```
@@ -142,7 +205,8 @@ signed off. While rows stay open in `signoff/pending`, the verdict is `SIGNOFF O
 | xschem/ | Leaf cells as xschem schematics, and the scripts that type out the two regular ones |
 | spice/ | posxtal_core and posxtal, hand-written SPICE |
 | benches/ | ngspice decks and the bench crystal pins |
-| posxtal/ | Python: Pierce equations, describing function, waveform measurements, command benches |
+| model/ | The start-up envelope model in Verilog-A |
+| posxtal/ | Python: Pierce equations, describing function, start-up model, waveform measurements, command benches |
 | signoff/ | The locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest cases and their decks |
 | layout/ | The Magic Tcl script of the core and its make rules |
