@@ -8,7 +8,6 @@ can be solved here and compared with the transient.
 """
 
 import dataclasses
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -16,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from . import describing, pierce
+from . import describing, pierce, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "posxtal.osdi"
@@ -267,12 +266,10 @@ def run_model(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE):
     folder = Path(folder)
     path = folder / "envelope.sp"
     path.write_text(deck(p, folder.resolve(), osdi, run, start))
-    environment = dict(os.environ)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env=environment)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)
     output = done.stdout + done.stderr
     (folder / "envelope.log").write_text(output)
-    if done.returncode != 0 or "rror" in output or "too small" in output:
+    if done.returncode != 0 or spice.ERROR.search(output):
         raise RuntimeError(f"the envelope run failed, see {folder / 'envelope.log'}")
     data = np.loadtxt(folder / "envelope_run.txt", ndmin=2)
     if data.shape[1] != 6 or len(data) < 10:

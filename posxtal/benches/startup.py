@@ -1,9 +1,9 @@
 """Start-up from 1 mV of gate swing on the envelope model, with every parameter fitted from block
 simulations at this corner.
 
-The set-point runs give the regulator's static law and gain. The centre code's network at the
-start-up bias and at the budget current gives C1, C2, C3, the loss and M1's small-signal gm at
-both currents. One forced-sine run holds a level at the set point on the law and one at the
+The set-point runs give the regulator's static law and gain. The networks of the centre code and
+code 31 at the start-up bias and at the budget current give C1, C2, C3, the loss and M1's
+small-signal gm at both currents. One forced-sine run holds a level at the set point on the law and one at the
 start-up VCTL, and M1's compression there against its small-signal gm gives n UT, hence M1's
 current, at both. The same levels give XI's DC shift under the swing. The regulator's pole comes
 from VCTL released near its law on the set-point circuit, and XI's time constant from the bias
@@ -35,7 +35,6 @@ LONG_RUN = 100e-3
 class Fit:
     parameters: model.Parameters
     by_code: dict
-    law: object
     levels: list
     figures: dict
 
@@ -149,8 +148,9 @@ def fit(corner, pad, law_factors=(1.0,)):
 
     control_free, tau = regulator_tau(corner, amplitude_set, control_at(amplitude_set))
 
-    parameters = model.Parameters(c1=c1, c2=c2, c3=c3, loss_start=loss_start, loss_set=loss_set, current_start=current_start,
-                                  current_set=current_set, slope_start=slope_start, slope_set=slope_set,
+    parameters = model.Parameters(c1=c1, c2=c2, c3=c3, loss_start=loss_start, loss_set=loss_set,
+                                  current_start=current_start, current_set=current_set,
+                                  slope_start=slope_start, slope_set=slope_set,
                                   amplitude_set=amplitude_set, regulator_gain=gain, regulator_tau=tau,
                                   gate_current_slope=gate_current_slope, gate_shift_factor=gate_shift_factor,
                                   gate_tau=gate_tau)
@@ -178,7 +178,7 @@ def fit(corner, pad, law_factors=(1.0,)):
     for code in CODES:
         c1, c2, c3, loss_start, loss_set = model.network_fit(starts[code], sets[code], gm_start_level, gm_start)
         by_code[code] = dataclasses.replace(parameters, c1=c1, c2=c2, c3=c3, loss_start=loss_start, loss_set=loss_set)
-    return Fit(parameters, by_code, control_at, found[:-1], figures)
+    return Fit(parameters, by_code, found[:-1], figures)
 
 
 def network_at(corner, pad, scale, name):
@@ -187,7 +187,8 @@ def network_at(corner, pad, scale, name):
 
 
 PRINTED = {
-    "c1": ("c1_pf", 1e12), "c2": ("c2_pf", 1e12), "c3": ("c3_pf", 1e12), "loss_start": ("loss_start_ohm", 1), "loss_set": ("loss_set_ohm", 1),
+    "c1": ("c1_pf", 1e12), "c2": ("c2_pf", 1e12), "c3": ("c3_pf", 1e12),
+    "loss_start": ("loss_start_ohm", 1), "loss_set": ("loss_set_ohm", 1),
     "current_start": ("current_start_ua", 1e6), "current_set": ("current_set_ua", 1e6),
     "slope_start": ("slope_start_mv", 1e3), "slope_set": ("slope_set_mv", 1e3),
     "amplitude_set": ("amplitude_set_mv", 1e3), "regulator_gain": ("regulator_gain", 1),
