@@ -37,13 +37,16 @@ module posxtal_envelope(amplitude, control, gate);
     parameter real regulator_gain = 90 from (0:inf);
     parameter real regulator_tau = 10e-6 from (0:inf);
 
-    // XI's DC level under the bias resistor
+    // XI's DC level under the bias resistor: its small-signal time constant, and the voltages over
+    // which its current grows e-fold, with XI below its target and above it
     parameter real gate_current_slope = 0.05;
     parameter real gate_shift_factor = 1.0;
     parameter real gate_tau = 1e-3 from (0:inf);
+    parameter real gate_scale_up = 0.1 from (0:inf);
+    parameter real gate_scale_down = 0.1 from (0:inf);
 
     real omega, current_source, current_gain, weight, slope, loss, x, term, sum_i0, sum_i1, ratio;
-    real log_regulated, control_static, gate_target, gm, neg_re, ct2;
+    real log_regulated, control_static, gate_target, gate_error, gate_scale, gm, neg_re, ct2;
     integer k;
 
     analog begin
@@ -84,9 +87,16 @@ module posxtal_envelope(amplitude, control, gate);
         log_regulated = ln(current_set / current_start) - regulator_gain * (V(amplitude) / amplitude_set - 1);
         control_static = -(max(-4 * log_regulated, 0) + ln(1 + exp(-abs(4 * log_regulated)))) / 4;
 
+        // the bias resistor's two-way exponential current into the capacitance at XI
+        gate_error = gate_target - V(gate);
+        if (gate_error > 0)
+            gate_scale = gate_scale_up;
+        else
+            gate_scale = gate_scale_down;
+
         // envelopes, each node a unit capacitor
         I(amplitude) <+ ddt(V(amplitude)) - V(amplitude) * (neg_re - rs) / (2 * lm);
         I(control) <+ ddt(V(control)) - (control_static - V(control)) / regulator_tau;
-        I(gate) <+ ddt(V(gate)) - (gate_target - V(gate)) / gate_tau;
+        I(gate) <+ ddt(V(gate)) - gate_scale * sinh(gate_error / gate_scale) / gate_tau;
     end
 endmodule

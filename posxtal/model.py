@@ -48,6 +48,8 @@ class Parameters:
     gate_current_slope: float
     gate_shift_factor: float
     gate_tau: float
+    gate_scale_up: float
+    gate_scale_down: float
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -55,7 +57,8 @@ class Parameters:
             if not isinstance(value, (int, float)) or not np.isfinite(value):
                 raise ValueError(f"model parameter {field.name} is {value!r}")
         positive = ("c1", "c2", "c3", "current_start", "current_set", "slope_start", "slope_set",
-                    "amplitude_set", "regulator_gain", "regulator_tau", "gate_tau")
+                    "amplitude_set", "regulator_gain", "regulator_tau", "gate_tau", "gate_scale_up",
+                    "gate_scale_down")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"model parameter {name} must be positive, not {getattr(self, name):.4g}")
@@ -202,6 +205,51 @@ def gate_dc_fit(start_level, set_level, slope_start, slope_set, current_start, c
     class_c_set = slope_set * log_bessel_i0(a_set / slope_set)
     current_slope = float((shift_set + factor * class_c_set) / np.log(current_set / current_start))
     return current_slope, factor
+
+
+def gate_rate(p, error):
+    """Rate of XI's DC level toward its target, for error = target - level."""
+    error = np.asarray(error, dtype=float)
+    scale = np.where(error > 0, p.gate_scale_up, p.gate_scale_down)
+    return scale * np.sinh(error / scale) / p.gate_tau
+
+
+def resistor_fit(volts, amperes, span=0.2):
+    """The bias resistor's DC curve as a two-way exponential about its equilibrium. volts is XI's
+    level with XO held, amperes the current that the resistor drives into XI. Returns XI's
+    equilibrium level, the small-signal conductance, and the voltages over which the current grows
+    e-fold as I = g s sinh(e / s) with XI below (e > 0) and above its equilibrium, each fitted
+    over span."""
+    volts, amperes = np.asarray(volts, dtype=float), np.asarray(amperes, dtype=float)
+    if volts.ndim != 1 or volts.shape != amperes.shape or len(volts) < 9 or not np.all(np.isfinite(amperes)):
+        raise ValueError("the resistor's curve needs nine points or more")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("the resistor's curve must be swept upward")
+    falls = np.flatnonzero((amperes[:-1] > 0) & (amperes[1:] <= 0))
+    if len(falls) != 1:
+        raise ValueError("the resistor's current does not fall through zero once as XI rises")
+    k = falls[0]
+    equilibrium = volts[k] + amperes[k] / (amperes[k] - amperes[k + 1]) * (volts[k + 1] - volts[k])
+    error = equilibrium - volts
+    if error[0] < span or error[-1] > -span:
+        raise ValueError(f"the curve does not reach {span:g} V either side of XI's equilibrium")
+    conductance = float((amperes[k] - amperes[k + 1]) / (volts[k + 1] - volts[k]))
+    if conductance <= 0:
+        raise ValueError("the resistor does not restore XI's level")
+
+    def scale_on(side):
+        e, i = error[side], amperes[side]
+
+        def misfit(log_scale):
+            s = np.exp(log_scale)
+            return float(np.sum((conductance * s * np.sinh(e / s) - i) ** 2))
+
+        found = optimize.minimize_scalar(misfit, bounds=(np.log(1e-3), np.log(10.0)), method="bounded")
+        return float(np.exp(found.x))
+
+    up = scale_on((error > 0) & (error <= span))
+    down = scale_on((error < 0) & (error >= -span))
+    return float(equilibrium), conductance, up, down
 
 
 def regulator_gain_of_gain_device(core_gain, core_current, gain_current):

@@ -21,7 +21,8 @@ def lossless_y(gm, c1=C1, c2=C2, c3=C3, drain_conductance=0.0):
 def parameters(**changes):
     values = dict(c1=C1, c2=C2, c3=C3, loss_start=0.0, loss_set=0.0, current_start=40e-6, current_set=7e-6,
                   slope_start=0.04, slope_set=0.04, amplitude_set=0.17, regulator_gain=60, regulator_tau=10e-6,
-                  gate_current_slope=0.04, gate_shift_factor=0.8, gate_tau=1e-3)
+                  gate_current_slope=0.04, gate_shift_factor=0.8, gate_tau=1e-3, gate_scale_up=0.05,
+                  gate_scale_down=0.08)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -70,6 +71,29 @@ def test_gate_dc_fit_recovers_both_terms():
     shift_set = current_slope * np.log(current_set / current_start) - factor * slope_set * model.log_bessel_i0(a_set / slope_set)
     fitted = model.gate_dc_fit((a_start, shift_start), (a_set, shift_set), slope_start, slope_set, current_start, current_set)
     assert fitted == pytest.approx((current_slope, factor), rel=1e-9)
+
+
+def test_resistor_fit_recovers_a_two_way_exponential():
+    volts = np.arange(0.0, 0.6001, 0.005)
+    error = 0.31 - volts
+    amperes = 1e-8 * np.where(error > 0, 0.04 * np.sinh(error / 0.04), 0.09 * np.sinh(error / 0.09))
+    equilibrium, conductance, up, down = model.resistor_fit(volts, amperes)
+    assert equilibrium == pytest.approx(0.31, abs=1e-4)
+    assert conductance == pytest.approx(1e-8, rel=0.02)
+    assert (up, down) == pytest.approx((0.04, 0.09), rel=0.03)
+    # a resistor that pushes XI away from its level is refused
+    with pytest.raises(ValueError):
+        model.resistor_fit(volts, -amperes)
+    with pytest.raises(ValueError):
+        model.resistor_fit(volts[:40], amperes[:40])
+
+
+def test_gate_rate_is_the_small_signal_one_near_the_target():
+    p = parameters()
+    assert model.gate_rate(p, 1e-4) == pytest.approx(1e-4 / p.gate_tau, rel=1e-4)
+    assert model.gate_rate(p, -1e-4) == pytest.approx(-1e-4 / p.gate_tau, rel=1e-4)
+    # the side with the smaller scale grows faster
+    assert model.gate_rate(p, 0.2) > 2 * -model.gate_rate(p, -0.2)
 
 
 def test_regulator_gain_moves_to_the_gain_device():

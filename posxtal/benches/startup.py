@@ -6,8 +6,9 @@ code 31 at the start-up bias and at the budget current give C1, C2, C3, the loss
 small-signal gm at both currents. One forced-sine run holds a level at the set point on the law and one at the
 start-up VCTL, and M1's compression there against its small-signal gm gives n UT, hence M1's
 current, at both. The same levels give XI's DC shift under the swing. The regulator's pole comes
-from VCTL released near its law on the set-point circuit, and XI's time constant from the bias
-resistor's small-signal value at the regulated levels and the capacitance at XI."""
+from VCTL released near its law on the set-point circuit, and XI's time constant and its
+two-way exponential from the bias resistor's DC curve at the regulated levels and the
+capacitance at XI."""
 
 import dataclasses
 import sys
@@ -29,6 +30,9 @@ SLOPE_GUESS = 1.5
 # its own network and the centre code's gain device and regulator.
 CODES = (31,)
 LONG_RUN = 100e-3
+# the bias resistor's DC curve about the regulated levels
+RESISTOR_SWEEP = 0.3
+RESISTOR_STEP = 0.005
 
 
 @dataclasses.dataclass
@@ -81,13 +85,18 @@ def regulator_tau(corner, amplitude, control):
     return model.exponential_fit(time, value)
 
 
-def bias_resistance(corner, pad, gate_dc, drain_dc):
-    """The bias resistor's small-signal value at XI's and XO's DC levels."""
-    probe = spice.values(spice.run(corner, "startup_rbias", "\n".join([
-        common.fixture(corner, pad=pad, buffer="0"), common.rbias_probe(), ".control", "set num_threads=1",
-        f"alter vxa dc = {gate_dc:.4g}", f"alter vxb dc = {drain_dc:.4g}",
-        "ac lin 1 1 1", "let rb = 1m / abs(i(vxa))", 'echo "startup_rbias = $&rb"', ".endc"])))
-    return spice.one(probe, "startup_rbias")
+def bias_curve(corner, gate_dc, drain_dc):
+    """The bias resistor's DC curve with XO held at drain_dc: XI's level and the current that the
+    resistor drives into XI, over RESISTOR_SWEEP either side of gate_dc."""
+    body = "\n".join([
+        f".param vdd={corner.vdd:.4g}", "vdd vdd 0 {vdd}", common.rbias_probe(), ".control", "set num_threads=1",
+        f"alter vxb dc = {drain_dc:.4g}",
+        f"dc vxa {gate_dc - RESISTOR_SWEEP:.4g} {gate_dc + RESISTOR_SWEEP:.4g} {RESISTOR_STEP:g}",
+        "wrdata rbias_curve.txt i(vxa)", ".endc"])
+    spice.run(corner, "startup_rbias", body)
+    data = spice.table(corner.folder / "rbias_curve.txt")
+    # i(vxa) flows from XI's node into the source, which is the current the resistor drives into XI
+    return data[:, 0], data[:, 1]
 
 
 def fit(corner, pad, law_factors=(1.0,)):
@@ -143,8 +152,9 @@ def fit(corner, pad, law_factors=(1.0,)):
         (start_level.gate_volts, start_level.gate_dc_volts - start_gate),
         (set_level.gate_volts, set_level.gate_dc_volts - start_gate),
         slope_start, slope_set, current_start, current_set)
-    resistance = bias_resistance(corner, pad, set_level.gate_dc_volts, set_level.drain_dc_volts)
-    gate_tau = resistance * y_set[0].imag / (2 * np.pi * pierce.FS)
+    volts, amperes = bias_curve(corner, set_level.gate_dc_volts, set_level.drain_dc_volts)
+    equilibrium, conductance, scale_up, scale_down = model.resistor_fit(volts, amperes)
+    gate_tau = y_set[0].imag / (2 * np.pi * pierce.FS) / conductance
 
     control_free, tau = regulator_tau(corner, amplitude_set, control_at(amplitude_set))
 
@@ -153,7 +163,7 @@ def fit(corner, pad, law_factors=(1.0,)):
                                   slope_start=slope_start, slope_set=slope_set,
                                   amplitude_set=amplitude_set, regulator_gain=gain, regulator_tau=tau,
                                   gate_current_slope=gate_current_slope, gate_shift_factor=gate_shift_factor,
-                                  gate_tau=gate_tau)
+                                  gate_tau=gate_tau, gate_scale_up=scale_up, gate_scale_down=scale_down)
     figures = {
         "core_gain": core_gain,
         "control_law_mv": control_at(amplitude_set) * 1e3,
@@ -168,7 +178,8 @@ def fit(corner, pad, law_factors=(1.0,)):
         "network_error_set_ohm": model.network_error(y_set, c1, c2, c3, loss_set, model.set_range(y_set)),
         "network_neg_re_start_ohm": -pierce.zc_with_gm(*y_start, gm_start).real,
         "model_neg_re_start_ohm": float(model.network_neg_re(gm_start, c1, c2, c3, loss_start)),
-        "bias_resistance_mohm": resistance / 1e6,
+        "bias_resistance_mohm": 1e-6 / conductance,
+        "bias_equilibrium_offset_mv": (equilibrium - set_level.gate_dc_volts) * 1e3,
         "set_level_mv": set_level.gate_volts * 1e3,
         "start_level_mv": start_level.gate_volts * 1e3,
         "start_level_neg_re_ohm": -start_level.zc.real,
@@ -194,6 +205,7 @@ PRINTED = {
     "amplitude_set": ("amplitude_set_mv", 1e3), "regulator_gain": ("regulator_gain", 1),
     "regulator_tau": ("regulator_tau_us", 1e6), "gate_current_slope": ("gate_current_slope_mv", 1e3),
     "gate_shift_factor": ("gate_shift_factor", 1), "gate_tau": ("gate_tau_us", 1e6),
+    "gate_scale_up": ("gate_scale_up_mv", 1e3), "gate_scale_down": ("gate_scale_down_mv", 1e3),
 }
 
 

@@ -59,9 +59,11 @@ posxtal/model.py repeats in Python for the steady state, are:
   functions as their power series;
 - the regulator's static law, ln I = ln I_set - G (A / A_set - 1), held below ln I_start by a soft
   minimum, behind one pole;
-- XI's DC level, which follows its target m ln(I / I_start) - k nUT ln I0(x) with its own time
-  constant. Below its target M1 carries I exp((V_XI - target) / nUT), so a bias that lags a
-  rising target starves the gain device.
+- XI's DC level, which moves toward its target m ln(I / I_start) - k nUT ln I0(x) at the rate
+  (s / tau) sinh(e / s), where e is the distance to the target, tau the bias resistor's
+  small-signal time constant, and s its own scale on each side, so the resistor's current grows
+  exponentially with e both ways. Below its target M1 carries I exp((V_XI - target) / nUT), so a
+  bias that lags a rising target starves the gain device.
 
 nUT and the loss go linearly with ln I between their start-up and regulated values. The
 `startup` bench fits every parameter from its own block simulations at the corner, on the
@@ -75,7 +77,7 @@ extracted core with the banks as schematic, and runs the model from 1 mV of gate
 | A_set and G | The set-point runs (VCTL held), with G moved from the core's current to M1's |
 | Regulator pole | VCTL released 10 mV above the law on the set-point circuit, an exponential fit over 60 us |
 | m and k | XI's DC level at both forced levels against the operating point with no swing |
-| XI's time constant | The bias resistor's small-signal value at the regulated DC levels times the capacitance at XI |
+| XI's time constant and scales | The bias resistor's DC curve, XI swept 0.3 V either side of its regulated level with XO held, and the capacitance at XI |
 
 Code 31, the largest load and the least -Re(Zc) at every corner, runs with its own two-ports and the
 centre code's other parameters. The envelope squegs (figure 1) when, after first reaching 90% of
