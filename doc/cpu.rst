@@ -67,12 +67,12 @@ faults and of posxtal_core's own sign-off take the rest.
      - Set point, the centre code's and code 31's networks at two biases, two held forced-sine
        levels, VCTL released on the set-point circuit, the bias resistor's .ac, then the model
      - 4, and 4 more for the planted start-up fault
-     - 72 to 94
+     - 76 to 91
      - not in that run
    * - model_match
      - As startup at tt, with three forced levels around the set point
      - 1
-     - 113
+     - 112
      - not in that run
    * - core_zc (posxtal_core)
      - Extracted core with the pad cells and two cap_cmim loads, one .ac each

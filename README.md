@@ -85,12 +85,16 @@ the model's steady amplitude, it falls below half of it, or when over the last 5
 run it leaves a band of 5% around it. t90 is the first time the envelope reaches 90% of the
 steady amplitude.
 
-| Corner | t90, code 16 (ms) | t90, code 31 (ms) | Squegging | A_set (mV) | G | Regulator pole (us) | XI's time constant (ms) |
-|---|---|---|---|---|---|---|---|
-| tt | 2.61 | 4.86 | 0 | 183.7 | 98.5 | 17.5 | 1.40 |
-| ss_cold | 4.18 | 8.09 | 0 | 173.2 | 166.6 | 21.1 | 0.98 |
-| ss_hot | 4.39 | 8.85 | 0 | 204.4 | 80.6 | 10.4 | 1.68 |
-| ff_hot | 2.65 | 4.84 | 0 | 197.5 | 27.4 | 4.8 | 0.39 |
+| Corner | t90, code 16 (ms) | t90, code 31 (ms) | Squegging | A_set (mV) | G | Regulator pole (us) | XI's time constant (ms) | XI's scales, below and above (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.61 | 4.86 | 0 | 183.7 | 98.5 | 17.5 | 1.40 | 41, 43 |
+| ss_cold | 4.18 | 8.09 | 0 | 173.2 | 166.6 | 21.1 | 1.28 | 38, 42 |
+| ss_hot | 4.39 | 8.85 | 0 | 204.4 | 80.6 | 10.4 | 1.72 | 46, 46 |
+| ff_hot | 2.65 | 4.84 | 0 | 197.5 | 27.4 | 4.8 | 0.39 | 49, 67 |
+
+The figures come from `signoff sim signoff/posxtal.toml startup` at each corner. With MPL drawn
+at 12 fingers instead of 25 (tests/faults/startup_mirror_halved.patch), the start-up current
+halves and code 31 at ss_hot needs 19.5 ms, which fails the start-up row there.
 
 The `model_match` bench fits the same parameters at tt with forced levels at 0.99, 1.00 and 1.01 of
 the set amplitude on the law, and compares the model's settled amplitude with the transistors'
