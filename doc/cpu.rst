@@ -65,7 +65,7 @@ faults and of posxtal_core's own sign-off take the rest.
      - 0.2%
    * - startup
      - Set point, the centre code's and code 31's networks at two biases, two held forced-sine
-       levels, VCTL released on the set-point circuit, the bias resistor's .ac, then the model
+       levels, VCTL released on the set-point circuit, the bias resistor's DC curve, then the model
      - 4, and 4 more for the planted start-up fault
      - 76 to 91
      - not in that run
