@@ -3,7 +3,7 @@
 // The crystal's Q of 1.6e5 gives an envelope time constant near 5 ms, and a carrier-level run of
 // 20 ms would be 200,000 cycles of 10 MHz at about 200 steps each. We integrate the slow states
 // instead: the gate amplitude, the regulator's current and XI's DC level, each a node of its own,
-// so that a 20 ms transient takes a few hundred steps. The carrier enters only through the gain
+// so that a 20 ms transient takes about two thousand steps. The carrier enters only through the gain
 // device's fundamental Gm and the network's -Re(Zc) at 10 MHz.
 
 `include "constants.vams"
@@ -37,8 +37,9 @@ module posxtal_envelope(amplitude, control, gate);
     parameter real regulator_gain = 90 from (0:inf);
     parameter real regulator_tau = 10e-6 from (0:inf);
 
-    // XI's DC level under the bias resistor: its small-signal time constant, and the voltages over
-    // which its current grows e-fold, with XI below its target and above it
+    // XI's DC level: its slope with the log of the source current and the share of the class-C
+    // shift that it follows, then the bias resistor's small-signal time constant and the voltages
+    // over which its current grows e-fold, with XI below its target and above it
     parameter real gate_current_slope = 0.05;
     parameter real gate_shift_factor = 1.0;
     parameter real gate_tau = 1e-3 from (0:inf);
