@@ -49,7 +49,7 @@ from the set-point runs, which hold VCTL with a source and find where its curren
 Start-up is judged on a Verilog-A model (model/posxtal.va, compiled by OpenVAF with `make model`),
 because the crystal's envelope time constant is near 5 ms and a carrier-level run of 20 ms would
 be 200,000 cycles of 10 MHz. The model integrates three slow states instead, each a node in
-ngspice, so a 20 ms transient takes a few hundred steps. The carrier enters only through the gain
+ngspice, so a 20 ms transient takes about two thousand steps. The carrier enters only through the gain
 device's fundamental Gm and the network's -Re(Zc) at 10 MHz. Its equations, which
 posxtal/model.py repeats in Python for the steady state, are:
 
@@ -71,7 +71,7 @@ extracted core with the banks as schematic, and runs the model from 1 mV of gate
 
 | Parameter | Fitted from |
 |---|---|
-| C1, C2, C3 | The centre code's two-port at the budget current (.ac) |
+| C1, C2, C3 | The two-port at the budget current (.ac), of the centre code and of code 31 |
 | Rloss at start-up and regulation | The Pierce form against each two-port's -Re(Zc) with Gm replaced, over the Gm range used there |
 | nUT and I_M1 at start-up and regulation | M1's small-signal gm from each two-port, and its Gm at a forced-sine level (0.6 of the set amplitude at the start-up VCTL, the set amplitude on the law) |
 | A_set and G | The set-point runs (VCTL held), with G moved from the core's current to M1's |
@@ -80,9 +80,9 @@ extracted core with the banks as schematic, and runs the model from 1 mV of gate
 | XI's time constant and scales | The bias resistor's DC curve, XI swept 0.3 V either side of its regulated level with XO held, and the capacitance at XI |
 
 Code 31, the largest load and the least -Re(Zc) at every corner, runs with its own two-ports and the
-centre code's other parameters. The envelope squegs (figure 1) when, after first reaching 90% of
-the model's steady amplitude, it falls below half of it, or when over the last 5 ms of a 100 ms
-run it leaves a band of 5% around it. t90 is the first time the envelope reaches 90% of the
+centre code's other parameters. The squegging figure is 1 when the envelope, after first reaching
+90% of the model's steady amplitude, falls below half of it, or when over the last 5 ms of a
+100 ms run it leaves a band of 5% around it. t90 is the first time the envelope reaches 90% of the
 steady amplitude.
 
 | Corner | t90, code 16 (ms) | t90, code 31 (ms) | Squegging | A_set (mV) | G | Regulator pole (us) | XI's time constant (ms) | XI's scales, below and above (mV) |
@@ -108,8 +108,8 @@ M1 is in moderate inversion there, so at ss_hot that current reads 65 uA while t
 48 uA. The regulator's law is the held law of the set-point runs, and VCTL released on the
 set-point circuit settles 5 to 55 mV below it (the held_law row of signoff/pending). XI's time
 constant is the slow one, with XO taken as fast. The bias_recovery bench finds XI returning
-within 5 to 25 us after a pull, with XO moving too, so the model's value is the pessimistic one
-for squegging. With a regulator pole of 3 ms against XI's 1 ms the model does squeg, which a
+within 5 to 25 us after a pull, with XO moving too. The model keeps the slow constant, because
+it is the one that lies near the envelope's own. With a regulator pole of 3 ms against XI's 1 ms the model does squeg, which a
 test in tests/test_model.py keeps.
 
 ## Results
