@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := posxtal_gain posxtal_rbias posxtal_reg posxtal_bank posxtal_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
-BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull
+BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull startup model_match
 
-.PHONY: all netlist test rules typical crossings budget plots plots-startup clean
+.PHONY: all netlist model test rules typical crossings budget plots plots-startup clean
 
 all: typical
 
@@ -22,12 +22,19 @@ build/netlist/%.spice: xschem/%.sch
 
 include layout/layout.mk
 
+# the start-up envelope model
+model: build/model/posxtal.osdi
+
+build/model/posxtal.osdi: model/posxtal.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # the kit rules that we measure ourselves on the drawn core
 rules: build/layout/posxtal_core.gds
 	$(PYTHON) -m posxtal.rules $<
 
 # pytest and our rule script, then the whole sign-off of both configurations, then what stays open
-test: netlist layout extract
+test: netlist layout extract model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
 	status=0; \
@@ -36,7 +43,7 @@ test: netlist layout extract
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the benches at the typical corner without mismatch, and their figures as one table
-typical: netlist layout extract
+typical: netlist layout extract model
 	@for bench in $(BENCHES); do signoff sim signoff/posxtal.toml $$bench --corner tt --samples 0 || exit 1; done
 	@head -n 2 build/signoff/posxtal.sim.zc/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/posxtal.sim.$$bench/spec/table.md; done
