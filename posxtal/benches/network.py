@@ -22,9 +22,11 @@ def deck(corner, codes, ibias, pad=None):
                 "let zi2 = imag(v(xo))",
                 'echo "z_re1 = $&zr1"', 'echo "z_im1 = $&zi1"', 'echo "z_re2 = $&zr2"', 'echo "z_im2 = $&zi2"',
             ]
+    # At -40 C with mismatch, the operating point at a low IBIAS failed with KLU in one sample
+    # of four, and converged in every case tried with the sparse solver at a reltol of 1e-3.
     return "\n".join([common.fixture(corner, ibias=ibias, pad=pad),
                       "iinxi 0 xi dc 0 ac 1", "iinxo 0 xo dc 0 ac 0",
-                      ".option reltol=1e-4", ".control", *control, ".endc"])
+                      ".option reltol=1e-3 sparse", ".control", *control, ".endc"])
 
 
 def admittances(corner, codes, ibias, name="network", pad=None):
