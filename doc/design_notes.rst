@@ -508,6 +508,17 @@ osc now holds VCTL at the set point through the run and prints the hold's curren
 40 ps in, both with the old .ic on VCTL and without it. A 1 ns print step, which makes the
 first step smaller, lets it start.
 
+Network operating point at -40 C with mismatch
+----------------------------------------------
+
+The network decks take the two-port at 0.15 uA of IBIAS with the regulator free. In two of
+twenty ss_cold samples of osc and eight of twelve samples of the cold, low-rppd case, their
+operating point failed with KLU (gmin and source stepping both failed, with the trouble at the
+gain stage's control node). A shunt of 1e12 ohm at every node mended the ss_cold samples but
+broke zc at ff, -40 C and 1.32 V. The sparse solver at a reltol of 1e-3 converged in every
+failing deck we tried, and at tt it moves the critical gm by 0.3% and the pulling by 0.01 ppm,
+so the network decks now use it.
+
 Open after the bias resistor's redesign
 ---------------------------------------
 
