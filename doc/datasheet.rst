@@ -476,29 +476,28 @@ Start-up time and squegging
 ---------------------------
 
 A free-running transient of the transistors cannot show the start-up, because the envelope's
-time constant is near 5 ms at a Q of 1.6e5 and ngspice has no periodic steady state. We judge
-the start-up on a Verilog-A model of the oscillator instead, described under Model. The startup
-bench runs the model for 20 ms at each corner, from a crystal state equal to 1 mV of gate swing.
-It writes the gate envelope into envelope.txt in its run folder, as two columns of seconds and
-gate volts, and prints two figures.
+time constant is near 5 ms at a Q of 1.6e5. We judge the start-up on a Verilog-A model of the
+oscillator instead, described under Model. At each corner the startup bench fits the model's
+parameters from its own block simulations on the extracted core, runs the model from a crystal
+state equal to 1 mV of gate swing, and prints two figures for the centre code and for code 31,
+which has the least negative resistance. It writes the gate envelopes into envelope.txt and
+envelope_code31.txt in its run folder, as two columns of seconds and gate volts.
 
-* t90_ms is the time at which the gate envelope first reaches 90% of its final value. The row
-  asks for at most 15 ms, at every corner and so at the corner of least negative resistance.
+* t90_ms is the first time at which the gate envelope reaches 90% of the model's steady
+  amplitude. The row asks for at most 15 ms at every corner, so also at the corner and code of
+  least negative resistance.
 * squegging is 1 when the envelope squegs and 0 otherwise. The envelope squegs when, after first
-  reaching 90% of its final value, it falls below 50% of that value again, or when its
-  peak-to-peak ripple over the last 5 ms of the run exceeds 10% of the final value. The final
-  value is the envelope's mean over the last 2 ms. The row asks for 0.
+  reaching 90% of the steady amplitude, it falls below half of it, or when over the last 5 ms of
+  a 100 ms run it leaves a band of 5% around it. An envelope that never reaches 90% counts as
+  squegging too. The row asks for 0.
 
 Squegging in a self-biased Pierce oscillator comes from the bias's own time constant working
-against the envelope's. The model therefore carries XI's DC level as a state of its own, with
-its shift under the swing and its time constant taken from the bias_recovery bench. On the
-extracted core that bench finds XI's DC level 76 to 103 mV lower under the regulated swing, and
-a return time constant after a pull of 5.3 us at tt, 24.7 us at ss_cold and 8.9 us at ss_hot,
-not resolved within the recovery at ff_hot (sim run of bias_recovery).
-
-The model and its startup bench are not built yet, so the start-up time and squegging are not
-yet measured. From the Pierce equations with M1's compression we expect 10 to 11.5 ms from
-1 mV to 90% at -Re(Zc) = 200 ohm, which is an estimate and not a result.
+against the envelope's. The model therefore carries XI's DC level as a state of its own. Its
+target moves with the core current and with the class-C shift of M1, and it moves toward that
+target through the bias resistor's two-way exponential current, fitted from a DC sweep of the
+resistor, into the capacitance at XI. That time constant is 0.4 to 1.7 ms over the corners,
+against an envelope near 5 ms, and a model test shows that a regulator pole of 3 ms, slower
+than XI, does make the model squeg.
 
 Layout
 ------
@@ -523,18 +522,20 @@ because its resistance adds to the loss that the start-up margin must cover.
 Model
 -----
 
-model/posxtal.va is a Verilog-A model of the oscillator at its crystal pins, for runs of
-milliseconds that the transistors cannot afford, such as the start-up. It carries the core's
+model/posxtal.va is a behavioural model of the oscillator's envelope, for runs of milliseconds
+that the transistors cannot afford, such as the start-up. It carries the core's
 fundamental transconductance against amplitude and bias, the regulator's static law and its
 pole, and the bias resistor's real current against voltage, with XI's DC level as a state of its
 own. Its parameters come from block simulations at the same corner, so a model run belongs to
 one corner.
 
-``make model`` compiles it with OpenVAF into build/model/posxtal.osdi. ngspice loads the file
-with ``pre_osdi build/model/posxtal.osdi`` in its .spiceinit, or a signoff configuration lists it
-under ``[spice] osdi``, and a deck then instantiates the model with the crystal across XI and XO.
-The model's regulated amplitude must agree with the transistors' within 10% at typical. That row
-and the start-up rows are open until the model is built.
+``make model`` compiles it with OpenVAF into build/model/posxtal.osdi, and a deck loads it with
+``pre_osdi build/model/posxtal.osdi`` in its control block. The model integrates the envelope
+rather than the 10 MHz carrier, so a run of 20 ms takes a few thousand steps. Its nodes are the
+gate amplitude, the log of the core's bias current and XI's DC level. posxtal/model.py holds
+the same equations in Python, the fits of every parameter from block results, and the deck that
+runs the model. The model_match bench checks the model's regulated amplitude against the
+transistors' crossing at tt, and the row asks for agreement within 10%.
 
 Plots
 -----
@@ -562,4 +563,4 @@ the extracted core with the banks as schematic.
    core, banks as schematic, sim run of regulation.
 
 The start-up envelope plot (``make plots-startup``) reads the envelopes that the startup bench
-writes. That bench is not built yet, so the target fails and the plot is not drawn.
+writes.

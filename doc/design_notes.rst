@@ -506,7 +506,9 @@ crystal's envelope cannot follow in 33 us, so this is not the state the oscillat
 osc now holds VCTL at the set point through the run and prints the hold's current, which was
 7 to 16 nA at the crossings. At ff_hot and 1.08 V the transient stopped at its first step,
 40 ps in, both with the old .ic on VCTL and without it. A 1 ns print step, which makes the
-first step smaller, lets it start.
+first step smaller, lets it start. To save time we tried counting from 5 us instead of 7 us, and
+the mismatch samples' duty cycle at ss_cold read 1.2% higher on average than from 7 us, because
+the first cycles have not settled, so the count still starts at 7 us.
 
 Network operating point at -40 C with mismatch
 ----------------------------------------------

@@ -20,15 +20,15 @@ from . import common, forced, network, setpoint
 
 RAMP = 20e-6
 RELEASE = 24e-6
-# disturbances: 2 pC each way over 20 us, then 5% of amplitude up and back, each judged by the DC
+# disturbances: 2 pC each way over 10 us, then 5% of amplitude up and back, each judged by the DC
 # levels' means over AVERAGE after RECOVERY
 SETTLE = 16e-6
-PULSE_AMPERES = 100e-9
-PULSE = 20e-6
+PULSE_AMPERES = 200e-9
+PULSE = 10e-6
 EDGE = 0.1e-6
 OVERSHOOT = 1.05
 RAMP_UP, RAMP_HOLD = 5e-6, 5e-6
-RECOVERY = 30e-6
+RECOVERY = 20e-6
 AVERAGE = 5e-6
 CONTROL_HOLD_SIEMENS = 20e-6
 

@@ -74,7 +74,8 @@ def main():
     corner = spice.Corner()
     pad = common.pad_cell(corner)
     _, currents, controls = forced.levels_around(corner, pad, LEVEL_FACTORS)
-    text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=14e-6, controls=controls, buffer=False)
+    # levels 1% apart, each settling from the last one's state
+    text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=9e-6, controls=controls, buffer=False)
     spice.run(corner, "regulation_forced", text)
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)
