@@ -441,8 +441,9 @@ The regulator's answer to a step of XI
 A pull of 2 pC out of XI in 5 us moved the free core current from 8 to 3 uA and then to
 13 uA, and XO swung by 450 mV (bias_recovery at tt, extracted core). XI's step reaches the
 detector through CC, and with G near 90 a shift of a millivolt at DET moves the current by a
-factor near 2. The bench now spreads each 2 pC over 20 us, as a slow leakage or a trim step
-would, and judges the levels 30 us after it.
+factor near 2. The bench now spreads each 2 pC over 10 us, as a slow leakage or a trim step
+would, and judges the levels 20 us after it. It spread them over 20 us and judged 30 us later
+until CI's time had to come down.
 
 Floating resistor bodies in the extraction
 ------------------------------------------

@@ -108,8 +108,8 @@ the row says so and signoff/pending holds it.
        without mismatch, because the low regulator gain raises the amplitude with the current
        that code 31 needs. The case does hold at the ss corners for another reason: the centre
        code regulates at 138 mV at ss, 27 C, so the row regulated_amplitude stays open.
-     - The bench ``cold_amplitude`` (``signoff sim signoff/posxtal.toml cold_amplitude --corner
-       ff_hot --at temp=-40``), run without mismatch samples, and ``regulation.amplitude_mv``
+     - The row ``cold_amplitude`` (``cold_amplitude.amplitude_mv`` at ff_hot and -40 C, code 31,
+       six mismatch samples at three sigma), and ``regulation.amplitude_mv``
        at every corner.
    * - 13
      - The regulator's set point tracked the process. The threshold current came from a
@@ -195,10 +195,10 @@ the row says so and signoff/pending holds it.
    * - 23
      - Case 12 of the second review (-40 C, code 31, low rppd, with mismatch) ran outside CI.
      - medium
-     - Open. The bench ``cold_amplitude`` exists in signoff/posxtal.toml but is not a row of
-       CI yet, because its mismatch samples would cost about 55 CPU minutes at today's centre
-       bench.
-     - signoff/pending, row ``cold_amplitude_row``.
+     - The bench runs in CI as the row ``cold_amplitude`` with six samples and the buffer's
+       supply off. Twelve samples gave 154.9 to 172.8 mV at three sigma (signoff sim of the
+       bench at ff_hot and -40 C).
+     - ``cold_amplitude.amplitude_mv``.
    * - R1
      - The proposal's static curves were averaged at 36 to 40 us, while the regulator settles
        with a time constant of 15 to 28 us. Settled, G at ff_hot is 10 to 35 and at ss_cold 86
@@ -255,8 +255,8 @@ the row says so and signoff/pending holds it.
        two capacitors carry DC steps onto the gates. The latch is gone, but XO returns slowly
        after a disturbance (pending, see the bench's figures).
      - ``bias_recovery.dc_error_mv``, ``bias_recovery.neg_re_ratio`` and
-       ``bias_recovery.neg_re_ohm`` at every corner. The planted fault that restores the old
-       gate drive waits for these rows to pass.
+       ``bias_recovery.neg_re_ohm`` at every corner, and ``rbias_swing.gate_shift_mv``, which
+       catches the planted fault that restores the old gate drive (the recovery rows do not).
    * - 25
      - M1 in triode at every crest at ff_hot: XI's DC level 71 mV with 195 mV of swing, XO's
        trough 23 mV against 4 UT of 124 mV, the follower's sink in triode, and the pad cell
