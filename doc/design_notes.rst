@@ -509,7 +509,9 @@ osc now holds VCTL at the set point through the run and prints the hold's curren
 40 ps in, both with the old .ic on VCTL and without it. A 1 ns print step, which makes the
 first step smaller, lets it start. To save time we tried counting from 5 us instead of 7 us, and
 the mismatch samples' duty cycle at ss_cold read 1.2% higher on average than from 7 us, because
-the first cycles have not settled, so the count still starts at 7 us.
+the first cycles have not settled. The kick now builds the motional current in 1 us instead of
+2 us, and the count starts 5 us after it, as before. The samples' mean at ss_cold then reads
+0.2% above the run with the 2 us kick (52.65 against 52.42%).
 
 Network operating point at -40 C with mismatch
 ----------------------------------------------
@@ -519,8 +521,9 @@ twenty ss_cold samples of osc and eight of twelve samples of the cold, low-rppd 
 operating point failed with KLU (gmin and source stepping both failed, with the trouble at the
 gain stage's control node). A shunt of 1e12 ohm at every node mended the ss_cold samples but
 broke zc at ff, -40 C and 1.32 V. The sparse solver at a reltol of 1e-3 converged in every
-failing deck we tried, and at tt it moves the critical gm by 0.3% and the pulling by 0.01 ppm,
-so the network decks now use it.
+failing deck we tried, and at tt it gives the same zc figures to four digits. Used in every
+network deck it cost CI about four minutes, so a network deck now runs with KLU first and again
+with the sparse solver only where its operating point fails.
 
 Open after the bias resistor's redesign
 ---------------------------------------

@@ -71,7 +71,7 @@ def deck(corner, pad, envelope, control, ends, disturbances=""):
         ".control",
         "set num_threads=1",
         f"save {vectors}",
-        f"tran 8n {ends[-1]:.8g} 0 8n",
+        f"tran 10n {ends[-1]:.8g} 0 10n",
         f"wrdata recovery.txt {vectors}",
         ".endc",
     ])
@@ -135,10 +135,10 @@ def disturbed_envelope(current):
 def main():
     corner = spice.Corner()
     pad = common.pad_cell(corner)
-    amplitude, _, control_at = setpoint.predict(corner)
-
+    # The set point lies where the held law passes through the budget's VCTL, so that VCTL is
+    # the law's value there.
+    amplitude, held, _ = setpoint.predict(corner, free=False, coarse=True)
     current = network.motional_for_gate(corner, pad, [amplitude])[0]
-    held = control_at(amplitude)
 
     # undisturbed and disturbed runs at the set point
     reference_end, spans = schedule()

@@ -123,16 +123,19 @@ def pad_cell(corner):
     return Pad(farads, tuple(float(v) for v in data[:, 0]), tuple(float(i) for i in data[:, 1]))
 
 
+KICK_SECONDS = 1e-6
+
+
 def crystal(kick_amperes, start="xi", end="xo"):
-    """The bench crystal, with its motional current built up over the first 2 us by a series
-    sine at fs. After the kick the source is 0 V, so the branch is the plain crystal. The
+    """The bench crystal, with its motional current built up over the first microsecond by a
+    series sine at fs. After the kick the source is 0 V, so the branch is the plain crystal. The
     motional current, from start through the branch to end, is i(vmotional)."""
-    volts = 2 * pierce.LM * kick_amperes / 2e-6
+    volts = 2 * pierce.LM * kick_amperes / KICK_SECONDS
     return "\n".join([
         f"lm {start} nxa {pierce.LM:g}",
         f"cs nxa nxb {pierce.CS:g}",
         f"rs nxb nxc {pierce.RS:g}",
-        f"bkick nxc nxd v={volts:.4g}*sin(2*pi*{pierce.FS:.7g}*time)*(time < 2u)",
+        f"bkick nxc nxd v={volts:.4g}*sin(2*pi*{pierce.FS:.7g}*time)*(time < {KICK_SECONDS:g})",
         f"vmotional nxd {end} 0",
         f"ccp {start} {end} {pierce.CP:g}",
     ])

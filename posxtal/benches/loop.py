@@ -130,7 +130,7 @@ def main():
     gates = [amplitude * factor for factor in AMPLITUDE_FACTORS] + [amplitude]
     currents = network.motional_for_gate(corner, pad, gates)
     held = [control, control, control + control_step]
-    text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=14e-6, controls=held, buffer=False)
+    text, ends = forced.deck(corner, pad, currents, first_hold=14e-6, hold=9e-6, controls=held, buffer=False)
     spice.run(corner, "loop_forced", text)
     low, high, raised = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     log_span = np.log(high.gate_volts / low.gate_volts)

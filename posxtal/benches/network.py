@@ -6,7 +6,11 @@ from .. import describing, spice
 from . import common
 
 
-def deck(corner, codes, ibias, pad=None):
+# KLU first, then the sparse solver at a looser reltol for a deck whose operating point failed
+SOLVERS = ("reltol=1e-4", "reltol=1e-3 sparse")
+
+
+def deck(corner, codes, ibias, pad=None, solver=SOLVERS[0]):
     control = ["set num_threads=1"]
     for code in codes:
         control += common.trim_alters(corner, code)
@@ -22,16 +26,21 @@ def deck(corner, codes, ibias, pad=None):
                 "let zi2 = imag(v(xo))",
                 'echo "z_re1 = $&zr1"', 'echo "z_im1 = $&zi1"', 'echo "z_re2 = $&zr2"', 'echo "z_im2 = $&zi2"',
             ]
-    # At -40 C with mismatch, the operating point at a low IBIAS failed with KLU in one sample
-    # of four, and converged in every case tried with the sparse solver at a reltol of 1e-3.
     return "\n".join([common.fixture(corner, ibias=ibias, pad=pad),
                       "iinxi 0 xi dc 0 ac 1", "iinxo 0 xo dc 0 ac 0",
-                      ".option reltol=1e-3 sparse", ".control", *control, ".endc"])
+                      f".option {solver}", ".control", *control, ".endc"])
 
 
 def admittances(corner, codes, ibias, name="network", pad=None):
     """{code: (y11, y12, y21, y22)} at 10 MHz."""
-    found = spice.values(spice.run(corner, name, deck(corner, codes, ibias, pad)))
+    # At -40 C with mismatch the operating point at a low IBIAS failed with KLU in one sample of
+    # four. The sparse solver at a reltol of 1e-3 converged in every such deck and gives the same
+    # figures at tt, but it is slower, so it runs only where KLU has failed.
+    try:
+        text = spice.run(corner, name, deck(corner, codes, ibias, pad))
+    except RuntimeError:
+        text = spice.run(corner, f"{name}_sparse", deck(corner, codes, ibias, pad, solver=SOLVERS[1]))
+    found = spice.values(text)
     z1 = np.array(found["z_re1"]) + 1j * np.array(found["z_im1"])
     z2 = np.array(found["z_re2"]) + 1j * np.array(found["z_im2"])
     if len(z1) != 2 * len(codes):

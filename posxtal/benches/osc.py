@@ -3,7 +3,7 @@ set point at this corner with VCTL held there, then a few hundred cycles of CLK 
 clean rail-to-rail edges and duty cycle.
 
 VCTL stays held through the run. The crystal's envelope moves over milliseconds, so in a run of
-30 us a free regulator with its gain near 100 answers a kick that misses the set point by 4%
+29 us a free regulator with its gain near 100 answers a kick that misses the set point by 4%
 with a core current several times the regulated one, which is not the state the oscillator
 settles in. The regulator's own response is judged by the loop and bias_recovery benches.
 
@@ -22,11 +22,12 @@ from . import common, forced, network, setpoint
 
 SUSTAINED_BAND = (0.25 * pierce.RS, 4.0 * pierce.RS)
 HOLD_SIEMENS = 20e-6
-PRESET = 5e-6
-# From 5 us the first cycles' duty still reads 1.5% high at ss_cold, so counting starts at 7 us.
-START = 7e-6
+PRESET = 4e-6
+# Three microseconds after the kick the first cycles' duty still read 1.2% high at ss_cold, so
+# counting starts five microseconds after it.
+START = 6e-6
 # mismatch samples judge only the duty cycle, over 20 cycles from START
-STOP = 9e-6 if os.environ.get("SIGNOFF_SEED") else 30e-6
+STOP = 8e-6 if os.environ.get("SIGNOFF_SEED") else 29e-6
 
 
 def deck(corner, pad, kick, control_volts):

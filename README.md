@@ -33,6 +33,11 @@ DC difference either way, about 90 Mohm at small signal at tt. Two 0.49 pF capac
 DC steps of XF and of the low-passed XI onto the gates, which the replicas alone would follow
 at about 1 mV/us. A one-shot from IBIAS ties XI to XF for about 30 us after power-up.
 
+The rbias_swing bench runs the cell alone with the regulated swing of tt on XI and XO and
+checks that its gates keep their rest levels (row bias_gate_hold, at most 20 mV). The earlier
+cell, whose replicas stood on XS and XI and followed the swing, is planted as a fault
+(tests/faults/bias_gate_drive_on_swing.patch), and there the gates fall by 121 to 171 mV.
+
 ## The regulator
 
 The regulator compares the detector's rectified shift with a threshold of 85 mV made by a tenth
