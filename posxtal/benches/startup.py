@@ -10,6 +10,7 @@ from VCTL released near its law on the set-point circuit, and XI's time constant
 two-way exponential from the bias resistor's DC curve at the regulated levels and the
 capacitance at XI."""
 
+import argparse
 import dataclasses
 import sys
 
@@ -29,6 +30,8 @@ SLOPE_GUESS = 1.5
 # Code 31, the largest load, gives the least -Re(Zc) at every corner. The model runs there too, with
 # its own network and the centre code's gain device and regulator.
 CODES = (31,)
+# The recorded start-up (make startup-record) adds code 0, the smallest load, fitted as code 31 is.
+RECORD_CODES = (0, 31)
 LONG_RUN = 100e-3
 # the bias resistor's DC curve about the regulated levels
 RESISTOR_SWEEP = 0.3
@@ -99,9 +102,10 @@ def bias_curve(corner, gate_dc, drain_dc):
     return data[:, 0], data[:, 1]
 
 
-def fit(corner, pad, law_factors=(1.0,)):
+def fit(corner, pad, law_factors=(1.0,), codes=CODES):
     """The model's parameters at this corner. law_factors places forced levels on the regulator's
-    law relative to the set point, one of them 1.0, and they are returned with the fit."""
+    law relative to the set point, one of them 1.0, and they are returned with the fit. codes are
+    the loads that get their own networks beside the centre code's."""
     if 1.0 not in law_factors:
         raise ValueError("the fit needs the forced level at the set point")
 
@@ -114,8 +118,8 @@ def fit(corner, pad, law_factors=(1.0,)):
 
     # start-up state and networks
     start_idd, start_gate, start_control = startup_state(corner, pad)
-    starts = network_at(corner, pad, 1.0, "startup_network_start")
-    sets = network_at(corner, pad, setpoint.BUDGET_AMPERES / start_idd, "startup_network_set")
+    starts = network_at(corner, pad, 1.0, "startup_network_start", codes)
+    sets = network_at(corner, pad, setpoint.BUDGET_AMPERES / start_idd, "startup_network_set", codes)
     y_start, y_set = starts[common.CENTRE], sets[common.CENTRE]
     gm_start = (y_start[2] - y_start[1]).real
     gm_set = (y_set[2] - y_set[1]).real
@@ -186,15 +190,15 @@ def fit(corner, pad, law_factors=(1.0,)):
         "set_level_neg_re_ohm": -set_level.zc.real,
     }
     by_code = {}
-    for code in CODES:
+    for code in codes:
         c1, c2, c3, loss_start, loss_set = model.network_fit(starts[code], sets[code], gm_start_level, gm_start)
         by_code[code] = dataclasses.replace(parameters, c1=c1, c2=c2, c3=c3, loss_start=loss_start, loss_set=loss_set)
     return Fit(parameters, by_code, found[:-1], figures)
 
 
-def network_at(corner, pad, scale, name):
-    """The two-ports of the centre code and the largest load with IBIAS scaled from 1 uA."""
-    return network.admittances(corner, [common.CENTRE, *CODES], 1e-6 * scale, name=name, pad=pad)
+def network_at(corner, pad, scale, name, codes=CODES):
+    """The two-ports of the centre code and of codes with IBIAS scaled from 1 uA."""
+    return network.admittances(corner, [common.CENTRE, *codes], 1e-6 * scale, name=name, pad=pad)
 
 
 PRINTED = {
@@ -212,20 +216,21 @@ PRINTED = {
 NETWORK = ("c1", "c2", "c3", "loss_start", "loss_set")
 
 
-def print_parameters(result):
+def print_parameters(result, prefix=""):
     for field in dataclasses.fields(result.parameters):
         name, scale = PRINTED[field.name]
-        print(f"{name} = {getattr(result.parameters, field.name) * scale:.5g}")
+        print(f"{prefix}{name} = {getattr(result.parameters, field.name) * scale:.5g}")
     for code, parameters in result.by_code.items():
         for field in NETWORK:
             name, scale = PRINTED[field]
-            print(f"code{code}_{name} = {getattr(parameters, field) * scale:.5g}")
+            print(f"{prefix}code{code}_{name} = {getattr(parameters, field) * scale:.5g}")
     for name, value in result.figures.items():
-        print(f"{name} = {value:.5g}")
+        print(f"{prefix}{name} = {value:.5g}")
 
 
-def start(parameters, folder, name):
-    """Runs the model from 1 mV, writes its first 20 ms to name and prints its figures.
+def start(parameters, folder, name, prefix=""):
+    """Runs the model from 1 mV, writes its first 20 ms to name and prints its figures, each name
+    after prefix.
 
     Squegging is judged on a run of LONG_RUN, so that a slow but clean start has settled by the
     end of it, and t90 comes from that run too where the first one ends short of it."""
@@ -235,24 +240,39 @@ def start(parameters, folder, name):
     long_time, long_amplitude, _, _ = model.run_model(parameters, folder, run=LONG_RUN)
     if np.max(amplitude) < 0.9 * final:
         time, amplitude = long_time, long_amplitude
-    print(f"steady_amplitude_mv = {final * 1e3:.5g}")
-    print(f"end_amplitude_mv = {long_amplitude[-1] * 1e3:.5g}")
-    print(f"peak_amplitude_mv = {np.max(long_amplitude) * 1e3:.5g}")
-    print(f"squegging = {model.squegging(long_time, long_amplitude, final)}")
-    print(f"t90_ms = {model.t90(time, amplitude, final) * 1e3:.5g}")
+    print(f"{prefix}steady_amplitude_mv = {final * 1e3:.5g}")
+    print(f"{prefix}end_amplitude_mv = {long_amplitude[-1] * 1e3:.5g}")
+    print(f"{prefix}peak_amplitude_mv = {np.max(long_amplitude) * 1e3:.5g}")
+    print(f"{prefix}squegging = {model.squegging(long_time, long_amplitude, final)}")
+    print(f"{prefix}t90_ms = {model.t90(time, amplitude, final) * 1e3:.5g}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--record", action="store_true",
+                        help="add code 0 and print each code's figures under its own names")
+    arguments = parser.parse_args(argv)
     corner = spice.Corner()
     pad = common.pad_cell(corner)
-    result = fit(corner, pad)
+    result = fit(corner, pad, codes=RECORD_CODES if arguments.record else CODES)
     print_parameters(result)
 
-    # the centre code, then each code of least -Re(Zc), every figure under the same names
-    start(result.parameters, corner.folder, "envelope.txt")
-    for code, parameters in result.by_code.items():
-        start(parameters, corner.folder, f"envelope_code{code}.txt")
-    return 0
+    # The sign-off run prints every code's figures under the same names, so that each is judged
+    # against the row. The record names them by code, and a code whose run fails is printed as
+    # failed while the other codes still run.
+    runs = [(common.CENTRE, result.parameters), *sorted(result.by_code.items())]
+    failed = 0
+    for code, parameters in runs:
+        name = "envelope.txt" if code == common.CENTRE else f"envelope_code{code}.txt"
+        if not arguments.record:
+            start(parameters, corner.folder, name)
+            continue
+        try:
+            start(parameters, corner.folder, name, f"code{code}_")
+        except (ValueError, RuntimeError) as error:
+            print(f"code{code}_failed: {error}")
+            failed = 1
+    return failed
 
 
 if __name__ == "__main__":
