@@ -29,6 +29,9 @@ SETTLED = 5e-3
 BAND = 0.05
 # the regulator's static law holds its log current below the start-up value by a soft minimum
 SOFTNESS = 4
+# a switched run's settling band, and how near its steady amplitude a segment must end before a switch
+SETTLING_BAND = 0.02
+SETTLED_ERROR = 1e-3
 
 
 @dataclasses.dataclass
@@ -280,12 +283,14 @@ def exponential_fit(time, value):
 
 # run and measures
 
-def deck(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE):
-    """The ngspice deck that runs the model from start volts of gate swing."""
+def deck(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE, initial=None):
+    """The ngspice deck that runs the model from start volts of gate swing, or from the state
+    initial (amplitude, control, gate) when it is given."""
     values = " ".join(f"{field.name}={getattr(p, field.name):.8g}" for field in dataclasses.fields(p))
-    initial = regulated_current(p, start)
-    control = float(np.log(initial / p.current_start))
-    gate = float(gate_target(p, start, initial))
+    if initial is None:
+        current = regulated_current(p, start)
+        initial = (start, float(np.log(current / p.current_start)), float(gate_target(p, start, current)))
+    start, control, gate = initial
     return "\n".join([
         "posxtal start-up envelope",
         ".control",
@@ -293,7 +298,7 @@ def deck(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE):
         ".endc",
         f".model envelope posxtal_envelope rs={pierce.RS:g} lm={pierce.LM:g} frequency={pierce.FS:.8g} {values}",
         "nenvelope amplitude control gate envelope",
-        f".ic v(amplitude)={start:g} v(control)={control:.8g} v(gate)={gate:.8g}",
+        f".ic v(amplitude)={start:.10g} v(control)={control:.10g} v(gate)={gate:.10g}",
         ".options reltol=1e-6 abstol=1e-15",
         ".control",
         "set num_threads=1",
@@ -305,7 +310,7 @@ def deck(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE):
     ])
 
 
-def run_model(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE):
+def run_model(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE, initial=None):
     """Time, gate amplitude, log of the source current over the start-up one, and XI's DC level."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not installed")
@@ -313,7 +318,7 @@ def run_model(p, folder, osdi=OSDI, run=RUN, start=START_AMPLITUDE):
         raise RuntimeError(f"{osdi} is missing: run make model")
     folder = Path(folder)
     path = folder / "envelope.sp"
-    path.write_text(deck(p, folder.resolve(), osdi, run, start))
+    path.write_text(deck(p, folder.resolve(), osdi, run, start, initial))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)
     output = done.stdout + done.stderr
     (folder / "envelope.log").write_text(output)
@@ -357,3 +362,90 @@ def squegging(time, amplitude, final, dip=DIP, settled=SETTLED, band=BAND):
     fell = np.min(after) < dip * final
     wanders = np.max(np.abs(late / final - 1)) > band
     return int(fell or wanders)
+
+
+# switches between parameter sets while the model runs
+
+@dataclasses.dataclass
+class Segment:
+    """A stretch of a run with its own parameters. gate_reference is XI's level with no swing at
+    the start-up current, to which the gate state is relative, so that a segment fitted at
+    another supply takes over XI's absolute level."""
+
+    parameters: Parameters
+    duration: float
+    gate_reference: float = 0.0
+
+
+def gain_device_gm(p, amplitude, control, gate):
+    """M1's fundamental Gm in a state of the model, as the module computes it."""
+    current_source = p.current_start * np.exp(control)
+    n_ut = slope(p, current_source)
+    target = gate_target(p, amplitude, current_source)
+    current = current_source * np.exp(min(gate - target, 0.0) / n_ut)
+    return float(current / n_ut * bessel_ratio(amplitude / n_ut))
+
+
+def gate_transfer(c1, c2, c3, gm, frequency=pierce.FS):
+    """Gate amplitude per motional current amplitude of the lossless Pierce network, in ohms."""
+    w = 2 * np.pi * frequency
+    ct2 = c1 * c2 + c3 * (c1 + c2)
+    return float(c2 / np.hypot(w * ct2, gm * c3))
+
+
+def carry_state(before, after, state):
+    """The state that segment after starts from, given the state at the end of segment before.
+
+    The crystal's motional current cannot jump, so the gate amplitude moves by the ratio of the
+    two networks' transfers at M1's Gm. The source current and XI's absolute level are kept."""
+    amplitude, control, gate = state
+    p, q = before.parameters, after.parameters
+    gm = gain_device_gm(p, amplitude, control, gate)
+    amplitude *= gate_transfer(q.c1, q.c2, q.c3, gm) / gate_transfer(p.c1, p.c2, p.c3, gm)
+    control += np.log(p.current_start / q.current_start)
+    gate += before.gate_reference - after.gate_reference
+    return float(amplitude), float(control), float(gate)
+
+
+def run_segments(segments, folder, osdi=OSDI, start=START_AMPLITUDE):
+    """Runs the segments in turn, the first from start volts of gate swing and each next one from
+    the state that the last one ended in. Returns one (time, amplitude, control, gate) per
+    segment, its time counted from the first segment's start."""
+    runs, state, offset = [], None, 0.0
+    for index, segment in enumerate(segments):
+        if index:
+            state = carry_state(segments[index - 1], segment, state)
+        time, amplitude, control, gate = run_model(segment.parameters, folder, osdi, segment.duration, start, state)
+        runs.append((time + offset, amplitude, control, gate))
+        state = (float(amplitude[-1]), float(control[-1]), float(gate[-1]))
+        offset += float(time[-1])
+    return runs
+
+
+def excursion(amplitude, final):
+    """The least and the greatest amplitude relative to final, less one."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    if not final > 0 or len(amplitude) == 0:
+        raise ValueError("an excursion needs samples and a positive final amplitude")
+    return float(np.min(amplitude) / final - 1), float(np.max(amplitude) / final - 1)
+
+
+def settling_time(time, amplitude, final, band=SETTLING_BAND, settled=SETTLED):
+    """Time from the first sample until the amplitude stays within band of final, linear between
+    samples. The last settled seconds must lie inside the band, or the run has not settled."""
+    time, amplitude = np.asarray(time, dtype=float), np.asarray(amplitude, dtype=float)
+    if not final > 0:
+        raise ValueError("settling needs a positive final amplitude")
+    if time[-1] - time[0] <= settled:
+        raise ValueError("the run is shorter than the settled window")
+    error = amplitude / final - 1
+    outside = np.abs(error) > band
+    if np.any(outside[time >= time[-1] - settled]):
+        raise ValueError(f"the envelope is not within {band:.0%} of {final * 1e3:.2f} mV over the run's last "
+                         f"{settled * 1e3:g} ms")
+    if not np.any(outside):
+        return 0.0
+    k = np.flatnonzero(outside)[-1]
+    edge = band * np.sign(error[k])
+    fraction = (edge - error[k]) / (error[k + 1] - error[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]) - time[0])

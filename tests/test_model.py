@@ -193,3 +193,74 @@ def test_the_compiled_model_settles_at_the_crossing(tmp_path):
     # a regulator pole slower than XI's DC level lets the envelope squeg
     slow = model.run_model(dataclasses.replace(p, regulator_tau=3e-3, gate_tau=1e-3), tmp_path, osdi=osdi, run=100e-3)
     assert model.squegging(*slow[:2], crossing_of(p)) == 1
+
+
+# switches between parameter sets
+
+def test_gate_transfer_is_the_two_port_one():
+    for gm in (0.0, 80e-6, 2e-3):
+        y = lossless_y(gm)
+        z = np.linalg.inv(np.array([[y[0], y[1]], [y[2], y[3]]]))
+        assert model.gate_transfer(C1, C2, C3, gm) == pytest.approx(abs(z[0, 0] - z[0, 1]), rel=1e-9)
+    # a larger load lowers the gate swing for the same motional current
+    assert model.gate_transfer(20e-12, 20e-12, C3, 80e-6) < model.gate_transfer(C1, C2, C3, 80e-6)
+
+
+def test_carry_state_keeps_the_motional_current():
+    p = parameters()
+    state = (0.17, np.log(8e-6 / p.current_start), -0.05)
+    same = model.Segment(p, 1e-3)
+    assert model.carry_state(same, same, state) == pytest.approx(state, rel=1e-12)
+
+    # the larger load: the amplitude falls by the transfers' ratio, as the closed form at low Gm gives
+    larger = model.Segment(dataclasses.replace(p, c1=20e-12, c2=20e-12), 1e-3)
+    amplitude, control, gate = model.carry_state(same, larger, state)
+    ct2_before = C1 * C2 + C3 * (C1 + C2)
+    ct2_after = 20e-12 * 20e-12 + C3 * 40e-12
+    assert amplitude / state[0] == pytest.approx((20e-12 / ct2_after) / (C2 / ct2_before), rel=1e-3)
+    assert amplitude < state[0]
+    assert (control, gate) == (state[1], state[2])
+    # and back again
+    assert model.carry_state(larger, same, (amplitude, control, gate))[0] == pytest.approx(state[0], rel=1e-4)
+
+    # another supply: the source current and XI's absolute level stay
+    other = model.Segment(dataclasses.replace(p, current_start=50e-6), 1e-3, gate_reference=0.02)
+    _, control, gate = model.carry_state(same, other, state)
+    assert 50e-6 * np.exp(control) == pytest.approx(8e-6, rel=1e-12)
+    assert gate == pytest.approx(-0.07, abs=1e-12)
+
+
+def test_settling_time_of_an_exponential_return():
+    time = np.linspace(0, 30e-3, 30001)
+    for sign in (1, -1):
+        amplitude = 0.17 * (1 + sign * 0.1 * np.exp(-time / 4e-3))
+        assert model.settling_time(time, amplitude, 0.17) == pytest.approx(4e-3 * np.log(5), rel=1e-4)
+        assert model.excursion(amplitude, 0.17) == pytest.approx((min(0, sign * 0.1), max(0, sign * 0.1)), abs=1e-4)
+    assert model.settling_time(time, np.full_like(time, 0.17), 0.17) == 0
+    # still outside the band in the last 5 ms
+    with pytest.raises(ValueError):
+        model.settling_time(time, 0.17 * (1 + 0.1 * np.exp(-time / 20e-3)), 0.17)
+    with pytest.raises(ValueError):
+        model.settling_time(time[:4000], 0.17 * np.ones(4000), 0.17)
+
+
+def test_segments_of_the_compiled_model_continue_one_run(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    osdi = tmp_path / "posxtal.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "posxtal.va"), "-o", str(osdi)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    p = parameters()
+    # split while the envelope still grows
+    time, amplitude, _, _ = model.run_model(p, tmp_path, osdi=osdi, run=12e-3)
+    runs = model.run_segments([model.Segment(p, 2e-3), model.Segment(p, 10e-3)], tmp_path, osdi=osdi)
+    assert runs[0][1][-1] < 0.5 * amplitude[-1]
+    assert runs[1][0][0] == pytest.approx(2e-3, rel=1e-9)
+    assert runs[1][1] == pytest.approx(np.interp(runs[1][0], time, amplitude), rel=1e-3)
+
+    # a larger load at the switch steps the amplitude down, and the regulator restores it
+    larger = dataclasses.replace(p, c1=20e-12, c2=20e-12)
+    runs = model.run_segments([model.Segment(p, 30e-3), model.Segment(larger, 30e-3)], tmp_path, osdi=osdi)
+    assert runs[1][1][0] < 0.8 * runs[0][1][-1]
+    assert runs[1][1][-1] == pytest.approx(model.steady_amplitude(larger), rel=1e-3)
