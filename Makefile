@@ -6,7 +6,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull startup model_match
 
-.PHONY: all netlist model test rules typical crossings budget plots plots-startup clean
+.PHONY: all netlist model test rules typical crossings budget plots plots-startup records startup-record \
+	trim-record supply-record clean
 
 all: typical
 
@@ -51,6 +52,22 @@ typical: netlist layout extract model
 # each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
 crossings: netlist layout extract
 	$(PYTHON) -m posxtal.crossings
+
+# The records on the start-up model, outside CI, at every corner through signoff sim. Each target
+# runs its own record and rewrites doc/records.rst from every record run so far.
+RECORD_BUILD := netlist layout extract model
+
+records: $(RECORD_BUILD)
+	$(PYTHON) -m posxtal.records startup trim supply
+
+startup-record: $(RECORD_BUILD)
+	$(PYTHON) -m posxtal.records startup
+
+trim-record: $(RECORD_BUILD)
+	$(PYTHON) -m posxtal.records trim
+
+supply-record: $(RECORD_BUILD)
+	$(PYTHON) -m posxtal.records supply
 
 # the frequency error budget from the last whole sign-off run of signoff/posxtal.toml
 BUDGET_RUN ?= the last sign-off run of signoff/posxtal.toml (signoff run signoff/posxtal.toml)

@@ -1,0 +1,341 @@
+"""Runs the records that are too long for CI through signoff sim, and writes doc/records.rst from
+what the runs print, failures included."""
+
+import argparse
+import dataclasses
+import json
+import re
+import resource
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import model
+from .benches import common, startup, supply_step, trim_step
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/posxtal.toml"
+LIMITS = ROOT / "signoff" / "posxtal.limits.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BENCHES = {"startup": "startup_record", "trim": "trim_step", "supply": "supply_step"}
+TARGETS = {"startup": "make startup-record", "trim": "make trim-record", "supply": "make supply-record"}
+CODES = (common.CENTRE, *startup.RECORD_CODES)
+SWITCH_FIGURES = ("step_pct", "low_pct", "high_pct", "settling_ms", "steady_mv")
+LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
+FAILED = re.compile(r"^(\w+)_failed: (.*)$")
+SUMMARY_VALUES = re.compile(r"^\w+=")
+
+
+@dataclasses.dataclass
+class Run:
+    """One corner's run: the figures it printed, each part that failed with its message, and
+    signoff's message when the run failed as a whole."""
+
+    figures: dict
+    failures: dict
+    fault: str = ""
+
+
+@dataclasses.dataclass
+class Record:
+    name: str
+    command: str
+    commit: str
+    changed: bool
+    status: int
+    cpu_seconds: float
+    wall_seconds: float
+    runs: dict
+
+
+# running
+
+def git(*words):
+    return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def run(name, folder, jobs=3):
+    """Runs one record at every corner through signoff sim, and keeps its output, exit status,
+    commit and CPU time beside the runs."""
+    out = folder / name
+    if out.is_relative_to(ROOT):
+        out = out.relative_to(ROOT)
+    command = ["signoff", "sim", CONFIG, BENCHES[name], "--corner", ",".join(CORNERS), "--samples", "0",
+               "--out", str(out), "-j", str(jobs)]
+    commit, changed = git("rev-parse", "HEAD"), bool(git("status", "--porcelain", "--untracked-files=no"))
+    before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
+    after, wall = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic() - started
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    meta = {
+        "command": shlex.join(command),
+        "commit": commit,
+        "changed": changed,
+        "status": done.returncode,
+        "cpu_seconds": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+        "wall_seconds": wall,
+    }
+    (folder / f"{name}.json").write_text(json.dumps(meta, indent=1) + "\n")
+    return done.returncode
+
+
+# reading
+
+def figures(text):
+    """The figures and the failures that a bench printed. A name printed twice, or printed with
+    something other than a number, means that the log is garbled."""
+    found, failures = {}, {}
+    for line in text.splitlines():
+        failed = FAILED.match(line)
+        if failed:
+            failures[failed[1]] = failed[2]
+            continue
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"garbled log: {line!r}") from None
+        if name in found:
+            raise ValueError(f"garbled log: {name} is printed twice")
+        found[name] = value
+    return found, failures
+
+
+def read(folder, name):
+    """One record from its folder, or None when it has not been run. A record whose log or a
+    corner's line in it is missing raises."""
+    meta_path = folder / f"{name}.json"
+    if not meta_path.exists():
+        return None
+    try:
+        meta = json.loads(meta_path.read_text())
+        fields = {key: meta[key] for key in ("command", "commit", "changed", "status", "cpu_seconds", "wall_seconds")}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{meta_path} is garbled: {error}") from None
+    log_path = folder / f"{name}.log"
+    if not log_path.exists():
+        raise FileNotFoundError(f"{log_path} is missing")
+    log = log_path.read_text()
+    bench = BENCHES[name]
+    runs = {}
+    for corner in CORNERS:
+        summary = re.search(rf"^{bench} {corner}: (.*)$", log, re.M)
+        if not summary:
+            raise ValueError(f"{log_path} has no line for {bench} at {corner}")
+        command_log = folder / name / "spec" / bench / corner / "command.log"
+        text = command_log.read_text() if command_log.exists() else ""
+        found, failures = figures(text)
+        fault = "" if SUMMARY_VALUES.match(summary[1]) else summary[1]
+        if not found and not failures and not fault:
+            raise ValueError(f"{bench} at {corner} printed no figure and signoff gives no fault")
+        runs[corner] = Run(found, failures, fault)
+    return Record(name=name, runs=runs, **fields)
+
+
+# writing
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def shown(run, name, digits=4):
+    """A figure as printed, or why it is not there."""
+    if name in run.figures:
+        return f"{run.figures[name]:.{digits}g}"
+    return "failed" if run.fault or run.failures else "not printed"
+
+
+def parameter_names(prefix=""):
+    names = [startup.PRINTED[field.name][0] for field in dataclasses.fields(model.Parameters)]
+    return [f"{prefix}{name}" for name in names]
+
+
+def failure_lines(record):
+    lines = []
+    for corner, run in record.runs.items():
+        if run.fault:
+            lines.append(f"- {corner}: {run.fault}")
+        lines += [f"- {corner}, {part}: {message}" for part, message in run.failures.items()]
+    if not lines:
+        return ["Every run finished and printed every figure.", ""]
+    return ["These runs or parts of them failed, and their figures are missing above:", "", *lines, ""]
+
+
+def corner_supplies():
+    corners = {corner["name"]: corner["vdd"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise ValueError(f"{LIMITS} has no corner {', '.join(missing)}")
+    return {corner: corners[corner] for corner in CORNERS}
+
+
+def switch_rows(record, prefix, sequences):
+    rows = []
+    for corner, run in record.runs.items():
+        labels = sequences[corner]
+        for before, after in zip(labels, labels[1:]):
+            name = f"{prefix}_{before}_to_{after}"
+            rows.append([corner, f"{before} to {after}", *[shown(run, f"{name}_{figure}") for figure in SWITCH_FIGURES]])
+    return rows
+
+
+def startup_section(record):
+    lines = [
+        "Start-up at codes 0, 16 and 31",
+        "------------------------------",
+        "",
+        "The startup bench runs with ``--record`` (bench startup_record). It fits the model at the",
+        "corner, with code 0's and code 31's networks fitted as the sign-off run fits code 31's, and",
+        "starts each code from 1 mV of gate swing. t90 is the first time the envelope reaches 90% of",
+        "the model's steady amplitude. Squegging is 1 when the envelope, after first reaching 90%,",
+        "falls below half of the steady amplitude, or when it leaves a band of 5% around it over the",
+        "last 5 ms of a 100 ms run.",
+        "",
+    ]
+    rows = []
+    for corner, run in record.runs.items():
+        for code in CODES:
+            prefix = f"code{code}_"
+            rows.append([corner, code, *[shown(run, prefix + name) for name in
+                                         ("t90_ms", "squegging", "steady_amplitude_mv", "peak_amplitude_mv")]])
+    lines += table(["Corner", "Code", "t90 (ms)", "Squegging", "Steady amplitude (mV)", "Peak amplitude (mV)"], rows)
+    lines += ["The parameters that the runs fitted and used are below, in the units of their names.", ""]
+    names = parameter_names() + [f"code{code}_{startup.PRINTED[field][0]}"
+                                 for code in startup.RECORD_CODES for field in startup.NETWORK]
+    lines += table(["Parameter", *record.runs], [[name, *[shown(run, name, 5) for run in record.runs.values()]]
+                                                 for name in names])
+    return lines + failure_lines(record)
+
+
+def trim_section(record):
+    sequence = [str(code) for code in trim_step.SEQUENCE]
+    lines = [
+        "Trim code change while running",
+        "------------------------------",
+        "",
+        "The trim_step bench fits the model as the record above does, runs it from 1 mV at code",
+        f"{sequence[0]} for {trim_step.SEGMENT * 1e3:g} ms, and then switches the network to each next",
+        f"code of {', '.join(sequence)}, holding each for {trim_step.SEGMENT * 1e3:g} ms. Each code is a",
+        "segment of its own in the model deck, started from the state in which the last one ended.",
+        "The crystal's motional current cannot jump, so at a switch the gate amplitude steps by the",
+        "ratio of the two networks' transfers from the motional branch to XI, while XI's DC level and",
+        "the source current carry over unchanged.",
+        "",
+        "The step is the amplitude just after the switch over the one just before it. The least and",
+        "greatest values are taken from the switch on, relative to the new code's steady amplitude,",
+        "and the settling time runs from the switch until the envelope stays within 2% of it.",
+        "",
+    ]
+    rows = switch_rows(record, "trim", {corner: sequence for corner in record.runs})
+    lines += table(["Corner", "Codes", "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
+                    "Steady amplitude after (mV)"], rows)
+    return lines + failure_lines(record)
+
+
+def supply_section(record):
+    supplies = corner_supplies()
+    sequences = {}
+    for corner in record.runs:
+        own = round(supplies[corner] * 1000)
+        other = round(supply_step.other_supply(supplies[corner]) * 1000)
+        sequences[corner] = [str(own), str(other), str(own)]
+    lines = [
+        "Supply step while running",
+        "-------------------------",
+        "",
+        "The supply_step bench fits the model twice at the corner's process and temperature, at the",
+        "corner's supply and at the far end of 1.08 to 1.32 V (1.08 V from the typical 1.2 V). It",
+        f"settles at the corner's supply for {supply_step.SEGMENT * 1e3:g} ms from 1 mV, steps to the",
+        "other supply and back, each held as long. The motional current, the source current and XI's",
+        "absolute DC level carry over the step. The figures are defined as for the trim change, and",
+        "the supplies are given in millivolts.",
+        "",
+    ]
+    rows = switch_rows(record, "supply", sequences)
+    lines += table(["Corner", "Supply (mV)", "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
+                    "Steady amplitude after (mV)"], rows)
+    return lines + failure_lines(record)
+
+
+SECTIONS = {"startup": startup_section, "trim": trim_section, "supply": supply_section}
+
+
+def runs_table(records):
+    rows = []
+    for name, record in records.items():
+        if record is None:
+            rows.append([name, f"not run (``{TARGETS[name]}``)", "", "", "", ""])
+            continue
+        commit = record.commit + (" with uncommitted changes" if record.changed else "")
+        rows.append([name, f"``{record.command}``", commit, record.status,
+                     f"{record.cpu_seconds / 60:.1f}", f"{record.wall_seconds / 60:.1f}"])
+    return table(["Record", "Command", "Commit", "Exit status", "CPU time (min)", "Wall time (min)"], rows)
+
+
+def write(records, path):
+    lines = [
+        "Records on the start-up model",
+        "=============================",
+        "",
+        "This file is generated by ``make records`` (posxtal/records.py) from what the runs printed,",
+        "and is not edited by hand. Each record runs a command bench of signoff/posxtal.toml that no",
+        "row uses, through ``signoff sim`` at the corners tt, ss_cold, ss_hot and ff_hot, without",
+        "mismatch samples. Every bench fits the envelope model (model/posxtal.va) from its own block",
+        "simulations at the corner, on the extracted core with the banks and pad cells as schematic,",
+        "and then integrates the envelope, the log of the source current and XI's DC level. The pad",
+        "cells enter the fit as their measured capacitance and leakage. A run that fails is listed",
+        "with its message.",
+        "",
+        "Runs",
+        "----",
+        "",
+        *runs_table(records),
+    ]
+    for name, record in records.items():
+        if record is not None:
+            lines += SECTIONS[name](record)
+    lines += [
+        "What is not recorded",
+        "--------------------",
+        "",
+        "The closed loop on transistors (a free-running start-up of the whole circuit) is not recorded",
+        "here, since 10 ms of 10 MHz carrier is about 100,000 cycles. The model keeps the bank's charge",
+        "injection at a code change and the supply's coupling into XI and VCTL out, so their",
+        "transients are not in these figures. A temperature step is not recorded.",
+        "",
+    ]
+    path.write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("records", nargs="*", help=f"records to run before writing: {', '.join(BENCHES)}")
+    parser.add_argument("--out", default=str(ROOT / "build" / "records"))
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "records.rst"))
+    arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.records if name not in BENCHES]
+    if unknown:
+        parser.error(f"no record {', '.join(unknown)}")
+    folder = Path(arguments.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    status = 0
+    for name in arguments.records:
+        status |= run(name, folder, arguments.jobs) != 0
+    records = {name: read(folder, name) for name in BENCHES}
+    write(records, Path(arguments.doc))
+    return int(status)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -118,6 +118,14 @@ within 5 to 25 us after a pull, with XO moving too. The model keeps the slow con
 it is the one that lies near the envelope's own. With a regulator pole of 3 ms against XI's 1 ms the model does squeg, which a
 test in tests/test_model.py keeps.
 
+Runs too long for CI are recorded on the same model in doc/records.rst, written by
+posxtal/records.py from `signoff sim` runs of benches that no row uses. `make startup-record`
+starts codes 0, 16 and 31 at every corner. `make trim-record` switches the network of a settled
+oscillator from code 16 to 31, to 0 and back, and `make supply-record` steps the supply to the
+other end of its range and back, each as segments of the model deck with their own parameters.
+At a switch the crystal's motional current is kept, so the gate amplitude steps with the
+network's transfer. `make records` runs all three.
+
 ## Results
 
 The figures below come from the clean-clone CI run of this change (`make test`, which runs
@@ -217,6 +225,7 @@ make model      # the start-up model, build/model/posxtal.osdi
 make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 make budget     # the frequency error budget from the last sign-off run, into doc/budget.rst
+make records    # start-up at codes 0, 16 and 31, a trim change and a supply step, into doc/records.rst
 make plots      # the datasheet's plots from the last signoff run, and the layout plot
 ```
 
