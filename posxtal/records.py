@@ -22,7 +22,7 @@ LIMITS = ROOT / "signoff" / "posxtal.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BENCHES = {"startup": "startup_record", "trim": "trim_step", "supply": "supply_step"}
 TARGETS = {"startup": "make startup-record", "trim": "make trim-record", "supply": "make supply-record"}
-CODES = (common.CENTRE, *startup.RECORD_CODES)
+CODES = tuple(sorted({common.CENTRE, *startup.RECORD_CODES}))
 SWITCH_FIGURES = ("step_pct", "low_pct", "high_pct", "settling_ms", "steady_mv")
 LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 FAILED = re.compile(r"^(\w+)_failed: (.*)$")
@@ -65,7 +65,9 @@ def run(name, folder, jobs=3):
         out = out.relative_to(ROOT)
     command = ["signoff", "sim", CONFIG, BENCHES[name], "--corner", ",".join(CORNERS), "--samples", "0",
                "--out", str(out), "-j", str(jobs)]
-    commit, changed = git("rev-parse", "HEAD"), bool(git("status", "--porcelain", "--untracked-files=no"))
+    # The record itself is left out of the check, since an earlier record may have rewritten it.
+    changed = bool(git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records.rst"))
+    commit = git("rev-parse", "HEAD")
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
     after, wall = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic() - started
