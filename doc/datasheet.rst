@@ -246,159 +246,154 @@ draws 17.8 to 18.4 uA from VDD and VDDB at 1.2 V and 27 C with CLK driving 100 f
 Results
 -------
 
-Every row of the specification is listed at every corner, with the view it was judged on. Two
-runs give the figures.
-
-* The CI run is the clean-clone CI run of the redesigned bias resistor (``bash .ci/run``,
-  which runs ``signoff run`` on signoff/posxtal.toml and signoff/posxtal_core.toml).
-* The sim runs are ``signoff sim signoff/posxtal.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot``
-  for the benches zc, regulation, rbias_swing and bias_recovery on the tree of commit 38053ad.
-  They reproduce the CI run's figures for zc and regulation, and the plots come from them.
+Every row of the specification is listed at every corner, with the view it was judged on. The
+figures come from the clean-clone CI run of this release (``bash .ci/run``, which runs
+``signoff run`` on signoff/posxtal.toml and signoff/posxtal_core.toml).
 
 "Extracted core" means the drawn core as extracted by signoff, reduced by posxtal/reduce.py,
-with the banks and pad cells as schematic. The centre-code rows run at 1.2 V and 27 C with each
-corner's process, so ss_cold and ss_hot are the same case there. A row that is open stands in
-signoff/pending with its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it
-is closed.
+with the banks and pad cells as schematic. "Full extraction" is the core's own sign-off, on the
+unreduced extraction. The centre-code rows run at 1.2 V and 27 C with each corner's process, so
+ss_cold and ss_hot are the same case there. A row that is open stands in signoff/pending with
+its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it is closed.
 
 .. list-table::
    :header-rows: 1
 
    * - Row (limit)
-     - View, run
+     - View
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
      - Status
    * - -Re(Zc) at start-up bias, worst code (at least 200 ohm)
-     - extracted core, sim
+     - extracted core
      - 338.8
      - 236.7
      - 207.9
      - 338.1
      - met
    * - Core alone, -Re(Zc) at start-up bias with code 0 and 31 loads (at least 200 ohm)
-     - extracted core, full extraction, CI
+     - full extraction
      - 344.8
      - 239.2
      - 213.0
      - 344.0
      - met
-   * - Start-up time from 1 mV to 90% (at most 15 ms)
+   * - Start-up time from 1 mV to 90%, codes 16 and 31 (at most 15 ms)
      - model
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - open
+     - 2.61, 4.86
+     - 4.18, 8.09
+     - 4.39, 8.85
+     - 2.65, 4.84
+     - met
    * - Squegging (0)
      - model
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - open
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
    * - Bias ready after power-up (at most 100 us)
-     - extracted core, CI
+     - extracted core
      - 14.5
      - 30.1
      - 20.7
      - 42.5
      - met
    * - Regulated gate amplitude over codes (150 to 350 mV)
-     - extracted core, sim
-     - 182.0 to 184.7
-     - 171.7 to 173.7
-     - 200.9 to 205.3
+     - extracted core
+     - 182.0 to 184.6
+     - 171.6 to 173.6
+     - 200.8 to 205.2
      - 192.6 to 201.4
      - met
    * - Centre amplitude with mismatch at tt, 12 samples, 3 sigma (150 to 350 mV)
-     - extracted core, CI
+     - extracted core
      - 174.1 to 191.7
      -
      -
      -
      - met
    * - Loop phase margin at codes 0, 16 and 31 (at least 45 deg)
-     - extracted core, CI
-     - 73.1 to 75.9
-     - 65.6 to 70.0
-     - 85.2 to 85.3
+     - extracted core
+     - 73.2 to 76.0
+     - 64.6 to 69.2
+     - 85.3 to 85.4
      - error
      - open, missed at ff_hot
    * - Crystal drive, worst code (at most 8 uW)
-     - extracted core, sim
+     - extracted core
      - 1.89
      - 1.96
      - 2.69
      - 1.79
      - met
    * - Supply current at 1.2 V, 27 C, centre code (at most 40 uA)
-     - extracted core, CI
+     - extracted core
      - 18.0
      - 17.8
      - 17.8
      - 18.4
      - met
    * - Core current at 1.2 V, 27 C, centre code (at most 10 uA)
-     - extracted core, CI
+     - extracted core
      - 8.89
      - 10.0
      - 10.0
      - 8.04
      - met
    * - Trim range at the critical bias (at least 70 ppm)
-     - extracted core, sim
+     - extracted core
      - 83.7
      - 80.4
      - 80.3
      - 87.1
      - met
    * - Trim monotonic (1)
-     - extracted core, sim
+     - extracted core
      - 1
      - 1
      - 1
      - 1
      - met
    * - Largest trim step (at most 8 ppm)
-     - extracted core, sim
+     - extracted core
      - 5.22
      - 5.10
      - 5.10
      - 5.33
      - met
    * - Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%)
-     - extracted core, CI
-     - 46.1 to 54.0
-     - 46.3 to 55.6
-     - 48.3 to 55.0
-     - 46.9 to 55.6
-     - open, missed at ss_cold and ff_hot
+     - extracted core
+     - 47.3 to 55.2
+     - 48.6 to 56.7
+     - 48.9 to 55.5
+     - 47.3 to 55.8
+     - open, missed
    * - Clean CLK cycles at tt (at least 200)
-     - extracted core, CI
+     - extracted core
      - 228
      -
      -
      -
      - met
    * - Clean CLK cycles, every corner (at least 200)
-     - extracted core, CI
+     - extracted core
      - 228
-     - 203
+     - 228
      - 228
      - 228
      - met
    * - Model's regulated amplitude against the transistors at tt (at most 10%)
-     - model
-     - not measured
+     - model and extracted core
+     - 0.022
      -
      -
      -
-     - open
+     - met
    * - Supply pulling over 1.08 to 1.32 V, stretch (at most 1 ppm)
-     - extracted core, CI
+     - extracted core
      - 0.0046
      - 0.0006
      - 0.0021
@@ -406,62 +401,70 @@ is closed.
      - met
 
 The core current at the ss process prints as 10.0 uA, which meets its row only at the limit. The
-mismatch duty cycle at ss_cold and ff_hot is taken over the 18 and 17 samples that ran, because
-two and three samples stopped with a simulator error. The loop bench refuses the envelope's pole
-at ff_hot, where -Re(Zc) rises with amplitude at a fixed VCTL while M1 sits at the edge of triode
-on XO's troughs.
+loop bench refuses the envelope's pole at ff_hot, where -Re(Zc) rises with amplitude at a fixed
+VCTL while M1 runs in triode on XO's troughs.
 
-The sign-off configuration adds rows of its own for the bias resistor and M1's headroom.
+The sign-off configuration adds rows of its own for M1's headroom, the cold, low-rppd case and
+the bias resistor.
 
 .. list-table::
    :header-rows: 1
 
    * - Row (limit)
-     - View, run
+     - View
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
      - Status
    * - M1's least VDS over codes (at least 4 UT)
-     - extracted core, sim
-     - 14.4
-     - 30.5
-     - 12.3
-     - 1.52
+     - extracted core
+     - 13.9
+     - 29.3
+     - 11.7
+     - 1.48
      - open, missed at ff_hot
+   * - Code 31 amplitude at -40 C, ff with res and cap bcs, 1.32 V, 5 samples, 3 sigma (150 to 350 mV)
+     - extracted core
+     -
+     -
+     -
+     - 157.8 to 167.5
+     - met
    * - Bias resistor's gate shift under the full swing (at most 20 mV)
-     - schematic, sim
+     - schematic
      - 6.30
      - 7.31
      - 5.32
      - 4.59
      - met
    * - Worst DC error of XI and XO after a disturbance (at most 10 mV)
-     - extracted core, sim
-     - 345
-     - 445
-     - 213
-     - 83
+     - extracted core
+     - 357
+     - 255
+     - 498
+     - 140
      - open, missed
    * - -Re(Zc) after a disturbance over the undisturbed run's (0.8 to 1.2)
-     - extracted core, sim
-     - 0.57 to 1.19
-     - -0.75 to 0.20
-     - 0.59 to 1.00
-     - 0.69 to 1.16
+     - extracted core
+     - 0.58 to 2.49
+     - 0.44 to 0.76
+     - 0.61 to 2.58
+     - 0.65 to 1.18
      - open, missed
    * - -Re(Zc) of the undisturbed run and after each disturbance (at least 0 ohm)
-     - extracted core, sim
-     - 15.8 to 31.0
-     - -20.1 to 19.7
-     - 4.6 to 7.1
-     - 25.9 to 43.5
-     - open, missed at ss_cold
+     - extracted core
+     - 18.9 to 69.8
+     - 13.7 to 36.8
+     - 5.1 to 20.5
+     - 24.3 to 44.1
+     - met
 
-At ff_hot 12 of the 32 codes leave M1's drain trough under 4 UT (47 mV at the worst code). After
-a disturbance no latched state is left, but 30 us later XO is still far from the undisturbed
-run, because the regulator answers XI's step through its detector's coupling capacitor.
+At ff_hot 13 of the 32 codes leave M1's drain trough under 4 UT (46 mV at the worst code). There
+M1 needs its gate's DC level within 30 to 60 mV of ground at the regulated current, and the bias
+network cannot follow so low against the pad cell's leakage into XI. After a disturbance no
+latched state is left, but 20 us later XO is still far from the undisturbed run, because the
+regulator answers XI's step through its detector's coupling capacitor.
 
 Frequency error budget
 ----------------------
@@ -543,24 +546,27 @@ Plots
 The plots are drawn by posxtal/plots.py from the logs of a sign-off run. ``make plots`` runs it
 on build/signoff/posxtal/spec and also draws the layout plot, and ``make plots PLOT_RUNS="..."``
 takes other spec folders. Each plot shows every corner of the sign-off, and a missing corner,
-figure or line stops it. The three plots below come from the sim runs of zc and regulation on
+figure or line stops it. The plots below come from the clean-clone CI run of this release, on
 the extracted core with the banks as schematic.
 
 .. figure:: posxtal_neg_re.png
 
    -Re(Zc) at 10 MHz at the start-up bias against the trim code, with the 200 ohm limit.
-   Extracted core, banks as schematic, sim run of zc.
+   Extracted core, banks as schematic, CI run of zc.
 
 .. figure:: posxtal_pulling.png
 
    Pulling above the crystal's fs at the critical bias against the trim code. Extracted core,
-   banks as schematic, sim run of zc. The ss_cold and ss_hot curves lie on top of each other,
+   banks as schematic, CI run of zc. The ss_cold and ss_hot curves lie on top of each other,
    because both use the wcs capacitors.
 
 .. figure:: posxtal_amplitude.png
 
    Regulated gate amplitude against the trim code, with the 150 and 350 mV limits. Extracted
-   core, banks as schematic, sim run of regulation.
+   core, banks as schematic, CI run of regulation.
 
-The start-up envelope plot (``make plots-startup``) reads the envelopes that the startup bench
-writes.
+.. figure:: posxtal_startup.png
+
+   Gate envelope of the model at the centre code from 1 mV of gate swing, each corner's
+   parameters fitted by the startup bench on the extracted core, with the 15 ms limit. CI run
+   of startup. ``make plots-startup`` draws it from the envelopes that the bench writes.

@@ -474,8 +474,8 @@ of the amplitude to 5% over and back with an undisturbed one, both at tt on the 
 
 No state like the old latch is left, but the rows stay open with these figures.
 
-M1's headroom at ff_hot, three attempts
----------------------------------------
+M1's headroom at ff_hot, five attempts
+--------------------------------------
 
 1. The follower alone with the new cell: XO's trough 12 to 20 mV (hand-run decks, VCTL held at
    the law, pad leakage injected).
@@ -483,6 +483,24 @@ M1's headroom at ff_hot, three attempts
 3. ROFF ahead of the follower at one NB unit, and the power-up switch narrowed: the regulation
    bench gives XO's trough at 1.5 to 6.8 UT over the codes at ff_hot (the first clean-clone CI
    run of this change), 12 UT or more at the other corners.
+4. No follower, and ROFF lengthened to 7.5 Mohm at 50 nA, so that XO stands one fixed drop above
+   XF at every corner, with a second power-up switch across ROFF. With no swing the drop was
+   323 mV at ff_hot. Under the swing XF fell to 28 to 60 mV, where ROFF's sink leaves
+   saturation, and the drop shrank to 173 mV, so the trough fell to 0.67 UT (the regulation
+   bench at ff_hot and ss_cold, extracted core). We put the cell back.
+5. The main devices at twice their W/L, one device instead of two in series, to halve the
+   resistance that the pad leakage flows through: 15 instead of 31 Mohm at ff_hot and 45 instead
+   of 90 Mohm at tt, the trough 1.55 UT, and the loop bench still finds -Re(Zc) rising with
+   amplitude at ff_hot (regulation and loop at ff_hot and tt, extracted core). We put the cell
+   back.
+
+The cause is common to all five. At ff_hot M1 needs its gate's DC level near 30 to 60 mV at the
+regulated current under a 200 mV swing, and every node of the bias network that follows XI
+sits there too. A sink or a follower's output so close to ground cannot carry its current, the
+pad cell's 4 to 7 nA into XI have to cross the bias resistor, and XI ends above the level that
+M1 needs, so XO falls until M1 limits its own current in triode. A gain device whose gate is
+coupled to XI through a capacitor and biased from its own node, away from the pad, would remove
+the conflict, and it is the change we would make next.
 
 The earlier gate drive passes bias_recovery
 -------------------------------------------
@@ -532,11 +550,11 @@ These failures are known and listed in signoff/pending, with their best figures 
 
 * G falls to 25 at ff_hot (R2 of the design review).
 * At ff_hot, XO's trough falls to 1.5 UT at the worst code, and the loop bench there finds
-  -Re(Zc) rising with amplitude at a fixed VCTL, so its phase margin is not measured.
+  -Re(Zc) rising with amplitude at a fixed VCTL, so its phase margin is not measured (M1's
+  headroom at ff_hot, above).
 * After a disturbance of XI the free regulator moves the core current by a factor of two or
   more, and XO is still far from the undisturbed run 30 us later (bias_recovery).
-* The mismatch duty cycle misses at ss_cold and ff_hot, and 5 of 80 samples stop with a
-  simulator error.
+* The mismatch duty cycle misses its 3 sigma bounds at every corner by up to 1.7%.
 * The forced-sine preset still carries 6 to 14 nA into XI at the centre crossing.
 * The new cell's loss at 10 MHz (B3) left the worst start-up -Re(Zc) at 207.9 ohm, and the
   core current at the ss process at the 10 uA limit.

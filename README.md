@@ -121,10 +121,11 @@ test in tests/test_model.py keeps.
 Runs too long for CI are recorded on the same model in doc/records.rst, written by
 posxtal/records.py from `signoff sim` runs of benches that no row uses. `make startup-record`
 starts codes 0, 16 and 31 at every corner. `make trim-record` switches the network of a settled
-oscillator from code 16 to 31, to 0 and back, and `make supply-record` steps the supply to the
-other end of its range and back, each as segments of the model deck with their own parameters.
-At a switch the crystal's motional current is kept, so the gate amplitude steps with the
-network's transfer. `make records` runs all three.
+oscillator from code 16 to 31, to 0 and back, `make supply-record` steps the supply to the
+other end of its range and back, and `make temperature-record` does the same with the
+temperature, each as segments of the model deck with their own parameters. At a switch the
+crystal's motional current is kept, so the gate amplitude steps with the network's transfer.
+`make records` runs all four.
 
 ## Results
 
@@ -144,35 +145,43 @@ there.
 | Largest trim step (at most 8 ppm) | 5.22 | 5.10 | 5.10 | 5.33 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
 | Bias ready after power-up (at most 100 us) | 14.5 | 30.1 | 20.7 | 42.5 |
-| Regulated gate amplitude over codes (150 to 350 mV) | 182.0 to 184.7 | 171.7 to 173.7 | 200.9 to 205.3 | 192.6 to 201.4 |
-| M1's least VDS over codes (at least 4 UT) | 14.4 UT | 30.5 UT | 12.3 UT | 1.52 UT, missed |
+| Regulated gate amplitude over codes (150 to 350 mV) | 182.0 to 184.6 | 171.6 to 173.6 | 200.8 to 205.2 | 192.6 to 201.4 |
+| M1's least VDS over codes (at least 4 UT) | 13.9 UT | 29.3 UT | 11.7 UT | 1.48 UT, missed |
 | Crystal drive, worst code (at most 8 uW) | 1.89 | 1.96 | 2.69 | 1.79 |
 | Centre-code amplitude at 1.2 V, 27 C (mV) | 183.4 | 191.0 | 191.0 | 176.1 |
 | Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 174.1 to 191.7 | | | |
+| Code 31 amplitude at -40 C, ff with res and cap bcs, 1.32 V, 5 samples, 3 sigma (150 to 350 mV) | | | | 157.8 to 167.5 |
 | Core current at 1.2 V, 27 C (at most 10 uA) | 8.89 | 10.0 | 10.0 | 8.04 |
 | Supply current at 1.2 V, 27 C (at most 40 uA) | 18.0 | 17.8 | 17.8 | 18.4 |
-| Loop phase margin, codes 0, 16 and 31 (at least 45 deg) | 73.1 to 75.9 | 65.6 to 70.0 | 85.2 to 85.3 | error, missed |
-| Clean CLK cycles (at least 200) | 228 | 203 | 228 | 228 |
-| Duty cycle, nominal (%) | 49.83 | 50.76 | 51.66 | 50.92 |
-| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 46.1 to 54.0 | 46.3 to 55.6, missed | 48.3 to 55.0 | 46.9 to 55.6, missed |
-| Bias recovery, worst DC error after a disturbance (at most 10 mV) | 345, missed | 445, missed | 213, missed | 83, missed |
+| Loop phase margin, codes 0, 16 and 31 (at least 45 deg) | 73.2 to 76.0 | 64.6 to 69.2 | 85.3 to 85.4 | error, missed |
+| Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
+| Duty cycle, nominal (%) | 50.60 | 52.19 | 51.61 | 51.15 |
+| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 47.3 to 55.2, missed | 48.6 to 56.7, missed | 48.9 to 55.5, missed | 47.3 to 55.8, missed |
+| Start-up to 90%, codes 16 and 31, model (at most 15 ms) | 2.61, 4.86 | 4.18, 8.09 | 4.39, 8.85 | 2.65, 4.84 |
+| Squegging, model (0) | 0 | 0 | 0 | 0 |
+| Model against transistors, regulated amplitude (at most 10%) | 0.022 | | | |
+| Bias resistor's gates under the full swing (at most 20 mV) | 6.3 | 7.3 | 5.3 | 4.6 |
+| Bias recovery, worst DC error after a disturbance (at most 10 mV) | 357, missed | 255, missed | 498, missed | 140, missed |
+| Bias recovery, -Re(Zc) after a disturbance over undisturbed (0.8 to 1.2) | 0.58 to 2.49, missed | 0.44 to 0.76, missed | 0.61 to 2.58, missed | 0.65 to 1.18, missed |
+| Bias recovery, least -Re(Zc) (at least 0 ohm) | 18.9 | 13.7 | 5.1 | 24.3 |
 | Supply pulling, stretch (at most 1 ppm) | 0.0046 | 0.0006 | 0.0021 | 0.0098 |
 | Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 344.8 | 239.2 | 213.0 | 344.0 |
 
 The core current at the ss process prints as 10.0 uA, which meets its row only at the limit.
-The mismatch duty cycle at ss_cold and ff_hot is taken over the 18 and 17 samples that ran, since
-two and three samples stopped with a simulator error (signoff/pending). The worst start-up
--Re(Zc) fell from 231.6 to 207.9 ohm at ss_hot with the new bias resistor, which loads XI with
-about 1.5 uS and XO with 0.4 uS at 10 MHz (B3 in doc/design_review.rst).
+The worst start-up -Re(Zc) fell from 231.6 to 207.9 ohm at ss_hot with the new bias resistor,
+which loads XI with about 1.5 uS and XO with 0.4 uS at 10 MHz (B3 in doc/design_review.rst).
+At ff_hot M1's gate sits 30 to 60 mV above ground at the regulated current, and the bias network
+cannot follow it so low, so XO falls until M1 limits its current in triode. The design notes
+give the five attempts at it.
 
 The bias_recovery bench runs the forced sine at the centre code's set point with the preset
-released and VCTL free, and compares a run disturbed by a pull and a push of 2 pC on XI and a
-5% ramp of the amplitude with an undisturbed one. XI returns, and no latched state is left, but
-30 us after each disturbance XO is still far from the undisturbed run, because the regulator
-answers XI's step through its detector's coupling capacitor. The same bench prints, for the
-start-up model, XI's DC shift under the swing at the regulated current (-76 to -103 mV) and the
-time constant of XI's return after the pull (5.3 us at tt, 24.7 us at ss_cold and 8.9 us at
-ss_hot, not resolved within the recovery at ff_hot).
+released and VCTL free, and compares a run disturbed by a pull and a push of 2 pC on XI, each
+spread over 10 us, and a 5% ramp of the amplitude with an undisturbed one. XI returns, and no
+latched state is left, but 20 us after each disturbance XO is still far from the undisturbed
+run, because the regulator answers XI's step through its detector's coupling capacitor. The
+same bench prints, for the start-up model, XI's DC shift under the swing at the regulated
+current (-76 to -104 mV) and the time constant of XI's return after the pull (8.4 us at tt,
+14.0 us at ss_cold and 9.8 us at ss_hot, not resolved within the recovery at ff_hot).
 
 The regulator's own figures come from `signoff sim signoff/posxtal.toml regulator` on the gain
 stage and regulator schematics: the threshold current is 0.105 to 0.113 of IBIAS, and G is 91
@@ -225,7 +234,7 @@ make model      # the start-up model, build/model/posxtal.osdi
 make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 make budget     # the frequency error budget from the last sign-off run, into doc/budget.rst
-make records    # start-up at codes 0, 16 and 31, a trim change and a supply step, into doc/records.rst
+make records    # start-up at codes 0, 16 and 31, trim, supply and temperature steps, into doc/records.rst
 make plots      # the datasheet's plots from the last signoff run, and the layout plot
 ```
 
