@@ -14,14 +14,16 @@ import tomllib
 from pathlib import Path
 
 from . import model
-from .benches import common, startup, supply_step, trim_step
+from .benches import common, startup, supply_step, temperature_step, trim_step
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/posxtal.toml"
 LIMITS = ROOT / "signoff" / "posxtal.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-BENCHES = {"startup": "startup_record", "trim": "trim_step", "supply": "supply_step"}
-TARGETS = {"startup": "make startup-record", "trim": "make trim-record", "supply": "make supply-record"}
+BENCHES = {"startup": "startup_record", "trim": "trim_step", "supply": "supply_step",
+           "temperature": "temperature_step"}
+TARGETS = {"startup": "make startup-record", "trim": "make trim-record", "supply": "make supply-record",
+           "temperature": "make temperature-record"}
 CODES = tuple(sorted({common.CENTRE, *startup.RECORD_CODES}))
 SWITCH_FIGURES = ("step_pct", "low_pct", "high_pct", "settling_ms", "steady_mv")
 LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
@@ -173,8 +175,9 @@ def failure_lines(record):
     return ["These runs or parts of them failed, and their figures are missing above:", "", *lines, ""]
 
 
-def corner_supplies():
-    corners = {corner["name"]: corner["vdd"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+def corner_values(key):
+    """Each corner's supply or temperature from the limits."""
+    corners = {corner["name"]: corner[key] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
     missing = [corner for corner in CORNERS if corner not in corners]
     if missing:
         raise ValueError(f"{LIMITS} has no corner {', '.join(missing)}")
@@ -245,7 +248,7 @@ def trim_section(record):
 
 
 def supply_section(record):
-    supplies = corner_supplies()
+    supplies = corner_values("vdd")
     sequences = {}
     for corner in record.runs:
         own = round(supplies[corner] * 1000)
@@ -269,7 +272,34 @@ def supply_section(record):
     return lines + failure_lines(record)
 
 
-SECTIONS = {"startup": startup_section, "trim": trim_section, "supply": supply_section}
+def temperature_section(record):
+    temperatures = corner_values("temp")
+    sequences = {}
+    for corner in record.runs:
+        own = temperature_step.label(temperatures[corner])
+        other = temperature_step.label(temperature_step.other_temperature(temperatures[corner]))
+        sequences[corner] = [own, other, own]
+    lines = [
+        "Temperature step while running",
+        "------------------------------",
+        "",
+        "The temperature_step bench fits the model twice at the corner's process and supply, at the",
+        "corner's temperature and at the far end of -40 to 85 C (-40 C from the typical 27 C). It",
+        f"settles at the corner's temperature for {temperature_step.SEGMENT * 1e3:g} ms from 1 mV, steps to",
+        "the other end and back, each held as long. A die warms over milliseconds at the fastest, so",
+        "the step is the worst case. The motional current, the source current and XI's absolute DC",
+        "level carry over the step. The figures are defined as for the trim change, and the",
+        "temperatures are given in degrees C, m40 for -40 C.",
+        "",
+    ]
+    rows = switch_rows(record, "temperature", sequences)
+    lines += table(["Corner", "Temperature (C)", "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
+                    "Steady amplitude after (mV)"], rows)
+    return lines + failure_lines(record)
+
+
+SECTIONS = {"startup": startup_section, "trim": trim_section, "supply": supply_section,
+            "temperature": temperature_section}
 
 
 def runs_table(records):
@@ -312,7 +342,7 @@ def write(records, path):
         "The closed loop on transistors (a free-running start-up of the whole circuit) is not recorded",
         "here, since 10 ms of 10 MHz carrier is about 100,000 cycles. The model keeps the bank's charge",
         "injection at a code change and the supply's coupling into XI and VCTL out, so their",
-        "transients are not in these figures. A temperature step is not recorded.",
+        "transients are not in these figures.",
         "",
     ]
     path.write_text("\n".join(lines))

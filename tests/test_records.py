@@ -1,8 +1,10 @@
 import json
+import types
 
 import pytest
 
 from posxtal import records
+from posxtal.benches import temperature_step
 
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
@@ -159,3 +161,45 @@ def test_a_run_with_no_figure_and_no_fault_raises(tmp_path):
     write_record(tmp_path, "startup", logs)
     with pytest.raises(ValueError):
         records.read(tmp_path, "startup")
+
+
+def test_temperature_step_goes_to_the_farther_end():
+    assert temperature_step.other_temperature(27) == -40
+    assert temperature_step.other_temperature(85) == -40
+    assert temperature_step.other_temperature(-40) == 85
+    assert temperature_step.other_temperature(22.5) == -40
+    assert [temperature_step.label(celsius) for celsius in (-40, 27, 85.0)] == ["m40", "27", "85"]
+
+
+def test_temperature_step_header_sets_one_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 27\n.param vdd=1.2\n")
+    corner = types.SimpleNamespace(folder=tmp_path, header=header, temp=27.0)
+    other = temperature_step.at_temperature(corner, -40)
+    assert other.temp == -40 and corner.temp == 27.0
+    assert ".temp -40\n" in other.header.read_text()
+    assert ".temp 27" not in other.header.read_text()
+
+    header.write_text(".lib models mos_tt\n.param vdd=1.2\n")
+    with pytest.raises(RuntimeError):
+        temperature_step.at_temperature(corner, 85)
+
+
+def test_temperature_table_names_each_step(tmp_path):
+    logs = {}
+    for corner, own, other in (("tt", "27", "m40"), ("ss_cold", "m40", "85"), ("ss_hot", "85", "m40"),
+                               ("ff_hot", "85", "m40")):
+        logs[corner] = "\n".join([
+            f"temperature_{own}_to_{other}_step_pct = 0.2", f"temperature_{own}_to_{other}_low_pct = -1",
+            f"temperature_{own}_to_{other}_high_pct = 2", f"temperature_{own}_to_{other}_settling_ms = 7",
+            f"temperature_{own}_to_{other}_steady_mv = 170",
+            f"temperature_{other}_to_{own}_step_pct = -0.2", f"temperature_{other}_to_{own}_low_pct = -3",
+            f"temperature_{other}_to_{own}_high_pct = 4", f"temperature_{other}_to_{own}_settling_ms = 8",
+            f"temperature_{other}_to_{own}_steady_mv = 180"]) + "\n"
+    write_record(tmp_path, "temperature", logs)
+    path = tmp_path / "records.rst"
+    records.write({"temperature": records.read(tmp_path, "temperature")}, path)
+    rows = rows_of(path.read_text())
+    assert ["tt", "27 to m40", "0.2", "-1", "2", "7", "170"] in rows
+    assert ["ss_cold", "85 to m40", "-0.2", "-3", "4", "8", "180"] in rows
+    assert ["ff_hot", "85 to m40", "0.2", "-1", "2", "7", "170"] in rows
