@@ -50,8 +50,8 @@ the rest.
      - 79 to 99
      - 6%
    * - regulation
-     - Set point, seven held forced-sine levels, the later ones held 9 us, then each code's
-       network from code 0 and the one-bit codes
+     - Set point, seven held forced-sine levels, the later ones held 9 us, then code 0's and the
+       one-bit codes' networks with VCTL held at each level up to the last code's crossing
      - 4
      - 90 to 99
      - 5%
@@ -105,8 +105,8 @@ buffer's clock edges set a step four times finer than the sine alone, so only ce
 runs, which print the supply current, keep the buffer's supply on. Every deck asks for KLU, and
 a network deck falls back to the sparse solver only where its operating point fails.
 posxtal.reduce merges the extraction's parallel units and resistor segments and folds the
-resistor bodies' floating nets. regulation takes each code's network from code 0 and the five
-one-bit codes.
+resistor bodies' floating nets. regulation builds each code's network from code 0's and the five
+one-bit codes'.
 
 The osc mismatch samples are the largest share. Each runs the set point on its own devices,
 because with G near 90 a kick 1% away from the sample's own set point moves the core current

@@ -168,8 +168,12 @@ the row says so and signoff/pending holds it.
      - regulation and loop inverted every level with one network, taken at the centre
        crossing's current.
      - medium
-     - Open. Each code's network is still taken at one bias near the regulated one.
-     - signoff/pending, row ``network_bias``.
+     - regulation takes each level's networks with VCTL held at the level's own value and
+       IBIAS at 1 uA, and places each code's crossing between the two levels that enclose it.
+       The codes' amplitudes moved by 0.3 mV at most. loop still takes its three codes at the
+       set point's VCTL.
+     - ``regulation.amplitude_mv`` per code, ``tests/test_regulation.py``, and signoff/pending,
+       row ``network_bias``, for loop.
    * - 20
      - Trap at 8 ns with linear interpolation read a capacitor's impedance 2.3% low, so
        forced-sine -Re(Zc) read 3 to 5% low.

@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -8,7 +10,7 @@ def test_admittances_by_bits_adds_each_set_bit(monkeypatch):
     # a made-up network whose banks add 0.4 pF at XI and 0.3 pF at XO per unit, with a loss
     w = 2 * np.pi * 10e6
 
-    def made_up(corner, codes, ibias, name="network", pad=None):
+    def made_up(corner, codes, ibias, name="network", pad=None, control=None):
         return {code: (1e-6 + 1j * w * (8e-12 + 0.4e-12 * code), -1j * w * 2e-12, 5e-5 - 1j * w * 2e-12,
                        2e-6 * (1 + code / 31) + 1j * w * (8e-12 + 0.3e-12 * code)) for code in codes}
 
@@ -21,10 +23,17 @@ def test_admittances_by_bits_adds_each_set_bit(monkeypatch):
 def test_admittances_by_bits_measures_code_0_and_the_one_bit_codes(monkeypatch):
     asked = []
 
-    def made_up(corner, codes, ibias, name="network", pad=None):
+    def made_up(corner, codes, ibias, name="network", pad=None, control=None):
         asked.extend(codes)
         return {code: (1j * code, 0j, 0j, 1j) for code in codes}
 
     monkeypatch.setattr(network, "admittances", made_up)
     network.admittances_by_bits(None, [0, 31], 1e-6)
     assert asked == [0, 1, 2, 4, 8, 16]
+
+
+def test_deck_holds_vctl_only_when_asked():
+    corner = types.SimpleNamespace(vdd=1.2, vddio=3.3)
+    held = network.deck(corner, [16], 1e-6, control=0.1234)
+    assert "vhold xdut.xcore.vctl 0 dc 0.1234" in held.splitlines()
+    assert "vhold" not in network.deck(corner, [16], 1e-6)

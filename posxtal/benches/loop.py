@@ -156,9 +156,8 @@ def main():
     bias = bias / bias[0]
     bias = np.interp(omega, 2 * np.pi * frequency, bias.real) + 1j * np.interp(omega, 2 * np.pi * frequency, bias.imag)
 
-    # loop per code
-    scale = (low.core_amperes + high.core_amperes) / 2 / network.startup_current(corner, pad)
-    networks = network.admittances(corner, list(CODES), 1e-6 * scale, pad=pad)
+    # loop per code, each network with VCTL held at the set point
+    networks = network.admittances(corner, list(CODES), 1e-6, pad=pad, control=control)
     centre = resistance_slope(networks[common.CENTRE], describing.needed_gm(networks[common.CENTRE]))
     for code in CODES:
         ratio = resistance_slope(networks[code], describing.needed_gm(networks[code])) / centre

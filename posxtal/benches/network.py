@@ -10,13 +10,16 @@ from . import common
 SOLVERS = ("reltol=1e-4", "reltol=1e-3 sparse")
 
 
-def deck(corner, codes, ibias, pad=None, solver=SOLVERS[0]):
-    control = ["set num_threads=1"]
+def deck(corner, codes, ibias, pad=None, solver=SOLVERS[0], control=None):
+    """The .ac deck of the codes' two-ports. With control given, VCTL is held there, so the gain
+    device carries the current that the regulator would set with IBIAS at its own value."""
+    hold = [] if control is None else [f"vhold xdut.xcore.vctl 0 dc {control:.6g}"]
+    lines = ["set num_threads=1"]
     for code in codes:
-        control += common.trim_alters(corner, code)
+        lines += common.trim_alters(corner, code)
         for source in ("inxi", "inxo"):
             other = "inxo" if source == "inxi" else "inxi"
-            control += [
+            lines += [
                 f"alter @i{source}[acmag] = 1",
                 f"alter @i{other}[acmag] = 0",
                 "ac lin 1 10meg 10meg",
@@ -26,20 +29,20 @@ def deck(corner, codes, ibias, pad=None, solver=SOLVERS[0]):
                 "let zi2 = imag(v(xo))",
                 'echo "z_re1 = $&zr1"', 'echo "z_im1 = $&zi1"', 'echo "z_re2 = $&zr2"', 'echo "z_im2 = $&zi2"',
             ]
-    return "\n".join([common.fixture(corner, ibias=ibias, pad=pad),
+    return "\n".join([common.fixture(corner, ibias=ibias, pad=pad), *hold,
                       "iinxi 0 xi dc 0 ac 1", "iinxo 0 xo dc 0 ac 0",
-                      f".option {solver}", ".control", *control, ".endc"])
+                      f".option {solver}", ".control", *lines, ".endc"])
 
 
-def admittances(corner, codes, ibias, name="network", pad=None):
-    """{code: (y11, y12, y21, y22)} at 10 MHz."""
+def admittances(corner, codes, ibias, name="network", pad=None, control=None):
+    """{code: (y11, y12, y21, y22)} at 10 MHz, with VCTL held at control where it is given."""
     # At -40 C with mismatch the operating point at a low IBIAS failed with KLU in one sample of
     # four. The sparse solver at a reltol of 1e-3 converged in every such deck and gives the same
     # figures at tt, but it is slower, so it runs only where KLU has failed.
     try:
-        text = spice.run(corner, name, deck(corner, codes, ibias, pad))
+        text = spice.run(corner, name, deck(corner, codes, ibias, pad, control=control))
     except RuntimeError:
-        text = spice.run(corner, f"{name}_sparse", deck(corner, codes, ibias, pad, solver=SOLVERS[1]))
+        text = spice.run(corner, f"{name}_sparse", deck(corner, codes, ibias, pad, solver=SOLVERS[1], control=control))
     found = spice.values(text)
     z1 = np.array(found["z_re1"]) + 1j * np.array(found["z_im1"])
     z2 = np.array(found["z_re2"]) + 1j * np.array(found["z_im2"])
@@ -54,13 +57,13 @@ def admittances(corner, codes, ibias, name="network", pad=None):
     return result
 
 
-def admittances_by_bits(corner, codes, ibias, name="network", pad=None):
+def admittances_by_bits(corner, codes, ibias, name="network", pad=None, control=None):
     """{code: (y11, y12, y21, y22)} at 10 MHz from code 0 and the five one-bit codes.
 
     The banks are shunt admittances at the pins, and each branch's switch and plate hold depend
     on its own bit alone, so a code's network is code 0's plus each set bit's change from it."""
     bits = [1 << bit for bit in range(5)]
-    measured = admittances(corner, [0, *bits], ibias, name=name, pad=pad)
+    measured = admittances(corner, [0, *bits], ibias, name=name, pad=pad, control=control)
     base = np.array(measured[0])
     result = {}
     for code in codes:

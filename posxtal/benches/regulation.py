@@ -2,8 +2,8 @@
 
 A forced-sine run at the centre code gives the regulated core's fundamental Gm against the gate
 amplitude, with VCTL held at each level on the regulator's static law and the buffer's supply off.
-Each code's two-port network at the regulated bias then gives the Gm that -Re(Zc) = Rs needs, and
-so the amplitude where they meet."""
+Each level's two-port networks, taken at that level's own core current, turn its Gm into every
+code's -Re(Zc) there, and each code regulates where its -Re(Zc) falls through Rs."""
 
 import sys
 
@@ -37,33 +37,41 @@ def effective_gm(y, zc):
     return float(np.exp(optimize.brentq(lambda g: neg_re(g) - target, grid[0], grid[peak])))
 
 
-def regulated_gm(networks, found):
-    """Amplitudes and effective Gm of the levels, from the lowest up to the last whose Gm is defined
-    and still falling. Further out -Re(Zc) lies near the network's own loss, where no Gm matches."""
-    pairs = []
-    for level in found:
-        gm = effective_gm(networks[common.CENTRE], level.zc)
-        if gm is None or (pairs and gm >= pairs[-1][1]):
+def regulated_levels(found, networks_at, rs=pierce.RS):
+    """The levels from the lowest up, each as (level, Gm, its networks), the Gm found through the
+    centre code's network at the level's own bias. networks_at(index, level) gives a level's
+    networks. The list ends at the first level whose Gm is undefined or no longer falling, since
+    further out -Re(Zc) lies near the network's own loss, or once every code's -Re(Zc) has fallen
+    below rs, since the levels beyond would be taken at ever lower currents for nothing."""
+    usable = []
+    for index, level in enumerate(found):
+        by_code = networks_at(index, level)
+        gm = effective_gm(by_code[common.CENTRE], level.zc)
+        if gm is None or (usable and gm >= usable[-1][1]):
             break
-        pairs.append((level.gate_volts, gm))
-    if len(pairs) < 2:
-        raise RuntimeError(f"fewer than two levels give a falling regulated Gm: {pairs}")
-    amplitudes, gm = (np.array(v) for v in zip(*pairs))
-    return amplitudes, gm
+        usable.append((level, gm, by_code))
+        if len(usable) > 1 and all(-pierce.zc_with_gm(*y, gm).real < rs for y in by_code.values()):
+            break
+    if len(usable) < 2:
+        raise RuntimeError(f"fewer than two levels give a falling regulated Gm: {[(u[0].gate_volts, u[1]) for u in usable]}")
+    return usable
 
 
-def gm_curve(amplitudes, gm):
-    """The regulated Gm as a function of amplitude, interpolated in its logarithm between the
-    levels and refused outside them, and the range to search it over."""
-    amplitudes, gm = np.asarray(amplitudes, dtype=float), np.asarray(gm, dtype=float)
-    if len(amplitudes) < 2:
-        raise ValueError("the regulated Gm needs two levels or more")
-    logs = np.log(gm)
+def code_crossing(code, usable, rs=pierce.RS):
+    """The gate amplitude at which a code's -Re(Zc) falls through rs, and the code's network there.
 
-    def gm_of_amplitude(volts):
-        return float(np.exp(measure.bounded_interp(volts, amplitudes, logs)))
-
-    return gm_of_amplitude, float(np.min(amplitudes)), float(np.max(amplitudes))
+    At each level the code's network at that level's bias takes the level's Gm. Between the two
+    levels that enclose the crossing, the amplitude and the network are interpolated linearly in
+    -Re(Zc). A code whose -Re(Zc) does not fall through rs within the levels raises."""
+    values = [-pierce.zc_with_gm(*by_code[code], gm).real for _, gm, by_code in usable]
+    for low, high, v_low, v_high in zip(usable, usable[1:], values, values[1:]):
+        if v_low >= rs > v_high:
+            weight = (v_low - rs) / (v_low - v_high)
+            volts = low[0].gate_volts + weight * (high[0].gate_volts - low[0].gate_volts)
+            y = (1 - weight) * np.array(low[2][code]) + weight * np.array(high[2][code])
+            return volts, tuple(complex(value) for value in y)
+    raise RuntimeError(f"code {code}: -Re(Zc) does not fall through {rs} ohm within the levels "
+                       f"({', '.join(f'{value:.1f}' for value in values)} ohm)")
 
 
 def thermal_voltage(temp_celsius):
@@ -80,20 +88,20 @@ def main():
     found = forced.levels(corner, corner.folder / "forced.txt", currents, ends)
     centre = forced.crossing(found)
 
-    scale = centre["core_amperes"] / network.startup_current(corner, pad)
-    networks = network.admittances_by_bits(corner, list(common.CODES), 1e-6 * scale, pad=pad)
+    # Each level's networks with VCTL held at the level's own value, so that the gain device and
+    # its load carry the level's current while every other block keeps its bias.
+    def networks_at(index, level):
+        return network.admittances_by_bits(corner, list(common.CODES), 1e-6, name=f"network_level{index}", pad=pad,
+                                           control=controls[index])
 
-    amplitudes, gm = regulated_gm(networks, found)
-
-    gm_of_amplitude, low, high = gm_curve(amplitudes, gm)
+    usable = regulated_levels(found, networks_at)
 
     level_amplitudes = [level.gate_volts for level in found]
     level_drains = [level.min_drain_volts for level in found]
     ut = thermal_voltage(corner.temp)
     for code in common.CODES:
-        y = networks[code]
+        volts, y = code_crossing(code, usable)
         needed = describing.needed_gm(y)
-        volts = describing.crossing(gm_of_amplitude, needed, low, high)
         y11, y12, _, y22 = y
         z = np.linalg.inv(np.array([[y11, y12], [y12 + needed, y22]]))
         motional = volts / abs(z[0, 0] - z[0, 1])

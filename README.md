@@ -189,7 +189,9 @@ at tt, 149 at ss_cold, 74 at ss_hot and 25 at ff_hot (runs before the bias resis
 which does not touch the regulator). The centre and regulation benches hold VCTL at each forced
 level on that static law, and the held source's current at the crossing is below 5 nA. Only
 centre's nominal runs power the buffer, since its clock edges make a forced-sine run four times
-slower.
+slower. The regulation bench takes code 0's and the one-bit codes' two-port networks
+with VCTL held at each level's own value, so that each code's crossing between two levels uses
+networks at the current where it regulates.
 
 ## Frequency error budget
 
