@@ -170,7 +170,7 @@ the row says so and signoff/pending holds it.
      - medium
      - regulation takes each level's networks with VCTL held at the level's own value and
        IBIAS at 1 uA, and places each code's crossing between the two levels that enclose it.
-       The codes' amplitudes moved by 0.3 mV at most. loop still takes its three codes at the
+       The range of the codes' amplitudes moved by 0.3 mV at most. loop takes its three codes at the
        set point's VCTL.
      - ``regulation.amplitude_mv`` per code, ``tests/test_regulation.py``, and signoff/pending,
        row ``network_bias``, for loop.
