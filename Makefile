@@ -7,7 +7,7 @@ PYTHON ?= python3
 BENCHES := regulator zc regulation centre osc powerup rbias_swing loop supply_pull startup model_match
 
 .PHONY: all netlist model test rules typical crossings budget plots plots-startup records startup-record \
-	trim-record supply-record temperature-record clean
+	trim-record supply-record temperature-record closed-loop-record clean
 
 all: typical
 
@@ -58,7 +58,7 @@ crossings: netlist layout extract
 RECORD_BUILD := netlist layout extract model
 
 records: $(RECORD_BUILD)
-	$(PYTHON) -m posxtal.records startup trim supply temperature
+	$(PYTHON) -m posxtal.records startup trim supply temperature closed_loop
 
 startup-record: $(RECORD_BUILD)
 	$(PYTHON) -m posxtal.records startup
@@ -71,6 +71,9 @@ supply-record: $(RECORD_BUILD)
 
 temperature-record: $(RECORD_BUILD)
 	$(PYTHON) -m posxtal.records temperature
+
+closed-loop-record: $(RECORD_BUILD)
+	$(PYTHON) -m posxtal.records closed_loop
 
 # the frequency error budget from the last whole sign-off run of signoff/posxtal.toml
 BUDGET_RUN ?= the last sign-off run of signoff/posxtal.toml (signoff run signoff/posxtal.toml)

@@ -203,3 +203,20 @@ def test_temperature_table_names_each_step(tmp_path):
     assert ["tt", "27 to m40", "0.2", "-1", "2", "7", "170"] in rows
     assert ["ss_cold", "85 to m40", "-0.2", "-3", "4", "8", "180"] in rows
     assert ["ff_hot", "85 to m40", "0.2", "-1", "2", "7", "170"] in rows
+
+
+def test_closed_loop_table_has_each_corner_and_code(tmp_path):
+    logs = {}
+    for index, corner in enumerate(records.CORNERS):
+        lines = [f"predicted_gate_mv = {180 + index:g}", f"held_vctl_mv = {190 + index:g}"]
+        for code in (0, 31):
+            lines += [f"code{code}_{name} = {index + code / 100 + position:g}"
+                      for position, name in enumerate(records.CLOSED_LOOP_FIGURES)]
+        logs[corner] = "\n".join(lines) + "\n"
+    write_record(tmp_path, "closed_loop", logs)
+    path = tmp_path / "records.rst"
+    records.write({"closed_loop": records.read(tmp_path, "closed_loop")}, path)
+    rows = rows_of(path.read_text())
+    assert ["ss_hot", "182", "192"] in rows
+    assert ["ff_hot", "31", "3.31", "4.31", "5.31", "6.31", "7.31", "8.31", "9.31", "10.31"] in rows
+    assert ["tt", "0", "0", "1", "2", "3", "4", "5", "6", "7"] in rows

@@ -118,14 +118,15 @@ within 5 to 25 us after a pull, with XO moving too. The model keeps the slow con
 it is the one that lies near the envelope's own. With a regulator pole of 3 ms against XI's 1 ms the model does squeg, which a
 test in tests/test_model.py keeps.
 
-Runs too long for CI are recorded on the same model in doc/records.rst, written by
-posxtal/records.py from `signoff sim` runs of benches that no row uses. `make startup-record`
-starts codes 0, 16 and 31 at every corner. `make trim-record` switches the network of a settled
-oscillator from code 16 to 31, to 0 and back, `make supply-record` steps the supply to the
-other end of its range and back, and `make temperature-record` does the same with the
-temperature, each as segments of the model deck with their own parameters. At a switch the
-crystal's motional current is kept, so the gate amplitude steps with the network's transfer.
-`make records` runs all four.
+Runs too long for CI are recorded in doc/records.rst, written by posxtal/records.py from
+`signoff sim` runs of benches that no row uses. On the model, `make startup-record` starts codes
+0, 16 and 31 at every corner. `make trim-record` switches the network of a settled oscillator
+from code 16 to 31, to 0 and back, `make supply-record` steps the supply to the other end of its
+range and back, and `make temperature-record` does the same with the temperature, each as
+segments of the model deck with their own parameters. At a switch the crystal's motional current
+is kept, so the gate amplitude steps with the network's transfer. On transistors,
+`make closed-loop-record` releases VCTL after the kick at codes 0 and 31 and runs the whole
+circuit free for 150 us. `make records` runs all five.
 
 ## Results
 
@@ -236,7 +237,7 @@ make model      # the start-up model, build/model/posxtal.osdi
 make test       # pytest and the rule script, signoff run on both configurations, signoff/pending
 make crossings  # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 make budget     # the frequency error budget from the last sign-off run, into doc/budget.rst
-make records    # start-up at codes 0, 16 and 31, trim, supply and temperature steps, into doc/records.rst
+make records    # start-up, trim, supply and temperature steps, closed loop at codes 0 and 31, into doc/records.rst
 make plots      # the datasheet's plots from the last signoff run, and the layout plot
 ```
 
