@@ -303,10 +303,10 @@ its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it is clos
      - met
    * - Regulated gate amplitude over codes (150 to 350 mV)
      - extracted core
-     - 182.0 to 184.6
-     - 171.6 to 173.6
-     - 200.8 to 205.2
-     - 192.6 to 201.4
+     - 182.1 to 184.8
+     - 171.8 to 173.9
+     - 200.9 to 205.4
+     - 192.7 to 201.4
      - met
    * - Centre amplitude with mismatch at tt, 12 samples, 3 sigma (150 to 350 mV)
      - extracted core
@@ -317,17 +317,17 @@ its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it is clos
      - met
    * - Loop phase margin at codes 0, 16 and 31 (at least 45 deg)
      - extracted core
-     - 73.2 to 76.0
-     - 64.6 to 69.2
+     - 73.5 to 76.0
+     - 65.1 to 69.2
      - 85.3 to 85.4
      - error
      - open, missed at ff_hot
    * - Crystal drive, worst code (at most 8 uW)
      - extracted core
-     - 1.89
-     - 1.96
-     - 2.69
-     - 1.79
+     - 1.90
+     - 1.97
+     - 2.70
+     - 1.80
      - met
    * - Supply current at 1.2 V, 27 C, centre code (at most 40 uA)
      - extracted core
@@ -419,10 +419,10 @@ the bias resistor.
      - Status
    * - M1's least VDS over codes (at least 4 UT)
      - extracted core
-     - 13.9
-     - 29.3
-     - 11.7
-     - 1.48
+     - 13.5
+     - 28.2
+     - 11.4
+     - 1.47
      - open, missed at ff_hot
    * - Code 31 amplitude at -40 C, ff with res and cap bcs, 1.32 V, 5 samples, 3 sigma (150 to 350 mV)
      - extracted core
@@ -460,7 +460,7 @@ the bias resistor.
      - 24.3 to 44.1
      - met
 
-At ff_hot 13 of the 32 codes leave M1's drain trough under 4 UT (46 mV at the worst code). There
+At ff_hot 13 of the 32 codes leave M1's drain trough under 4 UT (45 mV at the worst code). There
 M1 needs its gate's DC level within 30 to 60 mV of ground at the regulated current, and the bias
 network cannot follow so low against the pad cell's leakage into XI. After a disturbance no
 latched state is left, but 20 us later XO is still far from the undisturbed run, because the

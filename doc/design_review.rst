@@ -268,7 +268,7 @@ the row says so and signoff/pending holds it.
      - high
      - ROFF, 2.8 Mohm of rppd at 50 nA, adds about 140 mV ahead of the follower. The forced
        benches inject the pad cell's DC leakage at each pin's own voltage. The worst codes at
-       ff_hot still miss, at 1.48 UT. A fixed rppd drop without the follower and a bias
+       ff_hot still miss, at 1.47 UT. A fixed rppd drop without the follower and a bias
        resistor of half the resistance did no better, because the bias network cannot follow a
        gate level near 30 to 60 mV (design notes). A gain device coupled to XI through a
        capacitor and biased from its own node is the open fix.

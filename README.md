@@ -146,15 +146,15 @@ there.
 | Largest trim step (at most 8 ppm) | 5.22 | 5.10 | 5.10 | 5.33 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
 | Bias ready after power-up (at most 100 us) | 14.5 | 30.1 | 20.7 | 42.5 |
-| Regulated gate amplitude over codes (150 to 350 mV) | 182.0 to 184.6 | 171.6 to 173.6 | 200.8 to 205.2 | 192.6 to 201.4 |
-| M1's least VDS over codes (at least 4 UT) | 13.9 UT | 29.3 UT | 11.7 UT | 1.48 UT, missed |
-| Crystal drive, worst code (at most 8 uW) | 1.89 | 1.96 | 2.69 | 1.79 |
+| Regulated gate amplitude over codes (150 to 350 mV) | 182.1 to 184.8 | 171.8 to 173.9 | 200.9 to 205.4 | 192.7 to 201.4 |
+| M1's least VDS over codes (at least 4 UT) | 13.5 UT | 28.2 UT | 11.4 UT | 1.47 UT, missed |
+| Crystal drive, worst code (at most 8 uW) | 1.90 | 1.97 | 2.70 | 1.80 |
 | Centre-code amplitude at 1.2 V, 27 C (mV) | 183.4 | 191.0 | 191.0 | 176.1 |
 | Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 174.1 to 191.7 | | | |
 | Code 31 amplitude at -40 C, ff with res and cap bcs, 1.32 V, 5 samples, 3 sigma (150 to 350 mV) | | | | 157.8 to 167.5 |
 | Core current at 1.2 V, 27 C (at most 10 uA) | 8.89 | 10.0 | 10.0 | 8.04 |
 | Supply current at 1.2 V, 27 C (at most 40 uA) | 18.0 | 17.8 | 17.8 | 18.4 |
-| Loop phase margin, codes 0, 16 and 31 (at least 45 deg) | 73.2 to 76.0 | 64.6 to 69.2 | 85.3 to 85.4 | error, missed |
+| Loop phase margin, codes 0, 16 and 31 (at least 45 deg) | 73.5 to 76.0 | 65.1 to 69.2 | 85.3 to 85.4 | error, missed |
 | Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
 | Duty cycle, nominal (%) | 50.60 | 52.19 | 51.61 | 51.15 |
 | Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 47.3 to 55.2, missed | 48.6 to 56.7, missed | 48.9 to 55.5, missed | 47.3 to 55.8, missed |
