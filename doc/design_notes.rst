@@ -543,6 +543,33 @@ failing deck we tried, and at tt it gives the same zc figures to four digits. Us
 network deck it cost CI about four minutes, so a network deck now runs with KLU first and again
 with the sparse solver only where its operating point fails.
 
+Networks at each level's own bias
+---------------------------------
+
+regulation took every code's two-port at one bias, IBIAS scaled until the core drew the centre
+crossing's current. Taking each level's networks the same way failed at ss_cold, where G near
+150 puts the level 1% above the set point at about 2 uA of core current: IBIAS scaled to 42 nA
+starves every other block too, and the operating point failed with both solvers, with the
+trouble at the gain stage's cascode node. The networks now keep IBIAS at 1 uA and hold VCTL at
+the level's own value, which gives the gain device and its load the level's current and leaves
+every other bias where it is. The codes' regulated amplitudes moved by 0.3 mV at most at each
+corner's ends of the range.
+
+A dip in the model's settled envelope
+-------------------------------------
+
+The trim record at tt and the supply record at ss_cold failed their 2% settling band. About
+45 ms into a settled segment the model's envelope dipped by 2.9% for about 0.7 ms, while its
+control state jumped to the start-up current and back. The dip comes and goes with changes of
+2e-5 in the parameters. It appeared in 1 of 12 perturbed runs of the ss_cold set at the usual
+10 us step and in 7 of 80 at 5 us, in 11 of 80 of the tt set at 10 us, and with trap and gear
+alike, so the step is not its cause. The gain
+device's current has a kink where XI's level meets its target, and that is where the settled
+state sits. Smoothing the kink over 2 mV removed the dip at ss_cold, but it left the tt set in a
+cycle about 2% below its steady amplitude, because the gate then feeds back into the current.
+We left the model as it is. The dip stays inside the 5% band by which squegging is judged, and
+it is listed in signoff/pending.
+
 Open after the bias resistor's redesign
 ---------------------------------------
 
@@ -553,8 +580,11 @@ These failures are known and listed in signoff/pending, with their best figures 
   -Re(Zc) rising with amplitude at a fixed VCTL, so its phase margin is not measured (M1's
   headroom at ff_hot, above).
 * After a disturbance of XI the free regulator moves the core current by a factor of two or
-  more, and XO is still far from the undisturbed run 30 us later (bias_recovery).
+  more, and XO is still far from the undisturbed run 20 us later (bias_recovery).
 * The mismatch duty cycle misses its 3 sigma bounds at every corner by up to 1.7%.
+* Released after the kick at ss_cold and code 0, the whole circuit ends 150 us later with XO
+  under XI and the core absorbing energy (the closed-loop record).
+* The model's settled envelope can dip by 2.9% (A dip in the model's settled envelope, above).
 * The forced-sine preset still carries 6 to 14 nA into XI at the centre crossing.
 * The new cell's loss at 10 MHz (B3) left the worst start-up -Re(Zc) at 207.9 ohm, and the
   core current at the ss process at the 10 uA limit.

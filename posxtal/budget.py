@@ -15,6 +15,8 @@ import sys
 import textwrap
 from pathlib import Path
 
+from . import rst
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 REFERENCE = "tt"
@@ -260,14 +262,6 @@ def text_table(rows):
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in [header, *body])
 
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}".rstrip())
-        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines + [""]
-
-
 def paragraph(text):
     return textwrap.wrap(text, 95, break_on_hyphens=False) + [""]
 
@@ -315,7 +309,7 @@ def document(figures, rows, run, folders, models, schematic):
         "has been trimmed at one temperature and supply, where the process spread and the capacitor mismatch "
         "are trimmed out and the trim's own resolution comes in.")
     lines += heading("Contributions")
-    lines += list_table(["Contribution", "Bench and corner", "Untrimmed (ppm)", "After trim (ppm)", "Figure"], budget)
+    lines += rst.list_table(["Contribution", "Bench and corner", "Untrimmed (ppm)", "After trim (ppm)", "Figure"], budget)
     lines += paragraph(
         "The worst-case sum assumes every contribution at its bound with the same sign. The root-sum-square "
         "treats them as independent, which is fair for mismatch, supply and temperature but not for the "
@@ -337,7 +331,7 @@ def document(figures, rows, run, folders, models, schematic):
         f"From the centre code, the trim reaches {up:.3g} ppm up and {down:.3g} ppm down at every corner, "
         f"against an untrimmed worst-case sum of {untrimmed[0]:.3g} ppm.")
     lines += heading("Figures by corner")
-    lines += list_table(["Corner", "Centre pulling (ppm)", "Start-up shift (ppm)", "Largest step (ppm)",
+    lines += rst.list_table(["Corner", "Centre pulling (ppm)", "Start-up shift (ppm)", "Largest step (ppm)",
                          "Supply pulling (ppm)"], corners)
     lines += heading("Capacitor mismatch")
     lines += paragraph(

@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import spice
+from . import rst, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings.toml"
@@ -58,14 +58,6 @@ def figures(folder, corner, bench):
     return shown
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def write(folder, results, path):
     names = list(results)
     lines = [
@@ -89,7 +81,7 @@ def write(folder, results, path):
             rows.append([corner, "none", f"signoff sim exited with {status} and printed no row"])
         for row, verdict, detail in verdicts:
             rows.append([corner, row, f"{verdict}: {detail}"])
-    lines += table(["Crossing", "Row", "Result"], rows)
+    lines += rst.list_table(["Crossing", "Row", "Result"], rows)
     lines += ["Figures", "-------", ""]
     header = ["Figure", *names]
     figure_rows = []
@@ -97,7 +89,7 @@ def write(folder, results, path):
         shown = {corner: figures(folder, corner, bench) for corner in names}
         for name in FIGURES[bench]:
             figure_rows.append([f"{bench}.{name}", *[shown[corner][name] for corner in names]])
-    lines += table(header, figure_rows)
+    lines += rst.list_table(header, figure_rows)
     failed = [corner for corner in names if results[corner][1] != 0]
     lines += ["Failures", "--------", ""]
     if failed:

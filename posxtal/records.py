@@ -13,7 +13,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import model
+from . import model, rst
 from .benches import closed_loop, common, startup, supply_step, temperature_step, trim_step
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,14 +146,6 @@ def read(folder, name):
 
 # writing
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def shown(run, name, digits=4):
     """A figure as printed, or why it is not there."""
     if name in run.figures:
@@ -215,11 +207,11 @@ def startup_section(record):
             prefix = f"code{code}_"
             rows.append([corner, code, *[shown(run, prefix + name) for name in
                                          ("t90_ms", "squegging", "steady_amplitude_mv", "peak_amplitude_mv")]])
-    lines += table(["Corner", "Code", "t90 (ms)", "Squegging", "Steady amplitude (mV)", "Peak amplitude (mV)"], rows)
+    lines += rst.list_table(["Corner", "Code", "t90 (ms)", "Squegging", "Steady amplitude (mV)", "Peak amplitude (mV)"], rows)
     lines += ["The parameters that the runs fitted and used are below, in the units of their names.", ""]
     names = parameter_names() + [f"code{code}_{startup.PRINTED[field][0]}"
                                  for code in startup.RECORD_CODES for field in startup.NETWORK]
-    lines += table(["Parameter", *record.runs], [[name, *[shown(run, name, 5) for run in record.runs.values()]]
+    lines += rst.list_table(["Parameter", *record.runs], [[name, *[shown(run, name, 5) for run in record.runs.values()]]
                                                  for name in names])
     return lines + failure_lines(record)
 
@@ -244,18 +236,24 @@ def trim_section(record):
         "",
     ]
     rows = switch_rows(record, "trim", {corner: sequence for corner in record.runs})
-    lines += table(["Corner", "Codes", "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
+    lines += rst.list_table(["Corner", "Codes", "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
                     "Steady amplitude after (mV)"], rows)
     return lines + failure_lines(record)
 
 
-def supply_section(record):
-    supplies = corner_values("vdd")
+def step_rows(record, prefix, key, label, other, heading):
+    """The switch table of a step out to the far end of a range and back, each corner's own value
+    read from the limits under key, named by label and its far end found by other."""
+    values = corner_values(key)
     sequences = {}
     for corner in record.runs:
-        own = round(supplies[corner] * 1000)
-        other = round(supply_step.other_supply(supplies[corner]) * 1000)
-        sequences[corner] = [str(own), str(other), str(own)]
+        own, far = label(values[corner]), label(other(values[corner]))
+        sequences[corner] = [own, far, own]
+    return rst.list_table(["Corner", heading, "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
+                  "Steady amplitude after (mV)"], switch_rows(record, prefix, sequences))
+
+
+def supply_section(record):
     lines = [
         "Supply step while running",
         "-------------------------",
@@ -268,19 +266,12 @@ def supply_section(record):
         "the supplies are given in millivolts.",
         "",
     ]
-    rows = switch_rows(record, "supply", sequences)
-    lines += table(["Corner", "Supply (mV)", "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
-                    "Steady amplitude after (mV)"], rows)
+    lines += step_rows(record, "supply", "vdd", lambda volts: str(round(volts * 1000)), supply_step.other_supply,
+                       "Supply (mV)")
     return lines + failure_lines(record)
 
 
 def temperature_section(record):
-    temperatures = corner_values("temp")
-    sequences = {}
-    for corner in record.runs:
-        own = temperature_step.label(temperatures[corner])
-        other = temperature_step.label(temperature_step.other_temperature(temperatures[corner]))
-        sequences[corner] = [own, other, own]
     lines = [
         "Temperature step while running",
         "------------------------------",
@@ -294,9 +285,8 @@ def temperature_section(record):
         "temperatures are given in degrees C, m40 for -40 C.",
         "",
     ]
-    rows = switch_rows(record, "temperature", sequences)
-    lines += table(["Corner", "Temperature (C)", "Step (%)", "Least (%)", "Greatest (%)", "Settling (ms)",
-                    "Steady amplitude after (mV)"], rows)
+    lines += step_rows(record, "temperature", "temp", temperature_step.label, temperature_step.other_temperature,
+                       "Temperature (C)")
     return lines + failure_lines(record)
 
 
@@ -318,10 +308,10 @@ def closed_loop_section(record):
         "",
     ]
     held = [[corner, shown(run, "predicted_gate_mv"), shown(run, "held_vctl_mv")] for corner, run in record.runs.items()]
-    lines += table(["Corner", "Set point (mV)", "Held VCTL (mV)"], held)
+    lines += rst.list_table(["Corner", "Set point (mV)", "Held VCTL (mV)"], held)
     rows = [[corner, code, *[shown(run, f"code{code}_{name}") for name in CLOSED_LOOP_FIGURES]]
             for corner, run in record.runs.items() for code in closed_loop.CODES]
-    lines += table(["Corner", "Code", "Gate amplitude (mV)", "VCTL (mV)", "Core current (uA)", "XI (mV)", "XO (mV)",
+    lines += rst.list_table(["Corner", "Code", "Gate amplitude (mV)", "VCTL (mV)", "Core current (uA)", "XI (mV)", "XO (mV)",
                     "M1's least VDS (UT)", "-Re(Zc) (ohm)", "Envelope rate (%/ms)"], rows)
     return lines + failure_lines(record)
 
@@ -339,7 +329,7 @@ def runs_table(records):
         commit = record.commit + (" with uncommitted changes" if record.changed else "")
         rows.append([name, f"``{record.command}``", commit, record.status,
                      f"{record.cpu_seconds / 60:.1f}", f"{record.wall_seconds / 60:.1f}"])
-    return table(["Record", "Command", "Commit", "Exit status", "CPU time (min)", "Wall time (min)"], rows)
+    return rst.list_table(["Record", "Command", "Commit", "Exit status", "CPU time (min)", "Wall time (min)"], rows)
 
 
 def write(records, path):

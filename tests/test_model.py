@@ -172,13 +172,19 @@ def test_steady_amplitude_is_the_describing_function_crossing():
     assert model.steady_amplitude(p) == pytest.approx(crossing_of(p), rel=1e-5)
 
 
-def test_the_compiled_model_settles_at_the_crossing(tmp_path):
+def compiled(folder):
+    """The model compiled by OpenVAF into folder; a missing tool fails the test."""
     for tool in ("openvaf", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    osdi = tmp_path / "posxtal.osdi"
+    osdi = folder / "posxtal.osdi"
     done = subprocess.run(["openvaf", str(ROOT / "model" / "posxtal.va"), "-o", str(osdi)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    return osdi
+
+
+def test_the_compiled_model_settles_at_the_crossing(tmp_path):
+    osdi = compiled(tmp_path)
     p = parameters()
     time, amplitude, control, gate = model.run_model(p, tmp_path, osdi=osdi, run=30e-3)
     assert amplitude[-1] == pytest.approx(crossing_of(p), rel=1e-3)
@@ -245,12 +251,7 @@ def test_settling_time_of_an_exponential_return():
 
 
 def test_segments_of_the_compiled_model_continue_one_run(tmp_path):
-    for tool in ("openvaf", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-    osdi = tmp_path / "posxtal.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "posxtal.va"), "-o", str(osdi)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    osdi = compiled(tmp_path)
     p = parameters()
     # split while the envelope still grows
     time, amplitude, _, _ = model.run_model(p, tmp_path, osdi=osdi, run=12e-3)

@@ -54,10 +54,10 @@ def rows_of(text):
     """The list-table rows of an RST text, each as its cells."""
     rows, row = [], None
     for line in text.splitlines():
-        if line.startswith("   * - "):
+        if line.startswith("   * -"):
             row = [line[7:]]
             rows.append(row)
-        elif line.startswith("     - ") and row is not None:
+        elif line.startswith("     -") and row is not None:
             row.append(line[7:])
     return rows
 

@@ -1,6 +1,8 @@
 """The bench's circuit around posxtal: supplies, pins, bias source, trim drivers and load."""
 
+import copy
 import dataclasses
+import re
 
 import numpy as np
 
@@ -139,3 +141,19 @@ def crystal(kick_amperes, start="xi", end="xo"):
         f"vmotional nxd {end} 0",
         f"ccp {start} {end} {pierce.CP:g}",
     ])
+
+
+def corner_with(corner, folder, pattern, line, what, **changes):
+    """The corner with the one line of signoff's header that pattern matches replaced by line, in
+    a folder of its own under the corner's, and with its attributes changed to match."""
+    other = copy.copy(corner)
+    other.folder = corner.folder / folder
+    other.folder.mkdir(exist_ok=True)
+    text, count = re.subn(pattern, line, corner.header.read_text(), flags=re.M)
+    if count != 1:
+        raise RuntimeError(f"{corner.header} sets the {what} {count} times, not once")
+    other.header = other.folder / "header.spice"
+    other.header.write_text(text)
+    for name, value in changes.items():
+        setattr(other, name, value)
+    return other

@@ -6,8 +6,6 @@ supply, steps to the other end, and steps back. Across each step the crystal's m
 current, the source current and XI's absolute DC level are kept, and the bench prints the
 envelope's step, its least and greatest value and its settling time to within 2%."""
 
-import copy
-import re
 import sys
 
 from .. import model, spice
@@ -24,16 +22,8 @@ def other_supply(volts):
 
 def at_supply(corner, volts):
     """The corner at another supply, in a folder of its own under a copy of signoff's header."""
-    other = copy.copy(corner)
-    other.folder = corner.folder / f"supply_{round(volts * 1000)}"
-    other.folder.mkdir(exist_ok=True)
-    text, count = re.subn(r"^\.param vdd=.*$", f".param vdd={volts:.4g}", corner.header.read_text(), flags=re.M)
-    if count != 1:
-        raise RuntimeError(f"{corner.header} sets the supply {count} times, not once")
-    other.header = other.folder / "header.spice"
-    other.header.write_text(text)
-    other.vdd = volts
-    return other
+    return common.corner_with(corner, f"supply_{round(volts * 1000)}", r"^\.param vdd=.*$", f".param vdd={volts:.4g}",
+                              "supply", vdd=volts)
 
 
 def fitted(corner, prefix):

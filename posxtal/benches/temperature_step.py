@@ -6,12 +6,10 @@ and steps back. A die changes its temperature over milliseconds at the fastest, 
 worst case. Across each step the crystal's motional current, the source current and XI's
 absolute DC level are kept, and the bench prints the figures of supply_step."""
 
-import copy
-import re
 import sys
 
 from .. import model, spice
-from . import supply_step, trim_step
+from . import common, supply_step, trim_step
 
 TEMPERATURES = (-40.0, 85.0)
 SEGMENT = 50e-3
@@ -30,16 +28,8 @@ def label(celsius):
 
 def at_temperature(corner, celsius):
     """The corner at another temperature, in a folder of its own under a copy of signoff's header."""
-    other = copy.copy(corner)
-    other.folder = corner.folder / f"temperature_{label(celsius)}"
-    other.folder.mkdir(exist_ok=True)
-    text, count = re.subn(r"^\.temp .*$", f".temp {celsius:g}", corner.header.read_text(), flags=re.M)
-    if count != 1:
-        raise RuntimeError(f"{corner.header} sets the temperature {count} times, not once")
-    other.header = other.folder / "header.spice"
-    other.header.write_text(text)
-    other.temp = celsius
-    return other
+    return common.corner_with(corner, f"temperature_{label(celsius)}", r"^\.temp .*$", f".temp {celsius:g}",
+                              "temperature", temp=celsius)
 
 
 def main():
