@@ -502,6 +502,13 @@ resistor, into the capacitance at XI. That time constant is 0.4 to 1.7 ms over t
 against an envelope near 5 ms, and a model test shows that a regulator pole of 3 ms, slower
 than XI, does make the model squeg.
 
+Runs too long for the sign-off are kept in the records of long runs (records.rst, written by
+``make records``). On the model they start codes 0, 16 and 31 at every corner and step the trim
+code, the supply and the temperature of a running oscillator. On transistors they release VCTL
+after the kick at codes 0 and 31 and run the whole circuit for 150 us. Two of the model's steps
+miss their 2% settling band through a short dip of the settled envelope, and at ss_cold and
+code 0 the transistor run ends with the core absorbing energy. Both are open.
+
 Layout
 ------
 
