@@ -570,6 +570,18 @@ cycle about 2% below its steady amplitude, because the gate then feeds back into
 We left the model as it is. The dip stays inside the 5% band by which squegging is judged, and
 it is listed in signoff/pending.
 
+The power-up switch closed in the operating point at ss_cold
+------------------------------------------------------------
+
+The closed-loop record at ss_cold and code 0 began with XI at 365 mV over XO at 200 mV. Its
+operating point, like the one osc starts from at ss_cold, leaves the one-shot's timing node OS
+at 0.13 V, so SW sits at VDD and the power-up switch ties XI to XF. In DC nothing but MPOS's
+1.1 nA reaches OS, so OS belongs at VDD, and the other three corners put it there. ngspice gets
+there only by gmin stepping at -40 C, and neither a nodeset nor an .ic on OS changed the result.
+In the transient OS charges at about 18 mV/us and the switch opens about 25 us in, so the
+benches at ss_cold see the switch closed through their first levels and osc through most of its
+count. It is not mended, and it is listed in signoff/pending.
+
 Open after the bias resistor's redesign
 ---------------------------------------
 
@@ -583,7 +595,8 @@ These failures are known and listed in signoff/pending, with their best figures 
   more, and XO is still far from the undisturbed run 20 us later (bias_recovery).
 * The mismatch duty cycle misses its 3 sigma bounds at every corner by up to 1.7%.
 * Released after the kick at ss_cold and code 0, the whole circuit ends 150 us later with XO
-  under XI and the core absorbing energy (the closed-loop record).
+  under XI and the core absorbing energy (the closed-loop record), from an operating point with
+  the power-up switch still closed.
 * The model's settled envelope can dip by 2.9% (A dip in the model's settled envelope, above).
 * The forced-sine preset still carries 6 to 14 nA into XI at the centre crossing.
 * The new cell's loss at 10 MHz (B3) left the worst start-up -Re(Zc) at 207.9 ohm, and the
