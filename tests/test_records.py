@@ -33,6 +33,19 @@ def trim_log():
     return "\n".join(lines) + "\n"
 
 
+def there_and_back_log(prefix, own, other, step, settling):
+    """A step record's log, out to the other end and back, whose figures tell the two switches
+    apart: the step and its sign, the least and greatest values, the settling times given, and the
+    steady amplitude after each."""
+    lines = []
+    for (before, after), sign, low, high, settles, steady in (((own, other), 1, -1, 2, settling[0], 170),
+                                                              ((other, own), -1, -3, 4, settling[1], 180)):
+        name = f"{prefix}_{before}_to_{after}"
+        lines += [f"{name}_step_pct = {sign * step:g}", f"{name}_low_pct = {low}", f"{name}_high_pct = {high}",
+                  f"{name}_settling_ms = {settles:g}", f"{name}_steady_mv = {steady}"]
+    return "\n".join(lines) + "\n"
+
+
 def write_record(folder, name, logs, faults=None, status=0):
     """A record's folder as records.run leaves it, with a command.log for each corner in logs."""
     bench = records.BENCHES[name]
@@ -109,13 +122,7 @@ def test_switch_tables_keep_each_switch_apart(tmp_path):
     supply = {}
     for corner, own, other in (("tt", 1200, 1080), ("ss_cold", 1080, 1320), ("ss_hot", 1080, 1320),
                                ("ff_hot", 1320, 1080)):
-        supply[corner] = "\n".join([
-            f"supply_{own}_to_{other}_step_pct = 0.1", f"supply_{own}_to_{other}_low_pct = -1",
-            f"supply_{own}_to_{other}_high_pct = 2", f"supply_{own}_to_{other}_settling_ms = {own / 1000:g}",
-            f"supply_{own}_to_{other}_steady_mv = 170",
-            f"supply_{other}_to_{own}_step_pct = -0.1", f"supply_{other}_to_{own}_low_pct = -3",
-            f"supply_{other}_to_{own}_high_pct = 4", f"supply_{other}_to_{own}_settling_ms = {other / 1000:g}",
-            f"supply_{other}_to_{own}_steady_mv = 180"]) + "\n"
+        supply[corner] = there_and_back_log("supply", own, other, 0.1, (own / 1000, other / 1000))
     write_record(tmp_path, "supply", supply)
     path = tmp_path / "records.rst"
     records.write({name: records.read(tmp_path, name) for name in records.BENCHES}, path)
@@ -189,13 +196,7 @@ def test_temperature_table_names_each_step(tmp_path):
     logs = {}
     for corner, own, other in (("tt", "27", "m40"), ("ss_cold", "m40", "85"), ("ss_hot", "85", "m40"),
                                ("ff_hot", "85", "m40")):
-        logs[corner] = "\n".join([
-            f"temperature_{own}_to_{other}_step_pct = 0.2", f"temperature_{own}_to_{other}_low_pct = -1",
-            f"temperature_{own}_to_{other}_high_pct = 2", f"temperature_{own}_to_{other}_settling_ms = 7",
-            f"temperature_{own}_to_{other}_steady_mv = 170",
-            f"temperature_{other}_to_{own}_step_pct = -0.2", f"temperature_{other}_to_{own}_low_pct = -3",
-            f"temperature_{other}_to_{own}_high_pct = 4", f"temperature_{other}_to_{own}_settling_ms = 8",
-            f"temperature_{other}_to_{own}_steady_mv = 180"]) + "\n"
+        logs[corner] = there_and_back_log("temperature", own, other, 0.2, (7, 8))
     write_record(tmp_path, "temperature", logs)
     path = tmp_path / "records.rst"
     records.write({"temperature": records.read(tmp_path, "temperature")}, path)

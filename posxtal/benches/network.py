@@ -72,13 +72,6 @@ def admittances_by_bits(corner, codes, ibias, name="network", pad=None, control=
     return result
 
 
-def startup_current(corner, pad):
-    """Core supply current at 1 uA of IBIAS with no swing."""
-    body = "\n".join([common.fixture(corner, pad=pad), ".control", "set num_threads=1", "op",
-                      "let idd = -i(vdd)", 'echo "startup_idd = $&idd"', ".endc"])
-    return spice.one(spice.values(spice.run(corner, "startup_op", body)), "startup_idd")
-
-
 def motional_for_gate(corner, pad, gate_volts, code=common.CENTRE, name="motional_network"):
     """Motional current amplitudes that give these gate amplitudes at a code, from the network at
     about the regulated bias with the gain device's Gm at the crossing."""
