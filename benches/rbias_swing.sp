@@ -5,6 +5,11 @@ vsubstrate sub! 0 0
 xdut vdd 0 nb xi xo posxtal_rbias
 vdd vdd 0 {vdd}
 
+* the power-up circuit held where it rests once the supply is up, as in the command benches
+vsettledos xdut.os vdd 0
+vsettledrd xdut.rd vdd 0
+vsettledrh xdut.rh 0 0
+
 * NB from IBIAS into the gain stage's ten-unit diode
 ib vdd nb 1u
 rib vdd nb 100meg

@@ -582,6 +582,63 @@ In the transient OS charges at about 18 mV/us and the switch opens about 25 us i
 benches at ss_cold see the switch closed through their first levels and osc through most of its
 count. It is not mended, and it is listed in signoff/pending.
 
+Power-up with a slow supply ramp
+--------------------------------
+
+The one-shot that ties XI to XF is timed from IBIAS and ended about 30 us after the bias
+appeared. With the supplies and IBIAS ramping in 100 us or more it ended while XF was still
+rising, and XI stayed where the ramp had left it. The bias resistor could not carry XI after XF,
+because its gates were still far below their rest levels: their replicas charge them at 62 pA,
+which takes about 3 ms at ss_cold, where the rest level lies 0.25 V above XF. At ss_cold the
+core drew 3.4 to 16 uA at codes 16 and 31 for milliseconds after ramps of 100 us and 1 ms, and at
+code 0 the bank's open plates drifted XI until the core drew 17% above its start-up current, even
+after the 10 us ramp (the new power-up bench on the old cell, extracted core). The old power-up deck ramped in 10 us only, inside the one-shot, so it never
+showed the case.
+
+The one-shot now waits for the ramp's end. CR's current at the supply's slew flows through the
+diode MRD, MRM doubles it against MSM's sink of one PG unit, and while VDD rises faster than
+about 0.4 V/ms, RH stands high and MPG stops the current into OS. After the ramp MRD's current
+dies away, and OS charges as before, so that the switch opens 7 to 144 us after the ramp's end
+(code 16, extracted core, runs by hand). While the switch is closed, MSA and MSB pass a few nA
+from PG units into the resistor's gates, so that the gates start above their rest levels and
+fall to them at the replicas' exponential rate. The power-up bench now ramps in
+10 us, 100 us and 1 ms at codes 0, 16 and 31 and meets the row at every corner. Runs by hand at
+code 31 (extracted core) met it after 2 ms ramps at every corner and missed it after 3 ms at
+ss_cold.
+
+The steps that failed on the way:
+
+1. The gates pulled to VDD while OS was low. The pull-ups' gate capacitance on OS coupled it up
+   with the supply, and the replicas, with their gates near VDD, pushed XF up, so
+   the core drew 17% above its start-up current while the switch was closed (ss_cold).
+2. The gates preset to XOF, which lies above their rest levels at every corner. The replicas'
+   current through ROFF pulled XOF down, and XF rose at 10 mV/us instead of following the ramp.
+3. One switch in front of both gate currents. Its node floated once the switch was open, and the
+   operating point failed at ss_hot. Each gate now has its own source and switch.
+4. The one-shot's inverter at 0.3/0.5 um. OS crosses its threshold over about 10 us, and the
+   shoot-through of the one-shot's inverters reached 7 uA, 14% of the supply current, at tt.
+   The inverter is now 0.3/4 um, and the SWN inverter's pull-up 0.3/20 um, whose slow edge also
+   keeps the gate current's switches from kicking their sources above VDD, where a transient
+   stopped with 'timestep too small'.
+5. OS reset by an NMOS pair, armed by SW so that a supply step could not close the switch again.
+   Below the NMOS threshold nothing held OS, the inverter flipped at about 0.4 V of supply, and
+   the reset stayed disarmed (ss_cold, 1 ms ramp). Cutting MPOS's current with the PMOS MPG works
+   from the start of the ramp, and nothing can discharge OS after the one-shot has ended.
+6. A standing current through MRD, to give RD a DC level. At 0.15 uA of IBIAS, where the network
+   decks run, the sink is no larger than leakage, RH came to rest between the rails, and the
+   operating point had the switch closed at tt.
+
+The new nodes carry nA, and at -40 C and 0.15 uA of IBIAS the network decks' operating points
+failed with both solvers. ngspice then falls back to a 10 us transient from a step of the
+supplies, which ends with the one-shot still running and the switch closed, as the old cell's
+operating point already did at ss_cold (OS at 0.13 V). The benches that start from an operating
+point therefore hold OS and RD at VDD and RH at VSS, where they rest once the supply is up and
+the one-shot has ended, through 0 V sources, and so do the bias resistor probe of zc and
+regulation and the rbias_swing deck. Only the power-up bench, which starts from zero, leaves them
+free. Even so, zc's start-up deck failed its operating point at ff, -40 C and 1.32 V (make
+crossings), so it now falls back to the sparse solver at a reltol of 1e-3, as the network decks
+do, and so does the power-up bench's operating point.
+
 Open after the bias resistor's redesign
 ---------------------------------------
 

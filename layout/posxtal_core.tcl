@@ -458,12 +458,12 @@ lassign [pairs VDDB {pbias nbias} pbias] pmirror_contacts pmirror_gates
 lassign [cascode_row {2 4 4 2}] cascode_a_contacts cascode_a_gates
 lassign [cascode_row {4 2 2 4}] cascode_b_contacts cascode_b_gates
 
-# MPL, and MP0 with MPOS at its end
+# MPL, and MP0 with MSI at its end
 set mpl_contacts {}
 for {set i 0} {$i <= 25} {incr i} {lappend mpl_contacts [expr {$i % 2 ? "VDD" : "XO"}]}
 set mp0_contacts {}
 for {set i 0} {$i <= 20} {incr i} {lappend mp0_contacts [expr {$i % 2 ? "PG" : "VDD"}]}
-lappend mp0_contacts OS
+lappend mp0_contacts SD
 
 # Rows from the bottom. Whatever touches XI or XO starts its row, next to the trunks of those two at the left edge.
 # The clock buffer sits under its capacitors and resistor.
@@ -479,13 +479,15 @@ set rows [list \
     [list \
         [list mos nb_b nmos 1 20 $nb_b_contacts $nb_b_gates VSS] \
         [list mos mref nmos 1 20 $mref_contacts $mref_gates VSS] \
+        [list mos ramp_sink nmos 0.3 10 {SD VSS RH} {SD SD} VSS] \
+        [list mos mnn nmos 0.3 4 {SWN VSS} {SW} VSS] \
     ] \
     [list \
         [list mos m1 nmos 5 0.5 {XO VSS XO VSS XO} [repeat 4 XI] VSS] \
         [list mos msw nmos 0.3 0.13 {XI XF} {SW} VSS] \
         [list mos ma nmos 0.3 10 {XI mma1 XS} [repeat 2 GA] VSS] \
         [list mos replica_a nmos 0.3 10 {XF mra3 mra2 mra1 GA} [repeat 4 GA] VSS] \
-        [list mos mni nmos 0.3 0.5 {SW VSS} {OS} VSS] \
+        [list mos mni nmos 0.3 4 {SW VSS} {OS} VSS] \
         [list mos mf nmos 0.3 10 {XF VDD} {XOF} VSS] \
         [list mos moff nmos 1 20 {XOF mos1 VSS} {NB NB} VSS] \
         [list mos mfs nmos 1 20 {XF VSS VSS} {NB VSS} VSS] \
@@ -511,7 +513,7 @@ set rows [list \
         [list mos mp0 pmos 1 2 $mp0_contacts [repeat 21 PG] VDD] \
         [list mos mpa pmos 1 10 {VDD sa1 sa2 sa3 GA} [repeat 4 PG] VDD] \
         [list mos mpb pmos 1 10 {VDD sb1 sb2 sb3 GB} [repeat 4 PG] VDD] \
-        [list mos mpi pmos 0.3 0.5 {SW VDD} {OS} VDD] \
+        [list mos mpi pmos 0.3 4 {SW VDD} {OS} VDD] \
         [list mos cv pmos 4 8 {VSS VSS} {VCTL} VSS] \
     ] \
     [list \
@@ -528,6 +530,13 @@ set rows [list \
         [dummy detector_left nmos 2 8 VSS] \
         [list mos detector nmos 2 8 {DET VSS TW VSS DET} {DET TW TW DET} VSS] \
         [dummy detector_right nmos 2 8 VSS] \
+        [list mos ramp_mirror pmos 1 10 {RD VDD RH VDD} {RD RD RD} VDD] \
+        [list mos mpg pmos 0.3 10 {VDD PS} {RH} VDD] \
+        [list mos mpos pmos 1 2 {PS OS} {PG} VDD] \
+        [list mos mpn pmos 0.3 20 {VDD SWN} {SW} VDD] \
+        [list mos boost pmos 1 0.5 {BA VDD BB VDD BA} {PG PG PG PG} VDD] \
+        [list mos msa pmos 0.3 20 {BA GA} {SWN} VDD] \
+        [list mos msb pmos 0.3 20 {BB GB} {SWN} VDD] \
     ] \
     [list \
         [list res roff rppd 45 120 XO XOF] \
@@ -548,6 +557,7 @@ set rows [list \
         [list cap cbb 18 XIF GB] \
         [list res rin rppd 19 2 IBIAS NB] \
         [list res rl rhigh 47.5 120 VCTL VR] \
+        [list cap cr 30 RD VSS] \
     ] \
 ]
 

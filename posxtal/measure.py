@@ -134,3 +134,27 @@ def worst(values, largest=True):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("worst-case pick over missing values")
     return float(values.max() if largest else values.min())
+
+
+def settling_time(time, value, target, band, start):
+    """Time after start from which value stays within band, a fraction of target, to the
+    waveform's end, read at the last exit from the band by linear interpolation. None when the
+    last point lies outside the band."""
+    time, value = _checked(time, value)
+    if not np.isfinite(target) or target == 0 or not 0 < band < 1:
+        raise ValueError("settling needs a finite, non-zero target and a band between 0 and 1")
+    if not time[0] <= start < time[-1]:
+        raise ValueError("the start lies outside the waveform")
+    outside = np.abs(value / target - 1) - band
+    if outside[-1] > 0:
+        return None
+    late = np.flatnonzero((outside > 0) & (time >= start))
+    first = np.searchsorted(time, start)
+    if len(late) == 0:
+        if first == 0 or outside[first - 1] <= 0:
+            return 0.0
+        k = first - 1
+    else:
+        k = late[-1]
+    crossing = time[k] + outside[k] / (outside[k] - outside[k + 1]) * (time[k + 1] - time[k])
+    return float(max(crossing, start) - start)

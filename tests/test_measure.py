@@ -175,3 +175,52 @@ def test_bounded_interp_carries_the_end_line_on_only_as_far_as_asked():
 def test_bounded_interp_refuses_garbled_data(xs, ys):
     with pytest.raises(ValueError):
         measure.bounded_interp(1.0, xs, ys)
+
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 1e-3, 2001)
+    value = 50e-6 * (1 - np.exp(-time / 100e-6))
+    assert measure.settling_time(time, value, 50e-6, 0.1, 0.0) == pytest.approx(100e-6 * np.log(10), rel=2e-3)
+    assert measure.settling_time(time, value, 50e-6, 0.1, 50e-6) == pytest.approx(100e-6 * np.log(10) - 50e-6,
+                                                                                 rel=5e-3)
+
+
+def test_settling_time_takes_the_last_entry_from_either_side():
+    time = np.linspace(0, 1e-3, 1001)
+    value = np.where(time < 200e-6, 1.0, np.where(time < 300e-6, 1.5, 1.0))
+    assert measure.settling_time(time, value, 1.0, 0.1, 0.0) == pytest.approx(300e-6, abs=2e-6)
+    assert measure.settling_time(time, 2 - value, 1.0, 0.1, 0.0) == pytest.approx(300e-6, abs=2e-6)
+
+
+def test_settling_time_of_a_negative_current():
+    time = np.linspace(0, 1e-3, 2001)
+    value = -50e-6 * (1 - np.exp(-time / 100e-6))
+    assert measure.settling_time(time, value, -50e-6, 0.1, 0.0) == pytest.approx(100e-6 * np.log(10), rel=2e-3)
+
+
+def test_settling_time_within_the_band_from_the_start():
+    time = np.linspace(0, 1e-3, 101)
+    assert measure.settling_time(time, np.full_like(time, 1.05), 1.0, 0.1, 0.0) == 0.0
+
+
+def test_settling_time_is_none_outside_the_band_at_the_end():
+    time = np.linspace(0, 1e-3, 101)
+    assert measure.settling_time(time, 0.5 + time * 100, 1.0, 0.1, 0.0) is None
+
+
+@pytest.mark.parametrize("target, band, start", [(0.0, 0.1, 0.0), (1.0, 0.0, 0.0), (1.0, 0.1, 2e-3),
+                                                 (np.nan, 0.1, 0.0)])
+def test_settling_time_refuses_bad_arguments(target, band, start):
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, np.ones_like(time), target, band, start)
+
+
+def test_settling_time_refuses_a_garbled_waveform():
+    time = np.linspace(0, 1e-3, 101)
+    value = np.ones_like(time)
+    value[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value, 1.0, 0.1, 0.0)
+    with pytest.raises(ValueError):
+        measure.settling_time(time[::-1], np.ones_like(time), 1.0, 0.1, 0.0)

@@ -37,3 +37,26 @@ def test_deck_holds_vctl_only_when_asked():
     held = network.deck(corner, [16], 1e-6, control=0.1234)
     assert "vhold xdut.xcore.vctl 0 dc 0.1234" in held.splitlines()
     assert "vhold" not in network.deck(corner, [16], 1e-6)
+
+
+def test_run_with_fallback_tries_the_second_solver_once(monkeypatch):
+    asked = []
+
+    def made_up(corner, name, body):
+        asked.append((name, body))
+        if body == network.SOLVERS[0]:
+            raise RuntimeError("operating point failed")
+        return "ran"
+
+    monkeypatch.setattr(network.spice, "run", made_up)
+    assert network.run_with_fallback(None, "deck", lambda solver: solver) == "ran"
+    assert asked == [("deck", network.SOLVERS[0]), ("deck_sparse", network.SOLVERS[1])]
+
+
+def test_run_with_fallback_fails_when_both_solvers_fail(monkeypatch):
+    def failing(corner, name, body):
+        raise RuntimeError("operating point failed")
+
+    monkeypatch.setattr(network.spice, "run", failing)
+    with pytest.raises(RuntimeError):
+        network.run_with_fallback(None, "deck", lambda solver: solver)

@@ -63,14 +63,41 @@ for side, gate, reference, src, drn in (("A", "GA", "XF", "XS", "XI"), ("B", "GB
 
 # power-up one-shot: a nA source from PG charges COS, and until it passes the inverter's
 # threshold the switch holds XI at XF, the resistor's own equilibrium
-devices.append(("MPOS", PMOS, "1u", "2u", 1, dict(s="VDD", g="PG", d="OS", b="VDD"),
+devices.append(("MPOS", PMOS, "1u", "2u", 1, dict(s="PS", g="PG", d="OS", b="VDD"),
                 "1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us"))
-devices.append(("MPI", PMOS, "0.3u", "0.5u", 1, dict(s="VDD", g="OS", d="SW", b="VDD"),
-                "one-shot inverter"))
-devices.append(("MNI", NMOS, "0.3u", "0.5u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
+devices.append(("MPI", PMOS, "0.3u", "4u", 1, dict(s="VDD", g="OS", d="SW", b="VDD"),
+                "one-shot inverter, long, since OS crosses its threshold in 10 us and its shoot-through counts in VDD"))
+devices.append(("MNI", NMOS, "0.3u", "4u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
                 "one-shot inverter"))
 devices.append(("MSW", NMOS, "0.3u", "0.13u", 1, dict(d="XF", g="SW", s="XI", b="VSS"),
                 "power-up switch, narrow because XI's troughs give it VGS > 0 when open"))
+
+# While VDD still rises, CR's current through MRD, doubled by MRM, outweighs MSM's nA sink, so RH
+# stands high and MPG stops the one-shot's timing. XF follows the supplies and IBIAS until their
+# ramp ends, and the switch must hold XI there until then. Nothing discharges OS, so a supply step
+# in operation cannot close the switch again.
+devices.append(("MRD", PMOS, "1u", "10u", 1, dict(s="VDD", g="RD", d="RD", b="VDD"),
+                "ramp diode, CR's current at the supply's slew"))
+devices.append(("MRM", PMOS, "1u", "10u", 2, dict(s="VDD", g="RD", d="RH", b="VDD"),
+                "two units of MRD: RH rises above 0.4 V/ms, long for 50 pA off at ff_hot"))
+devices.append(("MSI", PMOS, "1u", "2u", 1, dict(s="VDD", g="PG", d="SD", b="VDD"),
+                "one unit of MP0, the ramp threshold's current"))
+devices.append(("MSD", NMOS, "0.3u", "10u", 1, dict(d="SD", g="SD", s="VSS", b="VSS"), "sink diode"))
+devices.append(("MSM", NMOS, "0.3u", "10u", 1, dict(d="RH", g="SD", s="VSS", b="VSS"), "RH's sink, 1.1 nA"))
+devices.append(("MPG", PMOS, "0.3u", "10u", 1, dict(s="VDD", g="RH", d="PS", b="VDD"),
+                "gates the one-shot's current, long: a short one leaks 0.1 nA at ff_hot"))
+
+# While the switch is closed, a few nA from PG charges each of the resistor's gates, which then
+# come down to rest from above at the replicas' exponential rate rather than climb to it at 62 pA,
+# which takes milliseconds at ss_cold.
+devices.append(("MPN", PMOS, "0.3u", "20u", 1, dict(s="VDD", g="SW", d="SWN", b="VDD"),
+                "SWN inverter, weak, so that SWN's edge kicks no node above VDD"))
+devices.append(("MNN", NMOS, "0.3u", "4u", 1, dict(d="SWN", g="SW", s="VSS", b="VSS"), "SWN inverter"))
+for side, gate in (("A", "GA"), ("B", "GB")):
+    devices.append((f"MB{side}", PMOS, "1u", "0.5u", 2, dict(s="VDD", g="PG", d=f"B{side}", b="VDD"),
+                    "4.5 nA at ss_cold"))
+    devices.append((f"MS{side}", PMOS, "0.3u", "20u", 1, dict(s=f"B{side}", g="SWN", d=gate, b="VDD"),
+                    "gate start-up switch, 6 pA off at ff_hot against the replica's 62"))
 
 passives = [
     ("ROFF", "sg13g2_pr/rppd.sym", "XO", "XOF", "w=0.5e-6 l=5400e-6 model=rppd body=sub! b=0 m=1",
@@ -93,10 +120,13 @@ passives = [
      "0.49 pF, carries XIF's DC steps to GB"),
     ("COS", "sg13g2_pr/cap_cmim.sym", "OS", "VSS", "w=6.3e-6 l=6.3e-6 model=cap_cmim m=1",
      "60 fF one-shot timing"),
+    ("CR", "sg13g2_pr/cap_cmim.sym", "RD", "VSS", "w=30e-6 l=30e-6 model=cap_cmim m=1",
+     "1.35 pF, the largest single cap_cmim: 0.7 nA at 0.5 V/ms"),
 ]
 
 loads = [("CGA", "GA", "3f"), ("CGB", "GB", "3f"), ("CPG", "PG", "3f"), ("CXI", "XI", "5f"), ("CXO", "XO", "5f"),
-         ("CXS", "XS", "5f"), ("CXF", "XF", "3f"), ("CXOF", "XOF", "3f"), ("CXIF", "XIF", "3f")]
+         ("CXS", "XS", "5f"), ("CXF", "XF", "3f"), ("CXOF", "XOF", "3f"), ("CXIF", "XIF", "3f"),
+         ("CRD", "RD", "3f"), ("CRH", "RH", "3f"), ("CSWN", "SWN", "3f"), ("CSD", "SD", "3f")]
 
 out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
        "T {posxtal bias resistor, typed out by xschem/posxtal_rbias.py} -400 -400 0 0 0.4 0.4 {}"]

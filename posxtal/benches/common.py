@@ -27,22 +27,28 @@ class Pad:
         return f"b{name} 0 {node} i=pwl(v({node}), {table})"
 
 
-def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad=None, buffer="{vdd}"):
+def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad=None, buffer="{vdd}",
+            ramp=None):
     """posxtal with its pads, a 1 uA bias source with 100 Mohm beside it, static trim and CLK's load.
 
     The trim pins are driven through 1 kohm so that a code change has real edges. Long transients
     pass pad, the pad cell measured at this corner, in place of the cells: its capacitance, and its
     leakage as a current that follows the cell's DC curve at each pin's voltage, since the cells
     themselves stop transients at their protection diodes. buffer is the value of the buffer's
-    supply VDDB, the corner's supply unless a bench turns it off."""
+    supply VDDB, the corner's supply unless a bench turns it off. ramp, in seconds, brings the
+    supplies, IBIAS and the trim bits up together from zero in a straight line."""
     bits = spice.code_bits(code)
+
+    def source(value, prefix=""):
+        return prefix + value if ramp is None else f"pwl(0 0 {ramp:g} {value})"
+
     lines = [
         ".param vdd={:.4g} vddio={:.4g} ibias={:.6g}".format(corner.vdd, corner.vddio, ibias),
         "xdut vdd vddb 0 ibias xi xo t4 t3 t2 t1 t0 clk posxtal",
-        "vdd vdd 0 {vdd}",
-        f"vddb vddb 0 {buffer}",
-        "vddio vddio 0 {vddio}",
-        "ib 0 ibias dc {ibias}",
+        f"vdd vdd 0 {source('{vdd}')}",
+        f"vddb vddb 0 {source(buffer)}",
+        f"vddio vddio 0 {source('{vddio}')}",
+        f"ib 0 ibias {source('{ibias}', 'dc ')}",
         "rib ibias 0 100meg",
         # Plain Newton from zero never converges on the extracted core and costs three
         # quarters of each operating point's time before gmin stepping takes over. The default
@@ -60,12 +66,28 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
         lines += [f"cpadxi xi 0 {pad.farads:.4g}", f"cpadxo xo 0 {pad.farads:.4g}", ".option gmin=1e-13",
                   pad.leakage_source("padxi", "xi"), pad.leakage_source("padxo", "xo")]
     for bit, value in zip((4, 3, 2, 1, 0), bits):
-        lines += [f"vt{bit} ts{bit} 0 dc {{{value}*vdd}}", f"rt{bit} ts{bit} t{bit} 1k"]
+        lines += [f"vt{bit} ts{bit} 0 {source(f'{{{value}*vdd}}', 'dc ')}", f"rt{bit} ts{bit} t{bit} 1k"]
     if crystal_cp:
         lines.append(f"ccp xi xo {pierce.CP:g}")
     if clock_load:
         lines.append("cclk clk 0 100f")
+    if ramp is None:
+        lines.append(settled_power_up("xdut.xcore.xrbias_"))
     return "\n".join(lines)
+
+
+def settled_power_up(prefix, name="settled"):
+    """0 V sources that hold the power-up circuit of the bias resistor whose nodes start with
+    prefix where it rests once the supply is up and the one-shot has ended: the timing node OS and
+    the ramp diode RD at VDD, and the ramp detector's output RH at VSS. None of them carries
+    current there.
+
+    These nodes carry nanoamps, and at -40 C the operating point solver does not find their levels
+    by itself. Its fallback, a 10 us transient from a step of the supplies, stops with the
+    one-shot still running and the power-up switch closed. Benches that start from an operating
+    point are meant to see the settled circuit, so they hold these nodes, and the powerup bench,
+    which starts from zero, does not."""
+    return "\n".join([f"v{name}os {prefix}os vdd 0", f"v{name}rd {prefix}rd vdd 0", f"v{name}rh {prefix}rh 0 0"])
 
 
 def trim_alters(corner, code):
@@ -77,6 +99,7 @@ def rbias_probe():
     """A second bias resistor with its own NB diode, held at two levels, for its small-signal value."""
     return "\n".join([
         "xrbias vdd 0 nbprobe xa xb posxtal_rbias",
+        settled_power_up("xrbias.", "probesettled"),
         "xnbprobe nbprobe nbprobe 0 0 sg13_lv_nmos w=10u l=20u ng=10",
         "inbprobe vdd nbprobe 1u",
         "vxa xa 0 dc 0.3 ac 1m",

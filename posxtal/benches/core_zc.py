@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .. import pierce, spice
+from . import common
 
 # cap_cmim squares that match one bank's capacitance at 10 MHz at tt (7.09 pF at code 0 and
 # 19.14 pF at code 31, from an .ac of posxtal_bank biased at 0.4 V)
@@ -23,6 +24,7 @@ def deck(corner, side, nodeset):
     return "\n".join([
         f".param vdd={corner.vdd:.4g} vddio={corner.vddio:.4g}",
         "xcore vdd vddb 0 ibias xi xo clk posxtal_core",
+        common.settled_power_up("xcore.xrbias_"),
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "vddio vddio 0 {vddio}",

@@ -34,15 +34,21 @@ def deck(corner, codes, ibias, pad=None, solver=SOLVERS[0], control=None):
                       f".option {solver}", ".control", *lines, ".endc"])
 
 
+def run_with_fallback(corner, name, make_deck):
+    """Runs the deck that make_deck gives for the first of SOLVERS, and for the second where that fails.
+
+    At -40 C with mismatch the operating point at a low IBIAS failed with KLU in one sample of
+    four. The sparse solver at a reltol of 1e-3 converged in every such deck and gives the same
+    figures at tt, but it is slower, so it runs only where KLU has failed."""
+    try:
+        return spice.run(corner, name, make_deck(SOLVERS[0]))
+    except RuntimeError:
+        return spice.run(corner, f"{name}_sparse", make_deck(SOLVERS[1]))
+
+
 def admittances(corner, codes, ibias, name="network", pad=None, control=None):
     """{code: (y11, y12, y21, y22)} at 10 MHz, with VCTL held at control where it is given."""
-    # At -40 C with mismatch the operating point at a low IBIAS failed with KLU in one sample of
-    # four. The sparse solver at a reltol of 1e-3 converged in every such deck and gives the same
-    # figures at tt, but it is slower, so it runs only where KLU has failed.
-    try:
-        text = spice.run(corner, name, deck(corner, codes, ibias, pad, control=control))
-    except RuntimeError:
-        text = spice.run(corner, f"{name}_sparse", deck(corner, codes, ibias, pad, solver=SOLVERS[1], control=control))
+    text = run_with_fallback(corner, name, lambda solver: deck(corner, codes, ibias, pad, solver=solver, control=control))
     found = spice.values(text)
     z1 = np.array(found["z_re1"]) + 1j * np.array(found["z_im1"])
     z2 = np.array(found["z_re2"]) + 1j * np.array(found["z_im2"])

@@ -15,6 +15,7 @@ gain stage and regulator schematics, whose device names it probes."""
 import numpy as np
 
 from .. import measure, pierce, spice
+from . import common
 
 BUDGET_AMPERES = 8e-6
 GATE_DC = 0.38
@@ -34,7 +35,7 @@ def circuit(corner, held, core=True, gate=None):
     """The circuit of the set-point runs, with VCTL held at held unless it is None. XI is driven by
     gate, a source line, or by a sine source whose amplitude the held runs alter."""
     if core:
-        lines, control = ["xcore vdd vddb 0 ibias xi xo clk posxtal_core"], CONTROL
+        lines, control = ["xcore vdd vddb 0 ibias xi xo clk posxtal_core", common.settled_power_up("xcore.xrbias_")], CONTROL
     else:
         lines, control = ["xgain vdd 0 ibias vctl xi xo nb posxtal_gain", "xreg vdd 0 nb xi vctl posxtal_reg"], "vctl"
     return [

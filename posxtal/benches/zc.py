@@ -25,7 +25,7 @@ def ac_lines(tag):
     ]
 
 
-def startup_deck(corner, pad):
+def startup_deck(corner, pad, solver=network.SOLVERS[0]):
     control = ["set num_threads=1"]
     for code in common.CODES:
         control += common.trim_alters(corner, code) + ac_lines("startup")
@@ -40,7 +40,7 @@ def startup_deck(corner, pad):
         'echo "rbias_startup_mohm = $&rb"',
     ]
     return "\n".join([common.fixture(corner, pad=pad), "iac xo xi dc 0 ac 1", common.rbias_probe(),
-                      ".option reltol=1e-4", ".control", *control, ".endc"])
+                      f".option {solver}", ".control", *control, ".endc"])
 
 
 def critical(corner, codes, pad, name="zc_network"):
@@ -60,7 +60,7 @@ def critical(corner, codes, pad, name="zc_network"):
 def main():
     corner = spice.Corner()
     pad = common.pad_cell(corner)
-    found = spice.values(spice.run(corner, "zc_startup", startup_deck(corner, pad)))
+    found = spice.values(network.run_with_fallback(corner, "zc_startup", lambda solver: startup_deck(corner, pad, solver)))
     startup = np.array(found["startup_re"]) + 1j * np.array(found["startup_im"])
     if len(startup) != 32:
         raise RuntimeError(f"expected 32 start-up points, got {len(startup)}")

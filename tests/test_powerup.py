@@ -1,0 +1,37 @@
+import types
+
+from posxtal.benches import common, powerup
+
+CORNER = types.SimpleNamespace(vdd=1.08, vddio=3.0)
+
+
+def test_ramp_deck_brings_every_source_up_together():
+    lines = powerup.ramp_deck(CORNER, None, 31, 1e-3, "ramp").splitlines()
+    for name in ("vdd vdd", "vddb vddb", "vddio vddio", "ib 0 ibias", "vt4 ts4", "vt0 ts0"):
+        line = next(line for line in lines if line.startswith(name))
+        assert "pwl(0 0 0.001 " in line
+    assert "tran 0.2u 0.002 0 1u uic" in lines
+
+
+def test_ramp_deck_leaves_the_one_shot_free():
+    assert "vsettled" not in powerup.ramp_deck(CORNER, None, 16, 10e-6, "ramp")
+
+
+def test_settled_power_up_holds_each_node_at_its_rail():
+    lines = common.settled_power_up("xdut.xcore.xrbias_").splitlines()
+    assert lines == ["vsettledos xdut.xcore.xrbias_os vdd 0", "vsettledrd xdut.xcore.xrbias_rd vdd 0",
+                     "vsettledrh xdut.xcore.xrbias_rh 0 0"]
+
+
+def test_reference_deck_holds_the_settled_one_shot_at_every_code():
+    text = powerup.reference_deck(CORNER, None)
+    assert common.settled_power_up("xdut.xcore.xrbias_") in text
+    assert text.count("\nop\n") == len(powerup.CODES)
+    assert "pwl" not in text
+
+
+def test_fixture_without_ramp_is_unchanged_in_its_sources():
+    lines = common.fixture(CORNER, code=16).splitlines()
+    assert "vdd vdd 0 {vdd}" in lines
+    assert "ib 0 ibias dc {ibias}" in lines
+    assert "vt4 ts4 0 dc {1*vdd}" in lines
