@@ -46,11 +46,12 @@ Block diagram
      - VDD VSS NB XI XO
      - About 90 Mohm between XI and a copy of XO's DC level shifted down by about 140 mV, so that
        M1's drain stays above its gate's crest. It conducts both ways and sees almost no 10 MHz
-       swing. A one-shot ties XI to its level for about 30 us after power-up.
+       swing. At power-up a one-shot ties XI to its level until about 30 us after the supply
+       has stopped rising.
    * - Regulator
      - posxtal_reg
      - VDD VSS NB XI VCTL
-     - A diode detector on XI against a twin without swing, compared with a threshold of 85 mV
+     - A diode detector on XI against a twin without swing, compared with a threshold of 84 mV
        made from a tenth of IBIAS through an rppd resistor. Proportional, with one pole at VCTL.
    * - Trim bank
      - posxtal_bank
@@ -93,7 +94,9 @@ Pins
    * - IBIAS
      - Analog input
      - Bias current of 1 uA, sunk by the IP from a current source on the chip. The benches feed
-       it with 100 Mohm in parallel, and it is counted in no supply figure below.
+       it with 100 Mohm in parallel, and it is counted in no supply figure below. The start-up
+       current and the regulated amplitude scale with it, and every figure below was run at
+       1 uA only, so no tolerance on it is covered yet.
    * - XI
      - Analog
      - M1's gate and the crystal's first terminal, with the first trim bank. Connect it to the
@@ -137,10 +140,15 @@ Operating conditions
      - 85
      - C
    * - IBIAS
-     -
      - 1
-     -
+     - 1
+     - 1
      - uA
+   * - Power-up ramp of VDD, VDDB, IBIAS and TRIM together
+     - 10
+     -
+     - 1000
+     - us
    * - CLK load
      -
      - 100
@@ -151,6 +159,9 @@ Operating conditions
      -
      - 20
      - pF
+
+IBIAS has a single value because the benches run no other current. The ramp range is the one
+that the power-up bench runs.
 
 The results below hold for the crystal of the benches, a series RLC with Rs = 50 ohm,
 Cs = 2 fF and L = 126.7 mH, and Cp = 2 pF across it (fs = 9.998 MHz, Q = 1.6e5). Each pin

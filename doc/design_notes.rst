@@ -639,6 +639,23 @@ free. Even so, zc's start-up deck failed its operating point at ff, -40 C and 1.
 crossings), so it now falls back to the sparse solver at a reltol of 1e-3, as the network decks
 do, and so does the power-up bench's operating point.
 
+Core current at the ss process read in settled benches
+------------------------------------------------------
+
+The centre bench had read the regulated core current at the ss process as 10.00 uA, its limit.
+With the bias resistor's power-up circuit added and the benches holding that circuit at rest, it
+read 10.02 to 10.05 uA. The old cell run through the new benches read 10.05 uA too, although its
+operating point was the same, so the figure moves by about 0.5% with the netlist alone: the
+regulator's gain near 150 turns a change of 0.03% in the crossing amplitude into that much
+current. Moving the gate current's switches next to the replica sources (GA and GB back within
+4 fF of their old capacitance) and a shorter MNI, which holds SW down against XI's swing through
+MSW, left it at 10.02 uA. RX at 2 Mohm, to halve its load on XI, gave 10.09 uA. We then shortened
+RTH by 2%, to 0.77 Mohm, which lowers the set amplitude by 1.6% at every corner, and the core
+current read 9.93 uA. The cost is in the cold, low-rppd case: the three-sigma low end of the
+code 31 amplitude at ff, -40 C fell from 159.9 to 150.8 mV against its 150 mV limit (five
+samples, which also draw new devices with every change of the netlist). Both rows now hold with
+less than 1% to spare (centre and cold_amplitude, extracted core, runs by hand).
+
 Open after the bias resistor's redesign
 ---------------------------------------
 

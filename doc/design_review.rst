@@ -317,3 +317,9 @@ the row says so and signoff/pending holds it.
      - low
      - None yet.
      - ``regulation.rbias_regulated_mohm`` and ``zc.rbias_startup_mohm`` at ff_hot.
+   * - 28
+     - Supply ramps of 100 us or more outlast the one-shot and leave the core starved for
+       milliseconds at ss_cold.
+     - high
+     - The one-shot waits for the ramp's end and charges the resistor's gates meanwhile.
+     - ``powerup.bias_ready_us`` at 10 us to 1 ms ramps.

@@ -487,7 +487,7 @@ set rows [list \
         [list mos msw nmos 0.3 0.13 {XI XF} {SW} VSS] \
         [list mos ma nmos 0.3 10 {XI mma1 XS} [repeat 2 GA] VSS] \
         [list mos replica_a nmos 0.3 10 {XF mra3 mra2 mra1 GA} [repeat 4 GA] VSS] \
-        [list mos mni nmos 0.3 4 {SW VSS} {OS} VSS] \
+        [list mos mni nmos 0.3 0.5 {SW VSS} {OS} VSS] \
         [list mos mf nmos 0.3 10 {XF VDD} {XOF} VSS] \
         [list mos moff nmos 1 20 {XOF mos1 VSS} {NB NB} VSS] \
         [list mos mfs nmos 1 20 {XF VSS VSS} {NB VSS} VSS] \
@@ -512,6 +512,9 @@ set rows [list \
         [dummy pair_right pmos 4 4 VDD] \
         [list mos mp0 pmos 1 2 $mp0_contacts [repeat 21 PG] VDD] \
         [list mos mpa pmos 1 10 {VDD sa1 sa2 sa3 GA} [repeat 4 PG] VDD] \
+        [list mos msa pmos 0.3 20 {GA BA} {SWN} VDD] \
+        [list mos boost pmos 1 0.5 {BA VDD BB VDD BA} {PG PG PG PG} VDD] \
+        [list mos msb pmos 0.3 20 {BB GB} {SWN} VDD] \
         [list mos mpb pmos 1 10 {VDD sb1 sb2 sb3 GB} [repeat 4 PG] VDD] \
         [list mos mpi pmos 0.3 4 {SW VDD} {OS} VDD] \
         [list mos cv pmos 4 8 {VSS VSS} {VCTL} VSS] \
@@ -534,9 +537,6 @@ set rows [list \
         [list mos mpg pmos 0.3 10 {VDD PS} {RH} VDD] \
         [list mos mpos pmos 1 2 {PS OS} {PG} VDD] \
         [list mos mpn pmos 0.3 20 {VDD SWN} {SW} VDD] \
-        [list mos boost pmos 1 0.5 {BA VDD BB VDD BA} {PG PG PG PG} VDD] \
-        [list mos msa pmos 0.3 20 {BA GA} {SWN} VDD] \
-        [list mos msb pmos 0.3 20 {BB GB} {SWN} VDD] \
     ] \
     [list \
         [list res roff rppd 45 120 XO XOF] \
@@ -549,7 +549,7 @@ set rows [list \
         [list res r1 rhigh 42.5 8 trip sense] \
         [list cap c1 10 trip VSS] \
         [list cap cdp 18.3 DETP VSS] \
-        [list res rth rppd 34.5 44 DETP DET] \
+        [list res rth rppd 33.8 44 DETP DET] \
         [list cap cos 6.3 OS VSS] \
         [list res rx rhigh 42.25 8 XF XS] \
         [list cap cf 18 XF VSS] \

@@ -67,8 +67,8 @@ devices.append(("MPOS", PMOS, "1u", "2u", 1, dict(s="PS", g="PG", d="OS", b="VDD
                 "1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us"))
 devices.append(("MPI", PMOS, "0.3u", "4u", 1, dict(s="VDD", g="OS", d="SW", b="VDD"),
                 "one-shot inverter, long, since OS crosses its threshold in 10 us and its shoot-through counts in VDD"))
-devices.append(("MNI", NMOS, "0.3u", "4u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
-                "one-shot inverter"))
+devices.append(("MNI", NMOS, "0.3u", "0.5u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
+                "one-shot inverter, short, to hold SW down against XI's swing through MSW"))
 devices.append(("MSW", NMOS, "0.3u", "0.13u", 1, dict(d="XF", g="SW", s="XI", b="VSS"),
                 "power-up switch, narrow because XI's troughs give it VGS > 0 when open"))
 

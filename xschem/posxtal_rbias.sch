@@ -196,12 +196,12 @@ C {lab_pin.sym} -20 1250 0 0 {name=l122 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 20 1280 0 1 {name=l123 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 20 1250 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {one-shot inverter, long, since OS crosses its threshold in 10 us and its shoot-through counts in VDD} -60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MNI l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MNI l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1220 0 1 {name=l125 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 380 1250 0 0 {name=l126 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 420 1280 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1250 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {one-shot inverter} 340 1300 0 0 0.2 0.2 {}
+T {one-shot inverter, short, to hold SW down against XI's swing through MSW} 340 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MSW l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1220 0 1 {name=l129 sig_type=std_logic lab=XF}
 C {lab_pin.sym} 780 1250 0 0 {name=l130 sig_type=std_logic lab=SW}

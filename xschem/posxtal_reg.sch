@@ -34,10 +34,10 @@ C {lab_pin.sym} 320 -370 0 1 {name=l11 lab=DETP}
 C {lab_pin.sym} 320 -400 0 1 {name=l12 lab=VDD}
 T {100 nA into the detector} 240 -360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=RTH w=0.5e-6 l=1518e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=RTH w=0.5e-6 l=1487.2e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -280 0 1 {name=l13 lab=DETP}
 C {lab_pin.sym} 300 -220 0 1 {name=l14 lab=DET}
-T {0.78 Mohm, 85 mV threshold at 110 nA, TC1 170 ppm/K} 240 -200 0 0 0.2 0.2 {}
+T {0.77 Mohm, 84 mV threshold at 110 nA, TC1 170 ppm/K} 240 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 1 {name=l15 lab=XI}

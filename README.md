@@ -31,7 +31,17 @@ add almost no loss. Each device's gate stands one replica VGS above a node with 
 for one, a 5 Mohm and 0.3 pF low pass of XI for the other. The current therefore grows with the
 DC difference either way, about 90 Mohm at small signal at tt. Two 0.49 pF capacitors carry
 DC steps of XF and of the low-passed XI onto the gates, which the replicas alone would follow
-at about 1 mV/us. A one-shot from IBIAS ties XI to XF for about 30 us after power-up.
+at about 1 mV/us.
+
+At power-up a one-shot timed from IBIAS ties XI to XF for about 30 us, and while it does, a few
+nA from PG units charge the resistor's gates, so that they come down to their rest levels from
+above once it ends. The one-shot starts only when the supply has stopped rising: CR (1.35 pF)
+feeds the diode MRD at the supply's slew, MRM doubles that current against a sink of one PG unit,
+and while VDD rises faster than about 0.4 V/ms the one-shot's charging current is cut. The
+powerup bench ramps the supplies, IBIAS and TRIM together in 10 us, 100 us and 1 ms at codes 0,
+16 and 31. The benches that start from an operating point hold the one-shot's nodes where they
+rest once it has ended, through 0 V sources (posxtal/benches/common.py), because the operating
+point solver cannot find those nanoamp nodes at -40 C.
 
 The rbias_swing bench runs the cell alone with the regulated swing of tt on XI and XO and
 checks that its gates keep their rest levels (row bias_gate_hold, at most 20 mV). The earlier
@@ -40,8 +50,8 @@ cell, whose replicas stood on XS and XI and followed the swing, is planted as a 
 
 ## The regulator
 
-The regulator compares the detector's rectified shift with a threshold of 85 mV made by a tenth
-of IBIAS through a 0.78 Mohm rppd. Every mirror is a count of identical unit devices (an NMOS
+The regulator compares the detector's rectified shift with a threshold of 84 mV made by a tenth
+of IBIAS through a 0.77 Mohm rppd. Every mirror is a count of identical unit devices (an NMOS
 unit of 1/20 um, a PMOS unit of 2/10 um), so the threshold current is 0.105 to 0.113 of IBIAS
 at every corner. A PMOS pair in weak inversion drives an 18 Mohm rhigh to VR, a diode of the
 control device's own unit, and the control device (16 units) sets the core current through a
