@@ -623,7 +623,8 @@ The steps that failed on the way:
 5. OS reset by an NMOS pair, armed by SW so that a supply step could not close the switch again.
    Below the NMOS threshold nothing held OS, the inverter flipped at about 0.4 V of supply, and
    the reset stayed disarmed (ss_cold, 1 ms ramp). Cutting MPOS's current with the PMOS MPG works
-   from the start of the ramp, and nothing can discharge OS after the one-shot has ended.
+   from the start of the ramp, and only a fall of the supply can discharge OS after the one-shot
+   has ended (Power-up after a short power-down, below).
 6. A standing current through MRD, to give RD a DC level. At 0.15 uA of IBIAS, where the network
    decks run, the sink is no larger than leakage, RH came to rest between the rails, and the
    operating point had the switch closed at tt.
@@ -638,6 +639,43 @@ regulation and the rbias_swing deck. Only the power-up bench, which starts from 
 free. Even so, zc's start-up deck failed its operating point at ff, -40 C and 1.32 V (make
 crossings), so it now falls back to the sparse solver at a reltol of 1e-3, as the network decks
 do, and so does the power-up bench's operating point.
+
+Power-up after a short power-down
+---------------------------------
+
+The powerup bench started every run from zero volts. With a power-down before the ramp (the
+supplies, IBIAS and TRIM up for 300 us, down in 10 us, off for 20 us to 10 ms and up again),
+the core at ss_cold missed the row after 20 us to 1 ms off and after 1 ms edges. 1 ms after the
+second ramp it drew 24 to 43 uA at codes 16 and 31 and up to 52 uA at code 0, against its
+start-up current of 45.9 uA, and only a power-down of 10 ms met the row at every code
+(powerup bench, extracted core). Nothing
+discharged OS or RD when the supply fell. OS kept 0.2 V and RD, on CR, 0.66 V. On the next ramp
+MRD could not conduct until VDD passed RD by a PMOS threshold, so the ramp detector never cut
+the one-shot's current, and the one-shot, starting from 0.2 V, opened the switch before XF had
+risen and before the gate current had lifted the resistor's gates.
+
+Two PMOS devices, MOF and MRF, now let OS and RD follow the supply down. Each has its source on
+the node and its gate on VDD, so it conducts only when VDD has fallen a threshold below the
+node, which a supply step within the operating range does not reach. At ss_cold they leave
+0.23 V on OS and 0.27 V on RD after 20 us off, and 0.14 V and 0.19 V after 1 ms. MPW, in
+series with MPG and gated by NB, cuts the one-shot's current while VDD lies less than a
+threshold above NB. There PG has fallen to VSS, because MP0 cannot yet carry the NB stack's
+current, and MPOS would pass VDD to OS before the ramp detector wakes. COS and MPOS are twice
+their former size, so the one-shot keeps its slope and MPI's gate lifts OS half as far while
+the supply rises. The powerup bench now runs the power-down cases at every corner and code as
+well as the ramps from zero.
+
+The steps that failed on the way, all runs by hand on the extracted core with the devices added
+to its netlist:
+
+1. NMOS diodes from OS and RD to VDD. They left less on the nodes (0.08 V and 0.15 V after
+   1 ms off at ss_cold), but in operation they leak at zero VGS into the nodes. Into RD the
+   leakage stood against the ramp detector's current, and 1 ms ramps from zero failed at tt
+   (150 us) and ss_hot (not within 10% after 1 ms).
+2. The PMOS followers alone. With 1 ms edges at ss_cold, RD's 0.19 V kept the ramp detector
+   asleep until VDD reached 0.6 V, and from 0.38 V on PG lay at VSS and MPOS charged OS to VDD.
+3. The followers with MPW. OS started from 0.16 V and MPI's gate lifted it by 0.27 V during the
+   1 ms ramp, to 0.43 V, over the inverter's threshold of about 0.41 V at ss_cold.
 
 Core current at the ss process read in settled benches
 ------------------------------------------------------

@@ -534,8 +534,11 @@ set rows [list \
         [list mos detector nmos 2 8 {DET VSS TW VSS DET} {DET TW TW DET} VSS] \
         [dummy detector_right nmos 2 8 VSS] \
         [list mos ramp_mirror pmos 1 10 {RD VDD RH VDD} {RD RD RD} VDD] \
-        [list mos mpg pmos 0.3 10 {VDD PS} {RH} VDD] \
-        [list mos mpos pmos 1 2 {PS OS} {PG} VDD] \
+        [list mos mpw pmos 1 2 {VDD PW} {NB} VDD] \
+        [list mos mpg pmos 0.3 10 {PW PS} {RH} VDD] \
+        [list mos mpos pmos 1 2 {OS PS OS} {PG PG} VDD] \
+        [list mos mof pmos 1 0.5 {OS VSS} {VDD} VDD] \
+        [list mos mrf pmos 1 0.5 {RD VSS} {VDD} VDD] \
         [list mos mpn pmos 0.3 20 {VDD SWN} {SW} VDD] \
     ] \
     [list \
@@ -550,7 +553,7 @@ set rows [list \
         [list cap c1 10 trip VSS] \
         [list cap cdp 18.3 DETP VSS] \
         [list res rth rppd 33.8 44 DETP DET] \
-        [list cap cos 6.3 OS VSS] \
+        [list cap cos 8.9 OS VSS] \
         [list res rx rhigh 42.25 8 XF XS] \
         [list cap cf 18 XF VSS] \
         [list cap cba 18 XF GA] \

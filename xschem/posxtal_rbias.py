@@ -63,8 +63,8 @@ for side, gate, reference, src, drn in (("A", "GA", "XF", "XS", "XI"), ("B", "GB
 
 # power-up one-shot: a nA source from PG charges COS, and until it passes the inverter's
 # threshold the switch holds XI at XF, the resistor's own equilibrium
-devices.append(("MPOS", PMOS, "1u", "2u", 1, dict(s="PS", g="PG", d="OS", b="VDD"),
-                "1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us"))
+devices.append(("MPOS", PMOS, "1u", "2u", 2, dict(s="PS", g="PG", d="OS", b="VDD"),
+                "2.2 nA, two units of MP0: 120 fF to the threshold in about 30 us"))
 devices.append(("MPI", PMOS, "0.3u", "4u", 1, dict(s="VDD", g="OS", d="SW", b="VDD"),
                 "one-shot inverter, long, since OS crosses its threshold in 10 us and its shoot-through counts in VDD"))
 devices.append(("MNI", NMOS, "0.3u", "0.5u", 1, dict(d="SW", g="OS", s="VSS", b="VSS"),
@@ -74,8 +74,11 @@ devices.append(("MSW", NMOS, "0.3u", "0.13u", 1, dict(d="XF", g="SW", s="XI", b=
 
 # While VDD still rises, CR's current through MRD, doubled by MRM, outweighs MSM's nA sink, so RH
 # stands high and MPG stops the one-shot's timing. XF follows the supplies and IBIAS until their
-# ramp ends, and the switch must hold XI there until then. Nothing discharges OS, so a supply step
-# in operation cannot close the switch again.
+# ramp ends, and the switch must hold XI there until then.
+# When the supply falls, MOF and MRF let OS and RD follow it down to 0.1 to 0.3 V, so that a
+# power-up after a short power-down finds the one-shot armed and the ramp diode ready to conduct.
+# They conduct only with VDD a threshold below the node, which a supply step within the operating
+# range does not reach, so such a step cannot close the switch again.
 devices.append(("MRD", PMOS, "1u", "10u", 1, dict(s="VDD", g="RD", d="RD", b="VDD"),
                 "ramp diode, CR's current at the supply's slew"))
 devices.append(("MRM", PMOS, "1u", "10u", 2, dict(s="VDD", g="RD", d="RH", b="VDD"),
@@ -84,8 +87,14 @@ devices.append(("MSI", PMOS, "1u", "2u", 1, dict(s="VDD", g="PG", d="SD", b="VDD
                 "one unit of MP0, the ramp threshold's current"))
 devices.append(("MSD", NMOS, "0.3u", "10u", 1, dict(d="SD", g="SD", s="VSS", b="VSS"), "sink diode"))
 devices.append(("MSM", NMOS, "0.3u", "10u", 1, dict(d="RH", g="SD", s="VSS", b="VSS"), "RH's sink, 1.1 nA"))
-devices.append(("MPG", PMOS, "0.3u", "10u", 1, dict(s="VDD", g="RH", d="PS", b="VDD"),
+devices.append(("MPG", PMOS, "0.3u", "10u", 1, dict(s="PW", g="RH", d="PS", b="VDD"),
                 "gates the one-shot's current, long: a short one leaks 0.1 nA at ff_hot"))
+devices.append(("MPW", PMOS, "1u", "2u", 1, dict(s="VDD", g="NB", d="PW", b="VDD"),
+                "off until VDD clears NB by a threshold: below that PG lies at VSS and MPOS would pass VDD to OS"))
+devices.append(("MOF", PMOS, "1u", "0.5u", 1, dict(s="OS", g="VDD", d="VSS", b="VDD"),
+                "OS follows VDD down, 0.23 V left after 20 us off at ss_cold"))
+devices.append(("MRF", PMOS, "1u", "0.5u", 1, dict(s="RD", g="VDD", d="VSS", b="VDD"),
+                "RD follows VDD down, 0.27 V left after 20 us off at ss_cold"))
 
 # While the switch is closed, a few nA from PG charges each of the resistor's gates, which then
 # come down to rest from above at the replicas' exponential rate rather than climb to it at 62 pA,
@@ -118,15 +127,15 @@ passives = [
      "0.49 pF, carries XF's DC steps to GA, which the replica moves at 62 pA"),
     ("CBB", "sg13g2_pr/cap_cmim.sym", "XIF", "GB", "w=18e-6 l=18e-6 model=cap_cmim m=1",
      "0.49 pF, carries XIF's DC steps to GB"),
-    ("COS", "sg13g2_pr/cap_cmim.sym", "OS", "VSS", "w=6.3e-6 l=6.3e-6 model=cap_cmim m=1",
-     "60 fF one-shot timing"),
+    ("COS", "sg13g2_pr/cap_cmim.sym", "OS", "VSS", "w=8.9e-6 l=8.9e-6 model=cap_cmim m=1",
+     "120 fF one-shot timing, large against MPI's gate, which lifts OS with the supply"),
     ("CR", "sg13g2_pr/cap_cmim.sym", "RD", "VSS", "w=30e-6 l=30e-6 model=cap_cmim m=1",
      "1.35 pF, the largest single cap_cmim: 0.7 nA at 0.5 V/ms"),
 ]
 
 loads = [("CGA", "GA", "3f"), ("CGB", "GB", "3f"), ("CPG", "PG", "3f"), ("CXI", "XI", "5f"), ("CXO", "XO", "5f"),
          ("CXS", "XS", "5f"), ("CXF", "XF", "3f"), ("CXOF", "XOF", "3f"), ("CXIF", "XIF", "3f"),
-         ("CRD", "RD", "3f"), ("CRH", "RH", "3f"), ("CSWN", "SWN", "3f"), ("CSD", "SD", "3f")]
+         ("CRD", "RD", "3f"), ("CRH", "RH", "3f"), ("CSWN", "SWN", "3f"), ("CSD", "SD", "3f"), ("CPW", "PW", "3f")]
 
 out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
        "T {posxtal bias resistor, typed out by xschem/posxtal_rbias.py} -400 -400 0 0 0.4 0.4 {}"]

@@ -184,12 +184,12 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l114 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1620 1030 0 1 {name=l115 sig_type=std_logic lab=XS}
 C {lab_pin.sym} 1620 1000 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {main stack} 1540 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPOS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPOS l=2u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l117 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 1980 1000 0 0 {name=l118 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2020 1030 0 1 {name=l119 sig_type=std_logic lab=OS}
 C {lab_pin.sym} 2020 1000 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {1.1 nA, one unit of MP0: 60 fF to the threshold in about 30 us} 1940 1050 0 0 0.2 0.2 {}
+T {2.2 nA, two units of MP0: 120 fF to the threshold in about 30 us} 1940 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MPI l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1250 0 0 {name=l122 sig_type=std_logic lab=OS}
@@ -239,128 +239,149 @@ C {lab_pin.sym} 420 1530 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {RH's sink, 1.1 nA} 340 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MPG l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 1 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1470 0 1 {name=l153 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 780 1500 0 0 {name=l154 sig_type=std_logic lab=RH}
 C {lab_pin.sym} 820 1530 0 1 {name=l155 sig_type=std_logic lab=PS}
 C {lab_pin.sym} 820 1500 0 1 {name=l156 sig_type=std_logic lab=VDD}
 T {gates the one-shot's current, long: a short one leaks 0.1 nA at ff_hot} 740 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPN l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPW l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 1500 0 0 {name=l158 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 1220 1530 0 1 {name=l159 sig_type=std_logic lab=SWN}
+C {lab_pin.sym} 1180 1500 0 0 {name=l158 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1220 1530 0 1 {name=l159 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1220 1500 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {SWN inverter, weak, so that SWN's edge kicks no node above VDD} 1140 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MNN l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l161 sig_type=std_logic lab=SWN}
-C {lab_pin.sym} 1580 1500 0 0 {name=l162 sig_type=std_logic lab=SW}
+T {off until VDD clears NB by a threshold: below that PG lies at VSS and MPOS would pass VDD to OS} 1140 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MOF l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=l161 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 1580 1500 0 0 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 1530 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1500 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {SWN inverter} 1540 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MBA l=0.5u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 1 {name=l165 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1980 1500 0 0 {name=l166 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 2020 1530 0 1 {name=l167 sig_type=std_logic lab=BA}
+C {lab_pin.sym} 1620 1500 0 1 {name=l164 sig_type=std_logic lab=VDD}
+T {OS follows VDD down, 0.23 V left after 20 us off at ss_cold} 1540 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MRF l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l165 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 1980 1500 0 0 {name=l166 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1530 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1500 0 1 {name=l168 sig_type=std_logic lab=VDD}
-T {4.5 nA at ss_cold} 1940 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1750 0 0 {name=MSA l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1720 0 1 {name=l169 sig_type=std_logic lab=BA}
-C {lab_pin.sym} -20 1750 0 0 {name=l170 sig_type=std_logic lab=SWN}
-C {lab_pin.sym} 20 1780 0 1 {name=l171 sig_type=std_logic lab=GA}
+T {RD follows VDD down, 0.27 V left after 20 us off at ss_cold} 1940 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1750 0 0 {name=MPN l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1750 0 0 {name=l170 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 20 1780 0 1 {name=l171 sig_type=std_logic lab=SWN}
 C {lab_pin.sym} 20 1750 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {gate start-up switch, 6 pA off at ff_hot against the replica's 62} -60 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1750 0 0 {name=MBB l=0.5u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1720 0 1 {name=l173 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 1750 0 0 {name=l174 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 420 1780 0 1 {name=l175 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 420 1750 0 1 {name=l176 sig_type=std_logic lab=VDD}
-T {4.5 nA at ss_cold} 340 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1750 0 0 {name=MSB l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1720 0 1 {name=l177 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 780 1750 0 0 {name=l178 sig_type=std_logic lab=SWN}
-C {lab_pin.sym} 820 1780 0 1 {name=l179 sig_type=std_logic lab=GB}
+T {SWN inverter, weak, so that SWN's edge kicks no node above VDD} -60 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1750 0 0 {name=MNN l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1720 0 1 {name=l173 sig_type=std_logic lab=SWN}
+C {lab_pin.sym} 380 1750 0 0 {name=l174 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 420 1780 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1750 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {SWN inverter} 340 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1750 0 0 {name=MBA l=0.5u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1720 0 1 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 1750 0 0 {name=l178 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 1780 0 1 {name=l179 sig_type=std_logic lab=BA}
 C {lab_pin.sym} 820 1750 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {gate start-up switch, 6 pA off at ff_hot against the replica's 62} 740 1800 0 0 0.2 0.2 {}
+T {4.5 nA at ss_cold} 740 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1750 0 0 {name=MSA l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1720 0 1 {name=l181 sig_type=std_logic lab=BA}
+C {lab_pin.sym} 1180 1750 0 0 {name=l182 sig_type=std_logic lab=SWN}
+C {lab_pin.sym} 1220 1780 0 1 {name=l183 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1220 1750 0 1 {name=l184 sig_type=std_logic lab=VDD}
+T {gate start-up switch, 6 pA off at ff_hot against the replica's 62} 1140 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1750 0 0 {name=MBB l=0.5u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1720 0 1 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 1750 0 0 {name=l186 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1620 1780 0 1 {name=l187 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1620 1750 0 1 {name=l188 sig_type=std_logic lab=VDD}
+T {4.5 nA at ss_cold} 1540 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1750 0 0 {name=MSB l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1720 0 1 {name=l189 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1980 1750 0 0 {name=l190 sig_type=std_logic lab=SWN}
+C {lab_pin.sym} 2020 1780 0 1 {name=l191 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 2020 1750 0 1 {name=l192 sig_type=std_logic lab=VDD}
+T {gate start-up switch, 6 pA off at ff_hot against the replica's 62} 1940 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=ROFF w=0.5e-6 l=5400e-6 model=rppd body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1670 0 1 {name=l181 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 0 1730 0 1 {name=l182 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 0 1670 0 1 {name=l193 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 0 1730 0 1 {name=l194 sig_type=std_logic lab=XOF}
 T {2.8 Mohm, 140 mV at 50 nA, the follower's headroom at ff_hot} -60 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1700 0 0 {name=CLP w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1670 0 1 {name=l183 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 400 1730 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 1670 0 1 {name=l195 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 400 1730 0 1 {name=l196 sig_type=std_logic lab=VSS}
 T {0.49 pF, 1.4 us with ROFF: 4 mV of ripple on XOF} 340 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CF w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 1 {name=l185 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 800 1730 0 1 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 1670 0 1 {name=l197 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 800 1730 0 1 {name=l198 sig_type=std_logic lab=VSS}
 T {0.49 pF, holds XF against CX's current through RX} 740 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 1700 0 0 {name=RX w=0.5e-6 l=338e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1670 0 1 {name=l187 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 1200 1730 0 1 {name=l188 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 1200 1670 0 1 {name=l199 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 1200 1730 0 1 {name=l200 sig_type=std_logic lab=XS}
 T {1 Mohm, gives XS the follower's DC level} 1140 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1700 0 0 {name=CX w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1670 0 1 {name=l189 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 1600 1730 0 1 {name=l190 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 1600 1670 0 1 {name=l201 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 1600 1730 0 1 {name=l202 sig_type=std_logic lab=XS}
 T {0.49 pF, 94% of XI's swing on XS, so the main devices see almost none} 1540 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2000 1700 0 0 {name=RB w=0.5e-6 l=1690e-6 model=rhigh body=sub! b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1670 0 1 {name=l191 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 2000 1730 0 1 {name=l192 sig_type=std_logic lab=XIF}
+C {lab_pin.sym} 2000 1670 0 1 {name=l203 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 2000 1730 0 1 {name=l204 sig_type=std_logic lab=XIF}
 T {5 Mohm low pass of XI for replica B} 1940 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1700 0 0 {name=CB w=14e-6 l=14e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1670 0 1 {name=l193 sig_type=std_logic lab=XIF}
-C {lab_pin.sym} 2400 1730 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 1670 0 1 {name=l205 sig_type=std_logic lab=XIF}
+C {lab_pin.sym} 2400 1730 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {0.3 pF, 1.5 us with RB} 2340 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1700 0 0 {name=CBA w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1670 0 1 {name=l195 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 2800 1730 0 1 {name=l196 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 2800 1670 0 1 {name=l207 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 2800 1730 0 1 {name=l208 sig_type=std_logic lab=GA}
 T {0.49 pF, carries XF's DC steps to GA, which the replica moves at 62 pA} 2740 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 1700 0 0 {name=CBB w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 1670 0 1 {name=l197 sig_type=std_logic lab=XIF}
-C {lab_pin.sym} 3200 1730 0 1 {name=l198 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 3200 1670 0 1 {name=l209 sig_type=std_logic lab=XIF}
+C {lab_pin.sym} 3200 1730 0 1 {name=l210 sig_type=std_logic lab=GB}
 T {0.49 pF, carries XIF's DC steps to GB} 3140 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 1700 0 0 {name=COS w=6.3e-6 l=6.3e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 1670 0 1 {name=l199 sig_type=std_logic lab=OS}
-C {lab_pin.sym} 3600 1730 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {60 fF one-shot timing} 3540 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1700 0 0 {name=COS w=8.9e-6 l=8.9e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1670 0 1 {name=l211 sig_type=std_logic lab=OS}
+C {lab_pin.sym} 3600 1730 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {120 fF one-shot timing, large against MPI's gate, which lifts OS with the supply} 3540 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 1700 0 0 {name=CR w=30e-6 l=30e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 1670 0 1 {name=l201 sig_type=std_logic lab=RD}
-C {lab_pin.sym} 4000 1730 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4000 1670 0 1 {name=l213 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 4000 1730 0 1 {name=l214 sig_type=std_logic lab=VSS}
 T {1.35 pF, the largest single cap_cmim: 0.7 nA at 0.5 V/ms} 3940 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CGA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l203 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 0 1330 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 1270 0 1 {name=l215 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 0 1330 0 1 {name=l216 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 150 1300 0 0 {name=CGB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 150 1270 0 1 {name=l205 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 150 1330 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 150 1270 0 1 {name=l217 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 150 1330 0 1 {name=l218 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CPG model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 1 {name=l207 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 300 1330 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 1270 0 1 {name=l219 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 300 1330 0 1 {name=l220 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=CXI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 1270 0 1 {name=l209 sig_type=std_logic lab=XI}
-C {lab_pin.sym} 450 1330 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 1270 0 1 {name=l221 sig_type=std_logic lab=XI}
+C {lab_pin.sym} 450 1330 0 1 {name=l222 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=CXO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 1 {name=l211 sig_type=std_logic lab=XO}
-C {lab_pin.sym} 600 1330 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1270 0 1 {name=l223 sig_type=std_logic lab=XO}
+C {lab_pin.sym} 600 1330 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 750 1300 0 0 {name=CXS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 750 1270 0 1 {name=l213 sig_type=std_logic lab=XS}
-C {lab_pin.sym} 750 1330 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 1270 0 1 {name=l225 sig_type=std_logic lab=XS}
+C {lab_pin.sym} 750 1330 0 1 {name=l226 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=CXF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 1270 0 1 {name=l215 sig_type=std_logic lab=XF}
-C {lab_pin.sym} 900 1330 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1270 0 1 {name=l227 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 900 1330 0 1 {name=l228 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1050 1300 0 0 {name=CXOF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1050 1270 0 1 {name=l217 sig_type=std_logic lab=XOF}
-C {lab_pin.sym} 1050 1330 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 1270 0 1 {name=l229 sig_type=std_logic lab=XOF}
+C {lab_pin.sym} 1050 1330 0 1 {name=l230 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=CXIF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 1270 0 1 {name=l219 sig_type=std_logic lab=XIF}
-C {lab_pin.sym} 1200 1330 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 1270 0 1 {name=l231 sig_type=std_logic lab=XIF}
+C {lab_pin.sym} 1200 1330 0 1 {name=l232 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1350 1300 0 0 {name=CRD model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1350 1270 0 1 {name=l221 sig_type=std_logic lab=RD}
-C {lab_pin.sym} 1350 1330 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1350 1270 0 1 {name=l233 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 1350 1330 0 1 {name=l234 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 1300 0 0 {name=CRH model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 1270 0 1 {name=l223 sig_type=std_logic lab=RH}
-C {lab_pin.sym} 1500 1330 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 1270 0 1 {name=l235 sig_type=std_logic lab=RH}
+C {lab_pin.sym} 1500 1330 0 1 {name=l236 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1650 1300 0 0 {name=CSWN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1650 1270 0 1 {name=l225 sig_type=std_logic lab=SWN}
-C {lab_pin.sym} 1650 1330 0 1 {name=l226 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1650 1270 0 1 {name=l237 sig_type=std_logic lab=SWN}
+C {lab_pin.sym} 1650 1330 0 1 {name=l238 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 1300 0 0 {name=CSD model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 1270 0 1 {name=l227 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 1800 1330 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 1270 0 1 {name=l239 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1800 1330 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1950 1300 0 0 {name=CPW model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1950 1270 0 1 {name=l241 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1950 1330 0 1 {name=l242 sig_type=std_logic lab=VSS}
 T {estimated wire loads} -60 1350 0 0 0.2 0.2 {}

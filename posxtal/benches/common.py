@@ -36,11 +36,15 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
     leakage as a current that follows the cell's DC curve at each pin's voltage, since the cells
     themselves stop transients at their protection diodes. buffer is the value of the buffer's
     supply VDDB, the corner's supply unless a bench turns it off. ramp, in seconds, brings the
-    supplies, IBIAS and the trim bits up together from zero in a straight line."""
+    supplies, IBIAS and the trim bits up together from zero in a straight line, and a sequence of
+    (seconds, on) points in place of it takes them up and down together (see supply_cycle)."""
     bits = spice.code_bits(code)
+    points = None if ramp is None else ((0, 0), (ramp, 1)) if isinstance(ramp, (int, float)) else ramp
 
     def source(value, prefix=""):
-        return prefix + value if ramp is None else f"pwl(0 0 {ramp:g} {value})"
+        if points is None:
+            return prefix + value
+        return "pwl(" + " ".join(f"{time:g} {value if on else 0}" for time, on in points) + ")"
 
     lines = [
         ".param vdd={:.4g} vddio={:.4g} ibias={:.6g}".format(corner.vdd, corner.vddio, ibias),
@@ -74,6 +78,14 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
     if ramp is None:
         lines.append(settled_power_up("xdut.xcore.xrbias_"))
     return "\n".join(lines)
+
+
+def supply_cycle(first, up, edge, off):
+    """The points of a power-up that follows a power-down: a first ramp of first seconds from
+    zero, up for up seconds, then down, off for off seconds and up again through edges of edge
+    seconds. The second ramp ends at the last point's time."""
+    points = [(0, 0), (first, 1), (first + up, 1), (first + up + edge, 0), (first + up + edge + off, 0)]
+    return tuple(points + [(points[-1][0] + edge, 1)])
 
 
 def settled_power_up(prefix, name="settled"):
