@@ -1,14 +1,19 @@
 CPU cost of the benches
 =======================
 
-The figures below come from the clean-clone ``time bash .ci/run`` of commit 4ef9296 with an
-empty HOME, on this machine's 8 cores, one ngspice thread a run. It took 102.3 minutes of user
-time and 16.8 minutes of wall time, against a budget of 150 CPU minutes for a two-core CI
-machine. An earlier run of commit 107f5cd, with the same benches but for the networks of
-regulation and loop, took 107.1 minutes while other simulations shared the machine. A run's
-seconds in the table are read from the file times of its folder, and only their shares are
-meant. The shares are of the sign-off run of signoff/posxtal.toml without its planted faults.
-The faults, posxtal_core's own sign-off, pytest and the build take the rest.
+The figures below come from the clean-clone ``time bash .ci/run`` of commit 129a27e with an
+empty HOME, on this machine's 8 cores, one ngspice thread a run. It took 205.0 minutes of user
+time and 31.6 minutes of wall time, against a budget of 150 CPU minutes for a two-core CI
+machine, so the run is over its budget. The power-up bench's power-down cases added about 13 of
+those minutes. The benches also run slower on this machine than when the earlier figures were
+taken. Run side by side on the same day through signoff sim, the centre bench at tt, one nominal
+run and 12 samples, took 30.2 CPU minutes on commit 4ef9296 and 33.8 on this commit, while the
+table of the clean-clone run of 4ef9296 gave 134 to 139 s for a nominal run and 53 to 69 s for a
+sample, about 15 minutes for the same runs. We have not measured how this run would fare on a
+two-core machine. A run's seconds in the table are read from the file times of its folder, and
+only their shares are meant. The shares are of the sign-off run of signoff/posxtal.toml without
+its planted faults, 190 minutes of run time. The faults, posxtal_core's own sign-off, pytest and
+the build take the rest.
 
 .. list-table::
    :header-rows: 1
@@ -23,79 +28,81 @@ The faults, posxtal_core's own sign-off, pytest and the build take the rest.
        circuit with the crystal kicked to the set point in 1 us and VCTL held there, 29 us
        (8 us and 20 counted cycles in mismatch samples)
      - 4 + 80 samples
-     - 52 to 62, and 18 to 39 for samples
-     - 36%
+     - 109 to 124, and 28 to 51 for samples
+     - 30%
    * - centre
      - Set point, then three forced-sine levels at the centre code with VCTL held on the
        regulator's law, the buffer running (its supply off in samples)
      - 4 + 12 samples
-     - 134 to 139, and 53 to 69 for samples
-     - 23%
+     - 227 to 239, and 87 to 113 for samples
+     - 19%
    * - bias_recovery
      - Set point, then two forced-sine runs at the set point with the preset released and VCTL
        free, one undisturbed and one with a pull, a push and an amplitude ramp, each 10 us long
        and judged 20 us later, with a 10 ns step outside the judged windows
      - 4
-     - 180 to 190
-     - 13%
-   * - loop
-     - Set point, three held forced-sine levels, a free amplitude step against a run without it,
-       an .ac from VCTL to XI, networks at codes 0, 16 and 31 with VCTL held at the set point
+     - 385 to 398
+     - 14%
+   * - powerup
+     - Ramps of 10 us, 100 us and 1 ms from zero, and power-downs of 20 us, 100 us, 1 ms and
+       10 ms with 10 us edges and of 1 ms with 1 ms edges, at codes 0, 16 and 31, each run 1 ms
+       past its last ramp, the motional branch left out
      - 4
-     - 88 to 92
-     - 6%
-   * - cold_amplitude
-     - centre at code 31, ff with res and cap bcs, 1.32 V and -40 C, buffer off, amplitude only
-     - 5 samples
-     - 53 to 59
-     - 5%
+     - 222 to 255
+     - 8.5%
    * - regulation
      - Set point, seven held forced-sine levels, the later ones held 9 us, then code 0's and the
        one-bit codes' networks with VCTL held at each level up to the last code's crossing
      - 4
-     - 97 to 106
-     - 7%
+     - 216 to 230
+     - 7.8%
+   * - cold_amplitude
+     - centre at code 31, ff with res and cap bcs, 1.32 V and -40 C, buffer off, amplitude only
+     - 5 samples
+     - 101 to 143
+     - 5.5%
+   * - loop
+     - Set point, three held forced-sine levels, a free amplitude step against a run without it,
+       an .ac from VCTL to XI, networks at codes 0, 16 and 31 with VCTL held at the set point
+     - 4
+     - 142 to 153
+     - 5.2%
    * - startup
      - Set point, the centre code's and code 31's networks at two biases, two held forced-sine
        levels, VCTL released on the set-point circuit, the bias resistor's DC curve, then the model
      - 4
-     - 59 to 63
+     - 116 to 128
      - 4.3%
    * - zc
      - Start-up .ac for 32 codes with the pads as capacitance, and each code's network at the
        critical bias
      - 4
-     - 25 to 41
-     - 2.4%
+     - 44 to 200
+     - 3.2%
    * - model_match
      - As startup at tt, with three forced levels around the set point
      - 1
-     - 85
-     - 1.5%
+     - 183
+     - 1.6%
    * - rbias_swing
      - The bias resistor alone with the regulated swing on both terminals, 100 us
      - 4
-     - 13
-     - 0.9%
-   * - powerup
-     - 10 us ramp of supplies, bias and trim, 2 ms, motional branch left out
-     - 4
-     - 5 to 6
-     - 0.4%
+     - 32 to 35
+     - 1.2%
    * - supply_pull
      - Centre-code network at 1.08 and 1.32 V
      - 4
-     - 2 to 4
+     - 4 to 9
      - 0.2%
    * - core_zc (posxtal_core)
      - Extracted core with the pad cells and two cap_cmim loads, one .ac each
      - 4
-     - 3 to 4
+     - 7 to 42
      - in the core's run
 
 The three planted faults of signoff/posxtal.toml rerun one bench each at the corner that shows
-them: trim_branch_14_units reruns zc (176 s), startup_mirror_halved reruns startup with a new
-extraction (132 s), and bias_gate_drive_on_swing reruns rbias_swing (26 s).
+them: trim_branch_14_units reruns zc (185 s), startup_mirror_halved reruns startup with a new
+extraction (232 s), and bias_gate_drive_on_swing reruns rbias_swing (53 s).
 
 Most of the time goes into transients of the whole circuit at 10 MHz. The forced-sine benches
 (centre, regulation, loop) hold VCTL on the regulator's static law, so each level settles in a

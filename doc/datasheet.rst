@@ -46,8 +46,8 @@ Block diagram
      - VDD VSS NB XI XO
      - About 90 Mohm between XI and a copy of XO's DC level shifted down by about 140 mV, so that
        M1's drain stays above its gate's crest. It conducts both ways and sees almost no 10 MHz
-       swing. At power-up a one-shot ties XI to its level until about 30 us after the supply
-       has stopped rising.
+       swing. At power-up a one-shot ties XI to its level until 50 to 135 us after the supply
+       ramp.
    * - Regulator
      - posxtal_reg
      - VDD VSS NB XI VCTL
@@ -149,6 +149,11 @@ Operating conditions
      -
      - 1000
      - us
+   * - Time at 0 V between a power-down and the next power-up
+     - 20
+     -
+     -
+     - us
    * - CLK load
      -
      - 100
@@ -160,8 +165,8 @@ Operating conditions
      - 20
      - pF
 
-IBIAS has a single value because the benches run no other current. The ramp range is the one
-that the power-up bench runs.
+IBIAS has a single value because the benches run no other current. The ramp range and the
+shortest time off are those that the power-up bench runs.
 
 The results below hold for the crystal of the benches, a series RLC with Rs = 50 ohm,
 Cs = 2 fF and L = 126.7 mH, and Cp = 2 pF across it (fs = 9.998 MHz, Q = 1.6e5). Each pin
@@ -206,19 +211,38 @@ Normal operation
 Power-up
 ~~~~~~~~
 
-The supplies, IBIAS and TRIM may ramp together, as they do in 10 us in the power-up bench. A
-one-shot timed from IBIAS ties XI to the bias resistor's level for about 30 us, and M1's bias
-current is within 10% of its start-up value after 14.5 to 42.5 us over the corners.
+The supplies, IBIAS and TRIM may ramp together in 10 us to 1 ms, from zero or after a
+power-down. While VDD rises, a switch ties XI to the bias resistor's level, and a few nA charge
+the resistor's gates, so that the resistor is ready to hold XI when the switch opens. The
+one-shot that opens the switch is timed from IBIAS and starts once VDD has stopped rising faster
+than about 0.4 V/ms. When the supplies fall, its timing node and the ramp detector follow them
+down, so that a power-up after a short power-down again holds the switch until the ramp has
+ended.
+
+The power-up bench ramps in 10 us, 100 us and 1 ms from zero. It also runs a power-down before
+the ramp: the supplies, IBIAS and TRIM up for 300 us, down in 10 us, off for 20 us, 100 us,
+1 ms or 10 ms and up again in 10 us, and once down and up in 1 ms with 1 ms off. Each case runs
+at codes 0, 16 and 31. M1's bias current, read as the VDD current, is within 10% of its value
+at the start-up operating point at most 9.5, 27.1, 18.4 and 4.4 us after the end of the last
+ramp at tt, ss_cold, ss_hot and ff_hot (results). In runs by hand at code 16 on the extracted
+core the switch opened 50 to 135 us after the end of the ramp, from zero and after a power-down
+alike. After 1 ms ramps at ff_hot it did not close at all, and the bias current was ready when
+the ramp ended.
+
+Runs by hand at code 31 met the row after ramps of 2 ms at every corner and missed it after 3 ms
+at ss_cold (593 us), so slower ramps are not covered. Power-downs shorter than 20 us and dips
+that stop above 0 V were not run. IBIAS must rise with the supplies, as it does in the bench,
+because a bias that arrives later was not run.
 
 Start-up
 ~~~~~~~~
 
-With no swing the regulator leaves VCTL at its start-up level, and the core draws 50 to 55 uA.
-The circuit's impedance at 10 MHz then has a negative real part of at least 207.9 ohm at every
-code and corner, against the crystal's 50 ohm, so the oscillation grows from noise. The growth
-slows as M1 compresses and the regulator takes the current back. The start-up time and the
-absence of squegging are judged on the model, as described under Start-up time and
-squegging below.
+With no swing the regulator leaves VCTL at its start-up level, and the core draws 45.9 to 54.6
+uA from VDD (the power-up bench's start-up operating point). The circuit's impedance at 10 MHz
+then has a negative real part of at least 208.0 ohm at every code and corner, against the
+crystal's 50 ohm, so the oscillation grows from noise. The growth slows as M1 compresses and the
+regulator takes the current back. The start-up time and the absence of squegging are judged on
+the model, as described under Start-up time and squegging below.
 
 Regulation
 ~~~~~~~~~~
@@ -227,11 +251,11 @@ The detector rectifies XI's swing, and once its shift passes the threshold, the 
 VCTL and with it the core current. The loop settles where the core's fundamental negative
 resistance equals Rs. The threshold is a fixed fraction of IBIAS (0.105 to 0.113 at every
 corner) through an rppd resistor rather than a multiple of the thermal voltage, so the regulated
-gate amplitude stays between 171.7 and 205.3 mV peak over every code and corner. The DC loop
+gate amplitude stays between 169.2 and 202.5 mV peak over every code and corner. The DC loop
 gain G, the relative change of core current per relative change of amplitude, is 91 at tt, 149
 at ss_cold, 74 at ss_hot and 25 at ff_hot (regulator bench on the gain stage and regulator
-schematics). At the regulated point the core draws 8.0 to 10.0 uA at the centre code, 1.2 V
-and 27 C, and the crystal dissipates at most 2.69 uW.
+schematics). At the regulated point the core draws 7.9 to 9.9 uA at the centre code, 1.2 V
+and 27 C, and the crystal dissipates at most 2.62 uW.
 
 Trim
 ~~~~
@@ -240,7 +264,7 @@ Each TRIM bit switches its binary branch of both banks, so the load on XI and on
 together from about 8 pF at code 0 to 20 pF at code 31. Every code step lowers the frequency.
 Over the 32 codes the pulling above the crystal's fs falls from 157 to 178 ppm at code 0 to 77 to
 91 ppm at code 31, which is a trim range of 80.3 to 87.1 ppm in steps of at most 5.33 ppm. At
-the centre code the pulling is 102.3 to 118.7 ppm, so the untrimmed clock runs near
+the centre code the pulling is 102.3 to 118.6 ppm, so the untrimmed clock runs near
 9.9992 MHz at tt. The trim figures are taken at the critical bias, where the regulated core
 runs. At the start-up bias the pulling is a few ppm higher (2.9 to 7.3 ppm at the centre code),
 which matters only until the amplitude has settled.
@@ -249,10 +273,10 @@ Clock output
 ~~~~~~~~~~~~
 
 The buffer takes XO through a small coupling capacitor, so it needs no DC level from the core.
-CLK follows XO's crossings by 10 to 11 ns on both edges, and its duty cycle is within 49.8 to
-51.7% at the centre code without mismatch. With mismatch the three-sigma spread reaches 46.1 to
-55.6%, which misses the 45 to 55% row at ss_cold and ff_hot (see the results). The whole IP
-draws 17.8 to 18.4 uA from VDD and VDDB at 1.2 V and 27 C with CLK driving 100 fF.
+CLK follows XO's crossings by 10 to 11 ns on both edges, and its duty cycle is within 50.6 to
+52.4% at the centre code without mismatch. With mismatch the three-sigma spread reaches 46.3 to
+56.7%, which misses the 45 to 55% row at ss_cold (see the results). The whole IP draws 17.6
+to 18.5 uA from VDD and VDDB at 1.2 V and 27 C with CLK driving 100 fF.
 
 Results
 -------
@@ -279,24 +303,24 @@ its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it is clos
      - Status
    * - -Re(Zc) at start-up bias, worst code (at least 200 ohm)
      - extracted core
-     - 338.8
+     - 338.6
      - 236.7
-     - 207.9
-     - 338.1
+     - 208.0
+     - 337.9
      - met
    * - Core alone, -Re(Zc) at start-up bias with code 0 and 31 loads (at least 200 ohm)
      - full extraction
-     - 344.8
+     - 344.6
      - 239.2
-     - 213.0
-     - 344.0
+     - 213.1
+     - 343.8
      - met
    * - Start-up time from 1 mV to 90%, codes 16 and 31 (at most 15 ms)
      - model
-     - 2.61, 4.86
-     - 4.18, 8.09
-     - 4.39, 8.85
-     - 2.65, 4.84
+     - 2.60, 4.84
+     - 4.14, 8.00
+     - 4.37, 8.80
+     - 2.64, 4.82
      - met
    * - Squegging (0)
      - model
@@ -305,54 +329,54 @@ its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it is clos
      - 0
      - 0
      - met
-   * - Bias ready after power-up (at most 100 us)
+   * - Bias ready after the end of the last supply ramp, ramps of 10 us to 1 ms from zero and after power-downs of 20 us to 10 ms, codes 0, 16 and 31 (at most 100 us)
      - extracted core
-     - 14.5
-     - 30.1
-     - 20.7
-     - 42.5
+     - 9.5
+     - 27.1
+     - 18.4
+     - 4.4
      - met
    * - Regulated gate amplitude over codes (150 to 350 mV)
      - extracted core
-     - 182.1 to 184.8
-     - 171.8 to 173.9
-     - 200.9 to 205.4
-     - 192.7 to 201.4
+     - 179.5 to 182.2
+     - 169.2 to 171.3
+     - 198.0 to 202.5
+     - 190.1 to 198.8
      - met
    * - Centre amplitude with mismatch at tt, 12 samples, 3 sigma (150 to 350 mV)
      - extracted core
-     - 174.1 to 191.7
+     - 172.6 to 190.5
      -
      -
      -
      - met
    * - Loop phase margin at codes 0, 16 and 31 (at least 45 deg)
      - extracted core
-     - 73.5 to 76.0
-     - 65.1 to 69.2
-     - 85.3 to 85.4
+     - 73.8 to 76.3
+     - 62.2 to 66.3
+     - 84.6
      - error
      - open, missed at ff_hot
    * - Crystal drive, worst code (at most 8 uW)
      - extracted core
-     - 1.90
-     - 1.97
-     - 2.70
-     - 1.80
+     - 1.84
+     - 1.91
+     - 2.62
+     - 1.75
      - met
    * - Supply current at 1.2 V, 27 C, centre code (at most 40 uA)
      - extracted core
-     - 18.0
-     - 17.8
-     - 17.8
-     - 18.4
+     - 17.9
+     - 17.6
+     - 17.6
+     - 18.5
      - met
    * - Core current at 1.2 V, 27 C, centre code (at most 10 uA)
      - extracted core
-     - 8.89
-     - 10.0
-     - 10.0
-     - 8.04
+     - 8.86
+     - 9.92
+     - 9.92
+     - 7.91
      - met
    * - Trim range at the critical bias (at least 70 ppm)
      - extracted core
@@ -377,11 +401,11 @@ its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it is clos
      - met
    * - Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%)
      - extracted core
-     - 47.3 to 55.2
-     - 48.6 to 56.7
-     - 48.9 to 55.5
-     - 47.3 to 55.8
-     - open, missed
+     - 46.3 to 54.5
+     - 48.0 to 56.7
+     - 48.2 to 54.9
+     - 46.4 to 55.0
+     - open, missed at ss_cold
    * - Clean CLK cycles at tt (at least 200)
      - extracted core
      - 228
@@ -398,20 +422,21 @@ its reason, and the verdict of the sign-off is ``SIGNOFF OPEN`` until it is clos
      - met
    * - Model's regulated amplitude against the transistors at tt (at most 10%)
      - model and extracted core
-     - 0.022
+     - 0.017
      -
      -
      -
      - met
    * - Supply pulling over 1.08 to 1.32 V, stretch (at most 1 ppm)
      - extracted core
-     - 0.0046
-     - 0.0006
-     - 0.0021
-     - 0.0098
+     - 0.0047
+     - 0.0004
+     - 0.0020
+     - 0.0097
      - met
 
-The core current at the ss process prints as 10.0 uA, which meets its row only at the limit. The
+The core current at the ss process meets its row by 0.8%, after the regulator's threshold was
+lowered by 2%, and the cold code 31 amplitude meets its own by 5.9 mV. The
 loop bench refuses the envelope's pole at ff_hot, where -Re(Zc) rises with amplitude at a fixed
 VCTL while M1 runs in triode on XO's troughs.
 
@@ -430,48 +455,48 @@ the bias resistor.
      - Status
    * - M1's least VDS over codes (at least 4 UT)
      - extracted core
-     - 13.5
-     - 28.2
-     - 11.4
-     - 1.47
+     - 13.7
+     - 28.4
+     - 11.6
+     - 1.59
      - open, missed at ff_hot
    * - Code 31 amplitude at -40 C, ff with res and cap bcs, 1.32 V, 5 samples, 3 sigma (150 to 350 mV)
      - extracted core
      -
      -
      -
-     - 157.8 to 167.5
+     - 155.9 to 165.8
      - met
    * - Bias resistor's gate shift under the full swing (at most 20 mV)
      - schematic
      - 6.30
      - 7.31
-     - 5.32
-     - 4.59
+     - 5.33
+     - 4.62
      - met
    * - Worst DC error of XI and XO after a disturbance (at most 10 mV)
      - extracted core
-     - 357
+     - 307
      - 255
-     - 498
-     - 140
+     - 490
+     - 154
      - open, missed
    * - -Re(Zc) after a disturbance over the undisturbed run's (0.8 to 1.2)
      - extracted core
-     - 0.58 to 2.49
-     - 0.44 to 0.76
-     - 0.61 to 2.58
-     - 0.65 to 1.18
+     - 0.63 to 1.80
+     - 0.46 to 0.73
+     - 0.62 to 2.40
+     - 0.66 to 1.17
      - open, missed
    * - -Re(Zc) of the undisturbed run and after each disturbance (at least 0 ohm)
      - extracted core
-     - 18.9 to 69.8
-     - 13.7 to 36.8
-     - 5.1 to 20.5
-     - 24.3 to 44.1
+     - 21.6 to 65.9
+     - 16.2 to 39.7
+     - 5.4 to 21.1
+     - 25.4 to 45.2
      - met
 
-At ff_hot 13 of the 32 codes leave M1's drain trough under 4 UT (45 mV at the worst code). There
+At ff_hot 12 of the 32 codes leave M1's drain trough under 4 UT (49 mV at the worst code). There
 M1 needs its gate's DC level within 30 to 60 mV of ground at the regulated current, and the bias
 network cannot follow so low against the pad cell's leakage into XI. After a disturbance no
 latched state is left, but 20 us later XO is still far from the undisturbed run, because the
@@ -526,9 +551,9 @@ Layout
 .. figure:: posxtal_core_layout.png
    :width: 100%
 
-   The drawn core, 605 by 219 um, from build/layout/posxtal_core.gds by ``make layout-image``.
+   The drawn core, 704 by 243 um, from build/layout/posxtal_core.gds by ``make layout-image``.
 
-The core is 605 by 219 um. It is drawn by layout/posxtal_core.tcl in Magic, which ``make layout``
+The core is 704 by 243 um. It is drawn by layout/posxtal_core.tcl in Magic, which ``make layout``
 runs into build/layout/posxtal_core.gds. Every transistor sits in its own guard ring. The NB
 mirror, the control and limit devices, the regulator's pair and load, the detector and its twin,
 and the buffer's current limits are interdigitated or common-centroid arrays with dummies.

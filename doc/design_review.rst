@@ -323,3 +323,9 @@ the row says so and signoff/pending holds it.
      - high
      - The one-shot waits for the ramp's end and charges the resistor's gates meanwhile.
      - ``powerup.bias_ready_us`` at 10 us to 1 ms ramps.
+   * - 29
+     - A power-up soon after a power-down finds OS and RD still charged and starves M1 at
+       ss_cold.
+     - high
+     - OS and RD follow the supply down.
+     - ``powerup.bias_ready_us`` after 20 us to 10 ms off.

@@ -33,15 +33,19 @@ DC difference either way, about 90 Mohm at small signal at tt. Two 0.49 pF capac
 DC steps of XF and of the low-passed XI onto the gates, which the replicas alone would follow
 at about 1 mV/us.
 
-At power-up a one-shot timed from IBIAS ties XI to XF for about 30 us, and while it does, a few
-nA from PG units charge the resistor's gates, so that they come down to their rest levels from
-above once it ends. The one-shot starts only when the supply has stopped rising: CR (1.35 pF)
-feeds the diode MRD at the supply's slew, MRM doubles that current against a sink of one PG unit,
-and while VDD rises faster than about 0.4 V/ms the one-shot's charging current is cut. The
-powerup bench ramps the supplies, IBIAS and TRIM together in 10 us, 100 us and 1 ms at codes 0,
-16 and 31. The benches that start from an operating point hold the one-shot's nodes where they
-rest once it has ended, through 0 V sources (posxtal/benches/common.py), because the operating
-point solver cannot find those nanoamp nodes at -40 C.
+At power-up a one-shot timed from IBIAS ties XI to XF until 50 to 135 us after the supply ramp, and
+while it does, a few nA from PG units charge the resistor's gates, so that they come down to their
+rest levels from above once it ends. The one-shot starts only when the supply has stopped rising:
+CR (1.35 pF) feeds the diode MRD at the supply's slew, MRM doubles that current against a sink of
+one PG unit, and while VDD rises faster than about 0.4 V/ms the one-shot's charging current is cut.
+MPW, gated by NB, also cuts it early in the ramp, where PG still lies at VSS. When the supply
+falls, two PMOS devices with their gates on VDD let the one-shot's node and the ramp diode's node
+follow it down, so a power-up after a short power-down starts the one-shot afresh. The powerup
+bench ramps the supplies, IBIAS and TRIM together in 10 us, 100 us and 1 ms from zero, and after
+power-downs of 20 us to 10 ms, at codes 0, 16 and 31. The benches that start from an operating
+point hold the one-shot's nodes where they rest once it has ended, through 0 V sources
+(posxtal/benches/common.py), because the operating point solver cannot find those nanoamp nodes at
+-40 C.
 
 The rbias_swing bench runs the cell alone with the regulated swing of tt on XI and XO and
 checks that its gates keep their rest levels (row bias_gate_hold, at most 20 mV). The earlier
@@ -103,18 +107,18 @@ steady amplitude.
 
 | Corner | t90, code 16 (ms) | t90, code 31 (ms) | Squegging | A_set (mV) | G | Regulator pole (us) | XI's time constant (ms) | XI's scales, below and above (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.61 | 4.86 | 0 | 183.7 | 98.5 | 17.5 | 1.40 | 41, 43 |
-| ss_cold | 4.18 | 8.09 | 0 | 173.2 | 166.6 | 21.1 | 1.28 | 38, 42 |
-| ss_hot | 4.39 | 8.85 | 0 | 204.4 | 80.6 | 10.4 | 1.72 | 46, 46 |
-| ff_hot | 2.65 | 4.84 | 0 | 197.5 | 27.4 | 4.8 | 0.39 | 49, 67 |
+| tt | 2.60 | 4.84 | 0 | 181.1 | 95.9 | 17.8 | 1.42 | 41, 43 |
+| ss_cold | 4.14 | 8.00 | 0 | 170.6 | 169.3 | 21.3 | 1.28 | 38, 42 |
+| ss_hot | 4.37 | 8.80 | 0 | 201.5 | 79.8 | 10.7 | 1.65 | 46, 47 |
+| ff_hot | 2.64 | 4.82 | 0 | 194.9 | 27.0 | 4.8 | 0.39 | 49, 67 |
 
 The figures come from `signoff sim signoff/posxtal.toml startup` at each corner. With MPL drawn
 at 12 fingers instead of 25 (tests/faults/startup_mirror_halved.patch), the start-up current
-halves and code 31 at ss_hot needs 19.5 ms, which fails the start-up row there.
+halves and code 31 at ss_hot needs 19.3 ms, which fails the start-up row there.
 
 The `model_match` bench fits the same parameters at tt with forced levels at 0.99, 1.00 and 1.01 of
 the set amplitude on the law, and compares the model's settled amplitude with the transistors'
-crossing of Rs there. The model settles at 183.36 mV against 183.40 mV on the transistors, an
+crossing of Rs there. The model settles at 180.73 mV against 180.76 mV on the transistors, an
 error of 0.02%. Both share the set point, so this mainly checks the Gm and network forms near the
 crossing.
 
@@ -151,35 +155,40 @@ there.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -Re(Zc) at start-up, worst code (at least 200 ohm) | 338.8 | 236.7 | 207.9 | 338.1 |
+| -Re(Zc) at start-up, worst code (at least 200 ohm) | 338.6 | 236.7 | 208.0 | 337.9 |
 | Trim range at critical Gm (at least 70 ppm) | 83.7 | 80.4 | 80.3 | 87.1 |
 | Largest trim step (at most 8 ppm) | 5.22 | 5.10 | 5.10 | 5.33 |
 | Trim monotonic (1) | 1 | 1 | 1 | 1 |
-| Bias ready after power-up (at most 100 us) | 14.5 | 30.1 | 20.7 | 42.5 |
-| Regulated gate amplitude over codes (150 to 350 mV) | 182.1 to 184.8 | 171.8 to 173.9 | 200.9 to 205.4 | 192.7 to 201.4 |
-| M1's least VDS over codes (at least 4 UT) | 13.5 UT | 28.2 UT | 11.4 UT | 1.47 UT, missed |
-| Crystal drive, worst code (at most 8 uW) | 1.90 | 1.97 | 2.70 | 1.80 |
-| Centre-code amplitude at 1.2 V, 27 C (mV) | 183.4 | 191.0 | 191.0 | 176.1 |
-| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 174.1 to 191.7 | | | |
-| Code 31 amplitude at -40 C, ff with res and cap bcs, 1.32 V, 5 samples, 3 sigma (150 to 350 mV) | | | | 157.8 to 167.5 |
-| Core current at 1.2 V, 27 C (at most 10 uA) | 8.89 | 10.0 | 10.0 | 8.04 |
-| Supply current at 1.2 V, 27 C (at most 40 uA) | 18.0 | 17.8 | 17.8 | 18.4 |
-| Loop phase margin, codes 0, 16 and 31 (at least 45 deg) | 73.5 to 76.0 | 65.1 to 69.2 | 85.3 to 85.4 | error, missed |
+| Bias ready after the end of the last supply ramp, 10 us to 1 ms from zero and after power-downs of 20 us to 10 ms, codes 0, 16 and 31 (at most 100 us) | 9.5 | 27.1 | 18.4 | 4.4 |
+| Regulated gate amplitude over codes (150 to 350 mV) | 179.5 to 182.2 | 169.2 to 171.3 | 198.0 to 202.5 | 190.1 to 198.8 |
+| M1's least VDS over codes (at least 4 UT) | 13.7 UT | 28.4 UT | 11.6 UT | 1.59 UT, missed |
+| Crystal drive, worst code (at most 8 uW) | 1.84 | 1.91 | 2.62 | 1.75 |
+| Centre-code amplitude at 1.2 V, 27 C (mV) | 180.8 | 188.3 | 188.3 | 173.7 |
+| Centre amplitude with mismatch, 12 samples, 3 sigma (150 to 350 mV) | 172.6 to 190.5 | | | |
+| Code 31 amplitude at -40 C, ff with res and cap bcs, 1.32 V, 5 samples, 3 sigma (150 to 350 mV) | | | | 155.9 to 165.8 |
+| Core current at 1.2 V, 27 C (at most 10 uA) | 8.86 | 9.92 | 9.92 | 7.91 |
+| Supply current at 1.2 V, 27 C (at most 40 uA) | 17.9 | 17.6 | 17.6 | 18.5 |
+| Loop phase margin, codes 0, 16 and 31 (at least 45 deg) | 73.8 to 76.3 | 62.2 to 66.3 | 84.6 | error, missed |
 | Clean CLK cycles (at least 200) | 228 | 228 | 228 | 228 |
-| Duty cycle, nominal (%) | 50.60 | 52.19 | 51.61 | 51.15 |
-| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 47.3 to 55.2, missed | 48.6 to 56.7, missed | 48.9 to 55.5, missed | 47.3 to 55.8, missed |
-| Start-up to 90%, codes 16 and 31, model (at most 15 ms) | 2.61, 4.86 | 4.18, 8.09 | 4.39, 8.85 | 2.65, 4.84 |
+| Duty cycle, nominal (%) | 50.56 | 52.35 | 51.57 | 51.15 |
+| Duty cycle with mismatch, 20 samples, 3 sigma (45 to 55%) | 46.3 to 54.5 | 48.0 to 56.7, missed | 48.2 to 54.9 | 46.4 to 55.0 |
+| Start-up to 90%, codes 16 and 31, model (at most 15 ms) | 2.60, 4.84 | 4.14, 8.00 | 4.37, 8.80 | 2.64, 4.82 |
 | Squegging, model (0) | 0 | 0 | 0 | 0 |
-| Model against transistors, regulated amplitude (at most 10%) | 0.022 | | | |
+| Model against transistors, regulated amplitude (at most 10%) | 0.017 | | | |
 | Bias resistor's gates under the full swing (at most 20 mV) | 6.3 | 7.3 | 5.3 | 4.6 |
-| Bias recovery, worst DC error after a disturbance (at most 10 mV) | 357, missed | 255, missed | 498, missed | 140, missed |
-| Bias recovery, -Re(Zc) after a disturbance over undisturbed (0.8 to 1.2) | 0.58 to 2.49, missed | 0.44 to 0.76, missed | 0.61 to 2.58, missed | 0.65 to 1.18, missed |
-| Bias recovery, least -Re(Zc) (at least 0 ohm) | 18.9 | 13.7 | 5.1 | 24.3 |
-| Supply pulling, stretch (at most 1 ppm) | 0.0046 | 0.0006 | 0.0021 | 0.0098 |
-| Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 344.8 | 239.2 | 213.0 | 344.0 |
+| Bias recovery, worst DC error after a disturbance (at most 10 mV) | 307, missed | 255, missed | 490, missed | 154, missed |
+| Bias recovery, -Re(Zc) after a disturbance over undisturbed (0.8 to 1.2) | 0.63 to 1.80, missed | 0.46 to 0.73, missed | 0.62 to 2.40, missed | 0.66 to 1.17, missed |
+| Bias recovery, least -Re(Zc) (at least 0 ohm) | 21.6 | 16.2 | 5.4 | 25.4 |
+| Supply pulling, stretch (at most 1 ppm) | 0.0047 | 0.0004 | 0.0020 | 0.0097 |
+| Extracted core alone, -Re(Zc) at start-up, code 0 and 31 loads (at least 200 ohm) | 344.6 | 239.2 | 213.1 | 343.8 |
 
-The core current at the ss process prints as 10.0 uA, which meets its row only at the limit.
-The worst start-up -Re(Zc) fell from 231.6 to 207.9 ohm at ss_hot with the new bias resistor,
+The core current at the ss process meets its row by 0.8%, and the cold code 31 amplitude by
+5.9 mV, both after the regulator's threshold was lowered by 2% (design notes, core current at the
+ss process read in settled benches). The mismatch samples are drawn anew with every change of
+the netlist, so the cold code 31 amplitude moves between runs by more than the design does. The
+bias-ready figure is the time from the end of the last supply ramp, and it is 0 where the
+current is already within 10% when the ramp ends. The worst
+start-up -Re(Zc) fell from 231.6 to 208.0 ohm at ss_hot with the new bias resistor,
 which loads XI with about 1.5 uS and XO with 0.4 uS at 10 MHz (B3 in doc/design_review.rst).
 At ff_hot M1's gate sits 30 to 60 mV above ground at the regulated current, and the bias network
 cannot follow it so low, so XO falls until M1 limits its current in triode. The design notes
@@ -191,8 +200,8 @@ spread over 10 us, and a 5% ramp of the amplitude with an undisturbed one. XI re
 latched state is left, but 20 us after each disturbance XO is still far from the undisturbed
 run, because the regulator answers XI's step through its detector's coupling capacitor. The
 same bench prints, for the start-up model, XI's DC shift under the swing at the regulated
-current (-76 to -104 mV) and the time constant of XI's return after the pull (8.4 us at tt,
-14.0 us at ss_cold and 9.8 us at ss_hot, not resolved within the recovery at ff_hot).
+current (-76 to -101 mV) and the time constant of XI's return after the pull (8.0 us at tt,
+13.5 us at ss_cold and 9.5 us at ss_hot, not resolved within the recovery at ff_hot).
 
 The regulator's own figures come from `signoff sim signoff/posxtal.toml regulator` on the gain
 stage and regulator schematics: the threshold current is 0.105 to 0.113 of IBIAS, and G is 91
@@ -220,7 +229,7 @@ outside the IP and comes on top.
 ![posxtal_core layout](doc/posxtal_core_layout.png)
 
 `make layout` runs layout/posxtal_core.tcl in Magic and writes build/layout/posxtal_core.gds.
-The core is 605 by 219 um. Every transistor sits in its own guard ring. The NB mirror, the
+The core is 704 by 243 um. Every transistor sits in its own guard ring. The NB mirror, the
 control and limit devices, the OTA pair and load, the detector and its twin, and the buffer's
 current limits are interdigitated or common-centroid arrays with dummies. The PMOS threshold
 mirror is four two-finger cells in a row between dummies, each in its own ring, and the 1:25
