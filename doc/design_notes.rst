@@ -598,8 +598,8 @@ showed the case.
 The one-shot now waits for the ramp's end. CR's current at the supply's slew flows through the
 diode MRD, MRM doubles it against MSM's sink of one PG unit, and while VDD rises faster than
 about 0.4 V/ms, RH stands high and MPG stops the current into OS. After the ramp MRD's current
-dies away, and OS charges as before, so that the switch opens 7 to 144 us after the ramp's end
-(code 16, extracted core, runs by hand). While the switch is closed, MSA and MSB pass a few nA
+dies away, and OS charges as before, so that the switch opened 7 to 144 us after the ramp's end
+(code 16, extracted core of that cell, runs by hand). While the switch is closed, MSA and MSB pass a few nA
 from PG units into the resistor's gates, so that the gates start above their rest levels and
 fall to them at the replicas' exponential rate. The power-up bench now ramps in
 10 us, 100 us and 1 ms at codes 0, 16 and 31 and meets the row at every corner. Runs by hand at
