@@ -6,7 +6,7 @@ CORNER = types.SimpleNamespace(vdd=1.08, vddio=3.0)
 
 
 def test_ramp_deck_brings_every_source_up_together():
-    lines = powerup.ramp_deck(CORNER, None, 31, 1e-3, 1e-3, "ramp").splitlines()
+    lines = powerup.ramp_deck(CORNER, None, 31, common.supply_ramp(1e-3), "ramp").splitlines()
     for name in ("vdd vdd", "vddb vddb", "vddio vddio", "ib 0 ibias", "vt4 ts4", "vt0 ts0"):
         line = next(line for line in lines if line.startswith(name))
         assert "pwl(0 0 0.001 " in line
@@ -14,7 +14,7 @@ def test_ramp_deck_brings_every_source_up_together():
 
 
 def test_ramp_deck_leaves_the_one_shot_free():
-    assert "vsettled" not in powerup.ramp_deck(CORNER, None, 16, 10e-6, 10e-6, "ramp")
+    assert "vsettled" not in powerup.ramp_deck(CORNER, None, 16, common.supply_ramp(10e-6), "ramp")
 
 
 def test_settled_power_up_holds_each_node_at_its_rail():
@@ -48,7 +48,7 @@ def test_supply_cycle_goes_down_and_up_again_after_its_time_off():
 
 def test_power_down_deck_cycles_every_source_and_runs_past_the_second_ramp():
     cycle = common.supply_cycle(powerup.FIRST, powerup.UP, 10e-6, 1e-3)
-    lines = powerup.ramp_deck(CORNER, None, 0, cycle, cycle[-1][0], "cycle").splitlines()
+    lines = powerup.ramp_deck(CORNER, None, 0, cycle, "cycle").splitlines()
     for name in ("vdd vdd", "vddb vddb", "vddio vddio", "ib 0 ibias", "vt4 ts4", "vt0 ts0"):
         line = next(line for line in lines if line.startswith(name))
         assert line.count(" 0.00032 0 ") == 1 and line.endswith(")")

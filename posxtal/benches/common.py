@@ -28,23 +28,22 @@ class Pad:
 
 
 def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, pad=None, buffer="{vdd}",
-            ramp=None):
+            supply=None):
     """posxtal with its pads, a 1 uA bias source with 100 Mohm beside it, static trim and CLK's load.
 
     The trim pins are driven through 1 kohm so that a code change has real edges. Long transients
     pass pad, the pad cell measured at this corner, in place of the cells: its capacitance, and its
     leakage as a current that follows the cell's DC curve at each pin's voltage, since the cells
     themselves stop transients at their protection diodes. buffer is the value of the buffer's
-    supply VDDB, the corner's supply unless a bench turns it off. ramp, in seconds, brings the
-    supplies, IBIAS and the trim bits up together from zero in a straight line, and a sequence of
-    (seconds, on) points in place of it takes them up and down together (see supply_cycle)."""
+    supply VDDB, the corner's supply unless a bench turns it off. supply, a sequence of
+    (seconds, on) points (see supply_ramp and supply_cycle), takes the supplies, IBIAS and the
+    trim bits up and down together in straight lines between the points."""
     bits = spice.code_bits(code)
-    points = None if ramp is None else ((0, 0), (ramp, 1)) if isinstance(ramp, (int, float)) else ramp
 
     def source(value, prefix=""):
-        if points is None:
+        if supply is None:
             return prefix + value
-        return "pwl(" + " ".join(f"{time:g} {value if on else 0}" for time, on in points) + ")"
+        return "pwl(" + " ".join(f"{time:g} {value if on else 0}" for time, on in supply) + ")"
 
     lines = [
         ".param vdd={:.4g} vddio={:.4g} ibias={:.6g}".format(corner.vdd, corner.vddio, ibias),
@@ -75,9 +74,14 @@ def fixture(corner, code=CENTRE, ibias=1e-6, crystal_cp=True, clock_load=True, p
         lines.append(f"ccp xi xo {pierce.CP:g}")
     if clock_load:
         lines.append("cclk clk 0 100f")
-    if ramp is None:
+    if supply is None:
         lines.append(settled_power_up("xdut.xcore.xrbias_"))
     return "\n".join(lines)
+
+
+def supply_ramp(ramp):
+    """The points of a ramp from zero in ramp seconds."""
+    return ((0, 0), (ramp, 1))
 
 
 def supply_cycle(first, up, edge, off):

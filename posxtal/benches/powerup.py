@@ -36,9 +36,10 @@ def reference_deck(corner, pad, solver=network.SOLVERS[0]):
     return "\n".join([common.fixture(corner, pad=pad), f".option {solver}", ".control", *control, ".endc"])
 
 
-def ramp_deck(corner, pad, code, ramp, end, name):
+def ramp_deck(corner, pad, code, supply, name):
+    end = supply[-1][0]
     return "\n".join([
-        common.fixture(corner, code=code, pad=pad, ramp=ramp),
+        common.fixture(corner, code=code, pad=pad, supply=supply),
         # gear is safe here, since the motional branch is left out
         ".option reltol=1e-4 method=gear",
         ".control",
@@ -60,15 +61,14 @@ def main():
     for current in startup:
         print(f"startup_current_ua = {current:.4g}")
 
-    runs = [(f"powerup_{ramp * 1e6:g}us", f"ramp {ramp * 1e6:g} us", ramp, ramp) for ramp in RAMPS]
-    for edge, off in POWER_DOWNS:
-        cycle = common.supply_cycle(FIRST, UP, edge, off)
-        runs.append((f"powerdown_{edge * 1e6:g}us_{off * 1e6:g}us", f"edges {edge * 1e6:g} us, off {off * 1e6:g} us",
-                     cycle, cycle[-1][0]))
-    for prefix, title, ramp, end in runs:
+    runs = [(f"powerup_{ramp * 1e6:g}us", f"ramp {ramp * 1e6:g} us", common.supply_ramp(ramp)) for ramp in RAMPS]
+    runs += [(f"powerdown_{edge * 1e6:g}us_{off * 1e6:g}us", f"edges {edge * 1e6:g} us, off {off * 1e6:g} us",
+              common.supply_cycle(FIRST, UP, edge, off)) for edge, off in POWER_DOWNS]
+    for prefix, title, supply in runs:
+        end = supply[-1][0]
         for code, reference in zip(CODES, startup):
             name = f"{prefix}_code{code}"
-            spice.run(corner, name, ramp_deck(corner, pad, code, ramp, end, name))
+            spice.run(corner, name, ramp_deck(corner, pad, code, supply, name))
             data = spice.table(corner.folder / f"{name}.txt")
             time, current = data[:, 0], -data[:, 1] * 1e6
             if time[-1] < (end + AFTER) * (1 - 1e-6):
